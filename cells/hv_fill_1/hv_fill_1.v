@@ -1,0 +1,3 @@
+// hv_fill_1: filler.
+module hv_fill_1 ();
+endmodule

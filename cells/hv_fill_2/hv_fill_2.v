@@ -1,0 +1,3 @@
+// hv_fill_2: filler.
+module hv_fill_2 ();
+endmodule

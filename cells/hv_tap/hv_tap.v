@@ -1,0 +1,3 @@
+// hv_tap: NWell and substrate ties.
+module hv_tap ();
+endmodule

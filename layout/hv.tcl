@@ -1,0 +1,328 @@
+# Layout procedures of the hv library, run inside Magic with the kit's
+# ihp-sg13g2.magicrc loaded (units microns).
+
+source [file join [file dirname [info script]] template.tcl]
+
+namespace eval hv {
+    variable cell
+    array set cell {}
+}
+
+# BOXES
+proc hv::rect {x1 y1 x2 y2} {
+    set x1 [on_grid $x1 "box x1"]
+    set y1 [on_grid $y1 "box y1"]
+    set x2 [on_grid $x2 "box x2"]
+    set y2 [on_grid $y2 "box y2"]
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "hv: empty box '$x1 $y1 $x2 $y2'"
+    }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc hv::draw {layer x1 y1 x2 y2} {
+    variable cell
+    set box [rect $x1 $y1 $x2 $y2]
+    paint $layer
+    if {$layer in {metal1 pc hvndc hvpdc hvnsc hvpsc} && $box ni $cell(rails)} {
+        lappend cell(metal1) $box
+    }
+    return $box
+}
+
+proc hv::draw_box {layer box} {
+    lassign $box x1 y1 x2 y2
+    return [draw $layer $x1 $y1 $x2 $y2]
+}
+
+# CELL
+proc hv::begin {name width} {
+    variable cell
+    variable template
+    array unset cell
+    set width [on_grid $width "cell width"]
+    set sites [expr {round($width / $template(site_width))}]
+    if {$sites < 1 || abs($sites * $template(site_width) - $width) > 1e-6} {
+        error "hv: cell width $width is not a whole number of $template(site_width) um sites"
+    }
+    set cell(geometry) [derived]
+    set cell(name) $name
+    set cell(draw) ${name}__draw
+    set cell(width) $width
+    set cell(metal1) {}
+    set cell(devices) {}
+    set cell(psd_hint) [list 0 [value psd_y] $width [value height]]
+    set cell(rails) {}
+    load $cell(draw)
+    box values 0um 0um 0um 0um
+    return $cell(geometry)
+}
+
+proc hv::value {key} {
+    variable cell
+    return [dict get $cell(geometry) $key]
+}
+
+proc hv::width {} {
+    variable cell
+    return $cell(width)
+}
+
+# Rails on Metal1, centred on the bottom (VSS) and top (VDD) edges.
+proc hv::rails {} {
+    variable cell
+    variable template
+    set half [expr {$template(rail_width) / 2.0}]
+    set height [value height]
+    set cell(rails) [list \
+        VDD [rect 0 [expr {$height - $half}] $cell(width) [expr {$height + $half}]] \
+        VSS [rect 0 [expr {-$half}] $cell(width) $half]]
+    foreach {net box} $cell(rails) {
+        draw_box metal1 $box
+    }
+}
+
+# NWell band of the P half, to the top edge and past it so that the flipped
+# row's well merges with it.
+proc hv::nwell {{left 0} {right ""}} {
+    variable cell
+    if {$right eq ""} {
+        set right $cell(width)
+    }
+    draw nwell $left [value nwell_y] $right [value nwell_top]
+}
+
+# A label on metal in the top cell, made a port.
+proc hv::pin {net layer x1 y1 x2 y2 class use} {
+    variable cell
+    if {$class ni {input output inout}} {
+        error "hv: pin $net: class '$class' is not input, output or inout"
+    }
+    if {$use ni {signal power ground}} {
+        error "hv: pin $net: use '$use' is not signal, power or ground"
+    }
+    rect $x1 $y1 $x2 $y2
+    label $net c $layer
+    select clear
+    select area label
+    port make
+    port class $class
+    port use $use
+    select clear
+    lappend cell(pins) $net
+}
+
+# DEVICES
+# Place a thick-oxide transistor with the kit's generator so that its active
+# area has its lower left corner at x y. The generator's Via1 stubs are
+# turned off, because they break M2.d in a cell this small.
+proc hv::device {model x y args} {
+    variable cell
+    variable template
+    set request [params "$model" {w l} {nf 1} $args]
+    lassign [check_device $model [dict get $request w] [dict get $request l]] w l
+    set nf [dict get $request nf]
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "hv: $model: finger count must be a positive integer: '$nf'"
+    }
+    set x [on_grid $x "$model x"]
+    set y [on_grid $y "$model y"]
+    switch -- $model {
+        sg13_hv_nmos {set margin_x 0; set margin_y 0.18}
+        sg13_hv_pmos {set margin_x 0.62; set margin_y 0.62}
+    }
+    # NW.c1 as relaxed inside DigiBnd, for the template study
+    set extra {}
+    if {$model eq "sg13_hv_pmos" && $template(digibnd)} {
+        set margin_x 0.31
+        set margin_y 0.31
+        set extra {sub_surround 0.31}
+    }
+
+    set index [llength $cell(devices)]
+    box values [expr {$x - $margin_x}]um [expr {$y - $margin_y}]um [expr {$x - $margin_x}]um [expr {$y - $margin_y}]um
+    set instance [format "%s_%d" [string map {sg13_hv_ ""} $model] $index]
+    magic::gencell sg13g2::$model $instance w $w l $l nf $nf m 1 guard 0 \
+        viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0 {*}$extra
+    # gencell leaves the device as the edit cell
+    load $cell(draw)
+
+    # generator's finger: contact 0.07 inside the diffusion, 0.11 from the gate
+    set pitch [expr {$l + 0.38}]
+    set right [expr {$x + 0.68 + $l + ($nf - 1) * $pitch}]
+    set active [list $x $y [format %.3f $right] [format %.3f [expr {$y + $w}]]]
+    select clear
+    select cell $instance
+    set placed [lmap v [box values] {format %.3f $v}]
+    select clear
+    set expected [list [format %.3f [expr {$x - $margin_x}]] [format %.3f [expr {$y - $margin_y}]] \
+        [format %.3f [expr {$right + $margin_x}]] [format %.3f [expr {$y + $w + $margin_y}]]]
+    if {$placed ne $expected} {
+        error "hv: $model $instance: the generator's cell lies at '$placed', expected '$expected'"
+    }
+    lassign $active ax1 ay1 ax2 ay2
+
+    set gates {}
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$ax1 + $k * $pitch}]
+        lappend columns [list [format %.3f [expr {$cx + 0.02}]] [format %.3f [expr {$ay1 + 0.07}]] \
+                              [format %.3f [expr {$cx + 0.28}]] [format %.3f [expr {$ay2 - 0.07}]]]
+        if {$k < $nf} {
+            set gx [expr {$cx + 0.34}]
+            lappend gates [list [format %.3f $gx] [format %.3f [expr {$ay1 - 0.18}]] \
+                                [format %.3f [expr {$gx + $l}]] [format %.3f [expr {$ay2 + 0.18}]]]
+        }
+    }
+    foreach column $columns {
+        lappend cell(metal1) $column
+    }
+    set result [dict create model $model instance $instance w $w l $l nf $nf \
+        active $active gates $gates columns $columns]
+    lappend cell(devices) $result
+    return $result
+}
+
+# Poly contact of a 0.30 um square (Cont with 0.07 poly and Metal1 around it).
+proc hv::poly_contact {x y} {
+    draw pc $x $y [expr {$x + 0.30}] [expr {$y + 0.30}]
+}
+
+# FINISH
+# Flatten the drawing into the cell, add the mask hints and the abutment box,
+# and write the GDS, the .mag and the LEF. The hints live only in this session
+# (a saved .mag loses them), so the GDS must be written here.
+proc hv::finish {build} {
+    variable cell
+    variable template
+    set name $cell(name)
+    set width $cell(width)
+    set height [value height]
+
+    # signal and strap metal must keep half of M1.b from both sides
+    if {[llength $cell(metal1)]} {
+        lassign [bbox_union $cell(metal1)] left bottom right top
+        set needed [cell_width [list $right]]
+        if {$needed > $width + 1e-9} {
+            error "hv: $name: metal reaches x = $right um and needs a width of $needed um, not $width um"
+        }
+        if {$left < [hv::rule M1.b] / 2.0 - 1e-9} {
+            error "hv: $name: metal reaches x = $left um, closer than half of M1.b to the left edge"
+        }
+    }
+
+    load $cell(draw)
+    if {$template(digibnd)} {
+        draw digisub 0 0 $width $height
+    }
+    foreach {net use} {VDD power VSS ground} {
+        if {[dict exists $cell(rails) $net]} {
+            lassign [dict get $cell(rails) $net] x1 y1 x2 y2
+            pin $net metal1 $x1 $y1 $x2 $y2 inout $use
+        }
+    }
+    select top cell
+    flatten $name
+    load $name
+    cellname delete $cell(draw)
+
+    # The oxide overhangs both sides by the 0.27 um that Magic grows around a
+    # diffusion near the edge, so a row ends in a straight edge with no notch.
+    set tgo $template(tgo_overhang)
+    property FIXED_BBOX "0 0 $width $height"
+    property MASKHINTS_THKOX "-$tgo 0 [expr {$width + $tgo}] $height"
+    if {[llength $cell(psd_hint)]} {
+        property MASKHINTS_PSD $cell(psd_hint)
+    }
+    property LEFclass [expr {[info exists cell(lefclass)] ? $cell(lefclass) : "CORE"}]
+    property LEFsite hv_site
+    property LEFsymmetry "X Y"
+
+    foreach folder {gds mag lef} {
+        file mkdir [file join $build $folder]
+    }
+    set here [pwd]
+    cd [file join $build mag]
+    gds write [file join $build gds $name.gds]
+    save $name
+    set lef [file join $build lef $name.lef]
+    lef write $lef.magic -nomaster
+    cd $here
+    set handle [open $lef.magic]
+    set text [read $handle]
+    close $handle
+    file delete $lef.magic
+    set handle [open $lef w]
+    puts -nonewline $handle "# Written by layout/build.tcl with Magic's lef write; do not edit.\n$text"
+    close $handle
+}
+
+# NMOS and PMOS with their active areas left-aligned at x and their gates
+# joined by a poly line across the N to P gap.
+proc hv::pair {x wn wp {ln 0.45} {lp 0.40}} {
+    set n [device sg13_hv_nmos $x [value nact_bottom] w $wn l $ln]
+    set p [device sg13_hv_pmos $x [expr {[value pact_top] - $wp}] w $wp l $lp]
+    lassign [lindex [dict get $n gates] 0] nx1 ny1 nx2 ny2
+    lassign [lindex [dict get $p gates] 0] px1 py1 px2 py2
+    draw poly [expr {max($nx1, $px1)}] $ny2 [expr {min($nx2, $px2)}] $py1
+    return [list $n $p]
+}
+
+# Strap a contact column of a device to its rail.
+proc hv::to_rail {device column} {
+    variable template
+    lassign [lindex [dict get $device columns] $column] x1 y1 x2 y2
+    set half [expr {$template(rail_width) / 2.0}]
+    if {[dict get $device model] eq "sg13_hv_nmos"} {
+        return [draw metal1 $x1 [expr {-$half}] $x2 $y2]
+    }
+    return [draw metal1 $x1 $y1 $x2 [expr {[value height] + $half}]]
+}
+
+# Poly contact on the gate line of a pair, its left edge on the gate's, with
+# its bottom at y.
+proc hv::gate_contact {device y} {
+    lassign [lindex [dict get $device gates] 0] x1 y1 x2 y2
+    return [poly_contact $x1 $y]
+}
+
+# The pSD hint as a list of rectangles, for the tap, whose NWell tie must stay
+# clear of pSD because Magic adds hints after it has cut pSD from N-type ties.
+proc hv::psd_hint {rectangles} {
+    variable cell
+    set hint {}
+    foreach rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        lappend hint {*}[rect $x1 $y1 $x2 $y2]
+    }
+    set cell(psd_hint) $hint
+}
+
+proc hv::lef_class {class} {
+    variable cell
+    set cell(lefclass) $class
+}
+
+# An inverter of one pair at x, its input contact centred on the Metal1 track
+# at track_y; pins A and Y carry the suffix.
+proc hv::inverter {x track_y {suffix ""} {wn 0.80} {wp 1.60}} {
+    m1_track $track_y
+    lassign [pair $x $wn $wp] n p
+    to_rail $n 0
+    to_rail $p 0
+
+    # INPUT
+    lassign [gate_contact $p [expr {$track_y - 0.15}]] cx1 cy1 cx2 cy2
+    set left [expr {$x - 0.02}]
+    draw metal1 $left $cy1 $cx2 $cy2
+    pin A$suffix metal1 $left $cy1 $cx2 $cy2 input signal
+
+    # OUTPUT
+    lassign [lindex [dict get $n columns] 1] nx1 ny1 nx2 ny2
+    lassign [lindex [dict get $p columns] 1] px1 py1 px2 py2
+    set right [expr {$nx2 + 0.045}]
+    draw metal1 $nx1 $ny1 $right $py2
+    pin Y$suffix metal1 $nx1 $ny1 $right $py2 output signal
+    return [list $n $p]
+}

@@ -1,0 +1,27 @@
+# Runs every tests/*.test in its own tclsh and ends with "N passed, N failed".
+# A file that crashes, skips a test or prints no tcltest summary counts as a failure.
+
+set here [file dirname [file normalize [info script]]]
+set passed 0
+set failed 0
+foreach file [lsort [glob -directory $here *.test]] {
+    set name [file tail $file]
+    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
+    puts $output
+    if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        puts "$name: no tcltest summary"
+        incr failed
+        continue
+    }
+    incr passed $pass
+    incr failed [expr {$fail + $skip}]
+    if {$skip} {
+        puts "$name: $skip skipped, counted as failed"
+    }
+    if {$status && !$fail && !$skip} {
+        puts "$name: exited with an error"
+        incr failed
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,63 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. layout template.tcl]
+
+# GRID
+test grid-1 {a grid point passes} -body {hv::on_grid 0.005} -result 0.005
+test grid-2 {just past a grid step fails} -body {hv::on_grid 0.0051} -returnCodes error -match glob -result "*off the 0.005 um grid*"
+test grid-3 {just short of a grid step fails} -body {hv::on_grid 1.4449} -returnCodes error -match glob -result "*off the 0.005 um grid*"
+test grid-4 {a garbled coordinate fails} -body {hv::on_grid 0.8u} -returnCodes error -match glob -result "*not a number*"
+test grid-5 {a missing coordinate fails} -body {hv::on_grid ""} -returnCodes error -match glob -result "*not a number*"
+
+# TRACKS
+test track-1 {the VDD rail lies on track 12} -body {hv::m1_track 5.04} -result 12
+test track-2 {just past a track fails} -body {hv::m1_track 2.105} -returnCodes error -match glob -result "*not on a Metal1 track*"
+test track-3 {Metal2 track 2} -body {hv::m2_x 2} -result 1.200
+test track-4 {a garbled Metal2 index fails} -body {hv::m2_x 1.5} -returnCodes error -match glob -result "*not an integer*"
+
+# DEVICES
+test device-1 {the kit's minimum NMOS passes} -body {hv::check_device sg13_hv_nmos 0.15 0.45} -result {0.150 0.450}
+test device-2 {an NMOS just below the minimum length fails} -body {hv::check_device sg13_hv_nmos 0.8 0.445} -returnCodes error -match glob -result "*length 0.445 um is below the kit's minimum 0.45*"
+test device-3 {a PMOS just below the minimum length fails} -body {hv::check_device sg13_hv_pmos 1.6 0.395} -returnCodes error -match glob -result "*length 0.395 um is below the kit's minimum 0.4*"
+test device-4 {a PMOS just below the minimum width fails} -body {hv::check_device sg13_hv_pmos 0.145 0.4} -returnCodes error -match glob -result "*width 0.145 um is below*"
+test device-5 {a thin-oxide device is refused} -body {hv::check_device sg13_lv_nmos 1 0.13} -returnCodes error -match glob -result "*unknown device 'sg13_lv_nmos'*"
+test device-6 {a width with a unit is garbled} -body {hv::check_device sg13_hv_nmos 0.8u 0.45} -returnCodes error -match glob -result "*not a number*"
+
+# PARAMETERS
+test params-1 {defaults and given values} -body {hv::params dev {w l} {nf 1} {w 0.8 l 0.45}} -result {nf 1 w 0.8 l 0.45}
+test params-2 {a missing parameter fails} -body {hv::params dev {w l} {nf 1} {w 0.8}} -returnCodes error -match glob -result "*missing parameter 'l'*"
+test params-3 {an odd list fails} -body {hv::params dev {w l} {} {w 0.8 l}} -returnCodes error -match glob -result "*must come in pairs*"
+test params-4 {an unknown key fails} -body {hv::params dev {w l} {} {w 0.8 l 0.45 wdith 1}} -returnCodes error -match glob -result "*unknown parameter 'wdith'*"
+
+# EXTENTS
+test bbox-1 {union, one order} -body {hv::bbox_union {{0.1 0.2 0.5 0.6} {0.3 -0.1 0.9 0.4}}} -result {0.1 -0.1 0.9 0.6}
+test bbox-2 {union, other order} -body {hv::bbox_union {{0.3 -0.1 0.9 0.4} {0.1 0.2 0.5 0.6}}} -result {0.1 -0.1 0.9 0.6}
+test bbox-3 {no boxes fails} -body {hv::bbox_union {}} -returnCodes error -match glob -result "*no boxes*"
+test bbox-4 {a box of three numbers fails} -body {hv::bbox_union {{0 0 1}}} -returnCodes error -match glob -result "*four numbers*"
+test bbox-5 {corners out of order fail} -body {hv::bbox_union {{1 0 0 1}}} -returnCodes error -match glob -result "*out of order*"
+test width-1 {largest edge, one order} -body {hv::cell_width {1.20 1.35}} -result 1.440
+test width-2 {largest edge, other order} -body {hv::cell_width {1.35 1.20}} -result 1.440
+test width-3 {just past a site takes one more} -body {hv::cell_width {1.355}} -result 1.920
+test width-4 {garbled edge fails} -body {hv::cell_width {1.2 x}} -returnCodes error -match glob -result "*not a number*"
+test width-5 {no edges fails} -body {hv::cell_width {}} -returnCodes error -match glob -result "*no shapes*"
+
+# CONTACT ROWS
+test rows-1 {three rows in the 5.04 um gap of the reference inverter} -body {hv::contact_tracks 1.20 3.04} -result {1.680 2.100 2.520}
+test rows-2 {two rows in the 4.62 um gap} -body {hv::contact_tracks 1.20 2.62} -result {1.680 2.100}
+test rows-3 {an NMOS just past the clearance loses the lowest row} -body {hv::contact_tracks 1.465 3.04} -result {2.100 2.520}
+test rows-4 {a PMOS just past the clearance loses the highest row} -body {hv::contact_tracks 1.20 2.735} -result {1.680 2.100}
+
+# TEMPLATE
+test template-1 {5.04 um template} -body {
+    set d [hv::set_height 5.04]
+    list [dict get $d nwell_y] [dict get $d psd_y] [dict get $d wn_max] [dict get $d pact_top]
+} -result {2.420 2.420 1.400 4.640}
+test template-2 {a height off the Metal1 grid fails} -body {hv::set_height 4.83} -returnCodes error -match glob -result "*not on a Metal1 track*"
+test template-3 {DigiBnd relaxes the N to P gap} -body {
+    set d [hv::set_height 4.20 1]
+    list [dict get $d nwell_y] [dict get $d psd_y] [dict get $d nact_top_max]
+} -result {1.890 1.800 1.580}
+test template-4 {a garbled DigiBnd flag fails} -body {hv::set_height 5.04 yes} -returnCodes error -match glob -result "*must be 0 or 1*"
+hv::set_height 5.04 0
+
+cleanupTests

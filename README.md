@@ -1,0 +1,29 @@
+# hv: 3.3 V standard cells on IHP SG13G2
+
+`hv` is a standard-cell library on the thick-oxide devices of IHP SG13G2
+(`sg13_hv_nmos`, `sg13_hv_pmos`) for 3.3 V logic. We use it to decide which
+full-adder topology a 3.3 V arithmetic path should use: the static mirror adder
+or the published pass-transistor adders, compared on extracted layouts and
+Monte Carlo runs.
+
+Cells are named `hv_<function>_<drive>`. Each has a hand-written SPICE
+schematic, a Magic Tcl layout procedure, a LEF written from the layout and a
+Verilog model. doc/template.rst gives the cell template.
+
+## Commands
+
+    make          # every view of every cell, under build/
+    make check    # builds, runs the tests and `signoff run signoff/hv.toml`
+
+## Tools
+
+- Magic 8.3 with the kit's technology and device generators
+- netgen and KLayout (used by `signoff`)
+- ngspice 45
+- OpenROAD
+- Tcl 8.6 with tcllib
+- `signoff`, the project's sign-off command. Only a run whose last line reads
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
+  is listed in signoff/pending.
+
+PDK_ROOT must hold ihp-sg13g2.
