@@ -1,6 +1,3 @@
-# Draw one cell: magic -dnull -noconsole -rcfile KIT_MAGICRC layout/build.tcl
-# with HV_CELL set, and HV_HEIGHT for a template study.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout hv.tcl]
 

@@ -1,6 +1,3 @@
-# Layout procedures of the hv library, run inside Magic with the kit's
-# ihp-sg13g2.magicrc loaded (units microns).
-
 source [file join [file dirname [info script]] template.tcl]
 
 namespace eval hv {
@@ -9,6 +6,7 @@ namespace eval hv {
 }
 
 # BOXES
+# Magic runs with units microns, as the kit's magicrc sets them.
 proc hv::rect {x1 y1 x2 y2} {
     set x1 [on_grid $x1 "box x1"]
     set y1 [on_grid $y1 "box y1"]
@@ -64,11 +62,6 @@ proc hv::value {key} {
     return [dict get $cell(geometry) $key]
 }
 
-proc hv::width {} {
-    variable cell
-    return $cell(width)
-}
-
 # Rails on Metal1, centred on the bottom (VSS) and top (VDD) edges.
 proc hv::rails {} {
     variable cell
@@ -102,6 +95,9 @@ proc hv::pin {net layer x1 y1 x2 y2 class use} {
     if {$use ni {signal power ground}} {
         error "hv: pin $net: use '$use' is not signal, power or ground"
     }
+    if {$use eq "signal"} {
+        pin_access [list $x1 $y1 $x2 $y2]
+    }
     rect $x1 $y1 $x2 $y2
     label $net c $layer
     select clear
@@ -110,22 +106,17 @@ proc hv::pin {net layer x1 y1 x2 y2 class use} {
     port class $class
     port use $use
     select clear
-    lappend cell(pins) $net
 }
 
 # DEVICES
-# Place a thick-oxide transistor with the kit's generator so that its active
-# area has its lower left corner at x y. The generator's Via1 stubs are
+# Place a single-finger thick-oxide transistor with the kit's generator so
+# that its active area has its lower left corner at x y. The generator's Via1 stubs are
 # turned off, because they break M2.d in a cell this small.
 proc hv::device {model x y args} {
     variable cell
     variable template
-    set request [params "$model" {w l} {nf 1} $args]
+    set request [params "$model" {w l} {} $args]
     lassign [check_device $model [dict get $request w] [dict get $request l]] w l
-    set nf [dict get $request nf]
-    if {![string is integer -strict $nf] || $nf < 1} {
-        error "hv: $model: finger count must be a positive integer: '$nf'"
-    }
     set x [on_grid $x "$model x"]
     set y [on_grid $y "$model y"]
     switch -- $model {
@@ -143,14 +134,13 @@ proc hv::device {model x y args} {
     set index [llength $cell(devices)]
     box values [expr {$x - $margin_x}]um [expr {$y - $margin_y}]um [expr {$x - $margin_x}]um [expr {$y - $margin_y}]um
     set instance [format "%s_%d" [string map {sg13_hv_ ""} $model] $index]
-    magic::gencell sg13g2::$model $instance w $w l $l nf $nf m 1 guard 0 \
+    magic::gencell sg13g2::$model $instance w $w l $l nf 1 m 1 guard 0 \
         viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0 {*}$extra
     # gencell leaves the device as the edit cell
     load $cell(draw)
 
     # generator's finger: contact 0.07 inside the diffusion, 0.11 from the gate
-    set pitch [expr {$l + 0.38}]
-    set right [expr {$x + 0.68 + $l + ($nf - 1) * $pitch}]
+    set right [expr {$x + 0.68 + $l}]
     set active [list $x $y [format %.3f $right] [format %.3f [expr {$y + $w}]]]
     select clear
     select cell $instance
@@ -163,22 +153,18 @@ proc hv::device {model x y args} {
     }
     lassign $active ax1 ay1 ax2 ay2
 
-    set gates {}
     set columns {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set cx [expr {$ax1 + $k * $pitch}]
+    foreach cx [list $ax1 [expr {$ax2 - 0.30}]] {
         lappend columns [list [format %.3f [expr {$cx + 0.02}]] [format %.3f [expr {$ay1 + 0.07}]] \
                               [format %.3f [expr {$cx + 0.28}]] [format %.3f [expr {$ay2 - 0.07}]]]
-        if {$k < $nf} {
-            set gx [expr {$cx + 0.34}]
-            lappend gates [list [format %.3f $gx] [format %.3f [expr {$ay1 - 0.18}]] \
-                                [format %.3f [expr {$gx + $l}]] [format %.3f [expr {$ay2 + 0.18}]]]
-        }
     }
+    set gx [expr {$ax1 + 0.34}]
+    set gates [list [list [format %.3f $gx] [format %.3f [expr {$ay1 - 0.18}]] \
+                          [format %.3f [expr {$gx + $l}]] [format %.3f [expr {$ay2 + 0.18}]]]]
     foreach column $columns {
         lappend cell(metal1) $column
     }
-    set result [dict create model $model instance $instance w $w l $l nf $nf \
+    set result [dict create model $model instance $instance w $w l $l \
         active $active gates $gates columns $columns]
     lappend cell(devices) $result
     return $result
@@ -207,7 +193,7 @@ proc hv::finish {build} {
         if {$needed > $width + 1e-9} {
             error "hv: $name: metal reaches x = $right um and needs a width of $needed um, not $width um"
         }
-        if {$left < [hv::rule M1.b] / 2.0 - 1e-9} {
+        if {$left < [rule M1.b] / 2.0 - 1e-9} {
             error "hv: $name: metal reaches x = $left um, closer than half of M1.b to the left edge"
         }
     }

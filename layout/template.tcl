@@ -1,6 +1,3 @@
-# Template constants and geometry checks of the hv library, in plain Tcl so
-# that tclsh can test them without Magic.
-
 namespace eval hv {
     variable grid 0.005
 
@@ -96,6 +93,29 @@ proc hv::m2_x {k} {
         error "hv: Metal2 track index is not an integer: '$k'"
     }
     return [format %.3f [expr {$template(m2_offset) + $k * $template(m2_pitch)}]]
+}
+
+# First Metal1 and Metal2 crossing where a Via1 lands inside a pin box, with
+# V1.c all round and V1.c1 on two opposite sides; an error when there is none.
+proc hv::pin_access {box} {
+    variable template
+    variable rule
+    lassign [bbox_union [list $box]] x1 y1 x2 y2
+    set half [expr {$rule(V1.a) / 2.0}]
+    set thin [expr {$half + $rule(V1.c)}]
+    set wide [expr {$half + $rule(V1.c1)}]
+    for {set k 0} {[set x [m2_x $k]] < $x2} {incr k} {
+        set first [expr {int(ceil($y1 / $template(m1_pitch)))}]
+        for {set j $first} {[set y [expr {$j * $template(m1_pitch)}]] <= $y2} {incr j} {
+            foreach {dx dy} [list $thin $wide $wide $thin] {
+                if {$x - $dx >= $x1 - 1e-9 && $x + $dx <= $x2 + 1e-9 &&
+                    $y - $dy >= $y1 - 1e-9 && $y + $dy <= $y2 + 1e-9} {
+                    return [list $x [format %.3f $y]]
+                }
+            }
+        }
+    }
+    error "hv: pin box '$box' holds no Via1 landing on a Metal1 and Metal2 crossing"
 }
 
 # Parameters of a request given as a key-value list; every key in required must be

@@ -1,8 +1,3 @@
-# Template study: draw the probe cells and the tap at each candidate height,
-# with and without DigiBnd, and let signoff's drc, abutment and lvs judge them.
-#   tclsh tech/template_study.tcl ?VARIANT ...?
-# A variant is HEIGHT or HEIGHT:digibnd. Writes build/template/report.txt.
-
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -182,6 +177,7 @@ proc main {variants} {
     puts [join $lines \n]
 }
 
+# variants are HEIGHT or HEIGHT:digibnd
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set variants [expr {[llength $argv] ? $argv : {5.04 4.62 4.20 4.62:digibnd 4.20:digibnd}}]
     if {[catch {main $variants} message]} {

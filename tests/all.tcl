@@ -1,6 +1,3 @@
-# Runs every tests/*.test in its own tclsh and ends with "N passed, N failed".
-# A file that crashes, skips a test or prints no tcltest summary counts as a failure.
-
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
@@ -13,6 +10,7 @@ foreach file [lsort [glob -directory $here *.test]] {
         incr failed
         continue
     }
+    # a skip counts as a failure, and so does a file that errors out with no failed test
     incr passed $pass
     incr failed [expr {$fail + $skip}]
     if {$skip} {

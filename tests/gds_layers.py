@@ -1,9 +1,3 @@
-"""Layer coverage of a cell's GDS: python3 gds_layers.py CELL.gds PSD_Y
-
-Prints, in um2: the cell outline (prBoundary) not under ThickGateOx, the P half
-above PSD_Y not under pSD, active in NWell with and without pSD over it, and
-the nBuLay area. Exits 1 on a missing or unreadable file or a cell with no outline.
-"""
 import sys
 
 import klayout.db as db

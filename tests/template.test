@@ -15,6 +15,13 @@ test track-2 {just past a track fails} -body {hv::m1_track 2.105} -returnCodes e
 test track-3 {Metal2 track 2} -body {hv::m2_x 2} -result 1.200
 test track-4 {a garbled Metal2 index fails} -body {hv::m2_x 1.5} -returnCodes error -match glob -result "*not an integer*"
 
+# PIN ACCESS
+test access-1 {hv_inv_1's A pin lands a via at the first crossing} -body {hv::pin_access {0.135 1.95 0.795 2.25}} -result {0.240 2.100}
+test access-2 {a pin just short of the via's enclosure has no landing} -body {hv::pin_access {0.14 1.95 0.795 2.25}} -returnCodes error -match glob -result "*no Via1 landing*"
+test access-3 {a vertical strip takes the via turned} -body {hv::pin_access {1.095 0.47 1.305 4.57}} -result {1.200 0.840}
+test access-4 {a strip just too narrow for the via has no landing} -body {hv::pin_access {1.096 0.47 1.305 4.57}} -returnCodes error -match glob -result "*no Via1 landing*"
+test access-5 {a garbled pin box fails} -body {hv::pin_access {1.0 2.0 1.3}} -returnCodes error -match glob -result "*four numbers*"
+
 # DEVICES
 test device-1 {the kit's minimum NMOS passes} -body {hv::check_device sg13_hv_nmos 0.15 0.45} -result {0.150 0.450}
 test device-2 {an NMOS just below the minimum length fails} -body {hv::check_device sg13_hv_nmos 0.8 0.445} -returnCodes error -match glob -result "*length 0.445 um is below the kit's minimum 0.45*"
