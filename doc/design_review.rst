@@ -6,8 +6,12 @@ the adder study, with the fix we adopted and what covers it. R1 to R11 come
 from the first review of the architecture, before any design work. R12 to R14
 come from a second review, which read the architecture and the specification
 and simulated nothing; we checked each case against the architecture by
-reading it, and none of the parts it concerns is built yet. "Open" names the pending row that holds the
-work.
+reading it. R15 to R17 come from one reviewer of the changed architecture, who
+ran two short ngspice probes. R18 to R22 come from one reviewer of the Release
+2 additions, who ran ngspice probes and enumerated networks with ideal
+switches. Their figures are the reviewers' own, and we have not run those
+probes or enumerations yet. None of the parts that R12 to R22 concern is built
+yet. "Open" names the pending rows that hold the work.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +32,8 @@ work.
      - high
      - fa_mux10_raw is built from the best network and the study lists the
        vectors it misses. The study repeats the search in a script of its own.
-       The working 10-transistor form, hv_fa_mux10s_1, makes the fifth
-       multiplexer an inverter on the supply and says so. See also R12.
+       The restored form adopted then, hv_fa_mux10s_1 (fifth multiplexer an
+       inverter on the supply), was superseded by R18. See also R12.
      - Release 2, open: release2:mux_search, release2:fa_mux10_raw,
        release2:fault_mbfa (per-vector rows)
    * - R2
@@ -40,13 +44,14 @@ work.
      - One 10 ns period at every corner. Switching energy in a fixed 5 ns
        window after each edge, less the static current of the new state.
        Static power per vector reported apart. Levels read at the end of each
-       period, with the DC operating point beside them.
+       period, with the DC operating point beside them. R17 later moved the
+       subtracted current to the end of the window.
      - Release 2, open: release2:study_energy (C V^2 hand check, two-period
        check)
    * - R3
      - At ss a degraded pass level may never cross 50% of the restoring
-       inverter, so a delay measure fails, and the architecture did not say whether the
-       transition is dropped or voids the deck.
+       inverter, so a delay measure fails, and the architecture did not say
+       whether the transition is dropped or voids the deck.
      - high
      - Raw cells are timed at their restoring inverter's output. A transition
        that does not cross within its period is a functional miss, never
@@ -118,20 +123,22 @@ work.
      - tests/layout.test (``oxide-*``: ThickGateOx over every outline; ``psd-*``: pSD
        over the P half); signoff drc and abutment (pass)
    * - R12
-     - The architecture kept hv_fa_mux10_1, a library cell with the supply-free core,
-       in signoff/pending for a logic check it can never pass. No release is
-       cut while pending holds a row, so Release 2 and every later release
-       would be blocked for good, and hv_fa_mux10s_1 beside it would not clear
-       the row.
+     - The architecture kept hv_fa_mux10_1, a library cell with the
+       supply-free core, in signoff/pending for a logic check it can never
+       pass. No release is cut while pending holds a row, so Release 2 and
+       every later release would be blocked for good, and hv_fa_mux10s_1
+       beside it would not clear the row.
      - high
      - hv_fa_mux10_1 is dropped. The supply-free core exists only as the study
        cell fa_mux10_raw, whose missed vectors are a study finding. The
-       restored library cell is hv_fa_mux10s_1.
-     - Release 2, open: release2:fa_mux10_raw, release2:hv_fa_mux10s_1; the
+       restored library cell named then, hv_fa_mux10s_1, was superseded by
+       R18, and the library cell is now hv_fa_mux_1.
+     - Release 2, open: release2:fa_mux10_raw, release2:hv_fa_mux_1; the
        pending list holds no row for hv_fa_mux10_1
    * - R13
      - In a restored pass-transistor cell an input that does not switch can
-       still carry the output's charge: in hv_fa_mux10s_1 with A=0, B=1 and CI
+       still carry the output's charge: in the multiplexer cell (then
+       hv_fa_mux10s_1, now hv_fa_mux_1 after R18) with A=0, B=1 and CI
        rising, the carry multiplexer charges its node from pin B. Liberty has
        no term for B's driver, so a block with a weak driver on B is slower
        than its model. The second review estimated 50 ps for 5 kohm and 15 fF;
@@ -139,8 +146,10 @@ work.
      - medium
      - Every restored pass-transistor library cell gets an inverter on every
        input, so that its pins drive gates only; by self-duality its outputs
-       are then the true S and CO. The raw study cells stay unbuffered.
-     - Release 2, open: release2:hv_fa_mux10s_1, release2:hv_fa_xor8_1,
+       are then the true S and CO. The raw study cells stay unbuffered. A
+       testbench of hv_fa_mux_1 with that vector and B driven through 5 kohm
+       and 15 fF is run against its Liberty arc, and R20 adds hv_fa_tg_1.
+     - Release 2, open: release2:hv_fa_mux_1, release2:hv_fa_xor_1,
        release2:hv_fa_tg_1
    * - R14
      - The study's delay named no start node. Measured from the cell's pins it
@@ -150,3 +159,116 @@ work.
      - Delay runs from the common 50% point of the ideal ramps ahead of
        hv_buf_2 to the last 50% crossing of each output that must change.
      - Release 2, open: release2:study_delay
+   * - R15
+     - The characterisation budget assumed about 2,000 table points. An adder
+       has 15 to 18 non-unate arcs, one for each side state, so counted as
+       table values it needs 750 to 900 a corner. The reviewer put the
+       library at tt and ss at 27 to 48 minutes on two cores, against the 9
+       minutes budgeted, and the total then passes 60 minutes.
+     - high
+     - We count transients, not table values. One transient that switches
+       one input under one side state gives both edges of S and CO at one
+       slew and load, so an adder needs 3 inputs x 4 side states x 25 points
+       = 300 transients a corner. One ngspice process runs each table, with
+       ``alter`` between points. The reviewer measured 0.35 CPU s per adder
+       transient at a 10 ps step and 0.03 CPU s per small-cell point, about 7
+       minutes on two cores for the four adders at tt and ss.
+     - Release 1, open: release1:budget_char (doc/budget.rst counts the
+       transients from the real arc list)
+   * - R16
+     - fa_mux10_raw misses a vector in every sample by design, so no sample
+       has a delay. A zero-spread check on every topology's delay either
+       cannot run or compares identical placeholders, and it then fails every
+       clean CI run and the clean copy of the repeated-seed fault.
+     - high
+     - The check runs on the probe device's drain current in every deck, and
+       on a topology's delay only where two or more samples have one. The
+       report names each topology whose delay spread was not checked, and
+       why.
+     - Release 2, open: release2:zero_spread, release2:monte_carlo,
+       release2:fault_repeated_seed
+   * - R17
+     - The fix of R2 subtracts a current read at the end of the period, while
+       a degraded level is still creeping. In the reviewer's tt probe, a PMOS
+       passing a 0 into hv_inv_1 read 1.30 V at 2 ns, 1.18 V at 10 ns and
+       1.16 V at 20 ns, and the switching energy came to 0.41 pJ with a 10 ns
+       period and 0.46 pJ with 20 ns. They are 12% apart, so the two-period
+       check fails for pass-transistor cells.
+     - medium
+     - The subtracted current is read at the end of the 5 ns window itself.
+       Both terms then come from the same window, and the period drops out.
+       The creep left at the end of the window is reported apart.
+     - Release 2, open: release2:study_energy (two-period check within 5% on
+       a pass-transistor cell)
+   * - R18
+     - The restored multiplexer cell of R12, hv_fa_mux10s_1 (an inverter on C
+       and two-transistor multiplexers), fails the logic check. With the carry
+       multiplexer selected by X, vector 010 entered from 011 or 110 leaves CO
+       at 2.07 V (tt), 1.92 V (ss) and 2.14 V (ff), which the restoring
+       inverter reads as 1, because the 0 on X arrives through a PMOS at
+       1.15 V. Pass devices four times wider did not help. Selected by XN,
+       vector 101 reads 1.62 V at tt and is wrong at ss. These are the
+       reviewer's figures.
+     - high
+     - A restored cell's core is the nearest form of the raw core that is
+       right on all 56 transitions at tt, ss and ff, found by the study's
+       search and confirmed with real devices before the cell enters the
+       library. For the multiplexer adder this is hv_fa_mux_1: an inverter on
+       C, two-transistor multiplexers for X, XN and SUM, and a
+       transmission-gate carry multiplexer selected by X and XN (12 core
+       devices), plus the input and output inverters. Its documentation
+       states that it breaks the paper's claims of ten transistors and no
+       supply connection. This replaces the library cell of R12.
+     - Release 2, open: release2:mux_search, release2:hv_fa_mux_1 (signoff
+       logic)
+   * - R19
+     - The planned hv_fa_xor8_1 could never pass the logic check. The
+       reviewer enumerated all 625 carry modules of two NMOS pass
+       transistors, with gates and sources among A, B, CI, the first XOR node
+       and S, and with ideal switches none drives CO on all eight vectors (the
+       best leave it floating on two). With real devices the first XOR node
+       sits at 1.1 to 1.2 V for its 0 at A=B=0, so the module passes CI=1
+       only to about 0.4 V and CO can keep a 1 left from vector 011.
+     - high
+     - The library cell is hv_fa_xor_1: the two 3-transistor XOR gates with a
+       full-swing carry select (an inverter on the first XOR node driving a
+       transmission-gate carry multiplexer), as the study's search confirms,
+       with input and output inverters. fa_xor8_raw keeps the paper's
+       double-NMOS module, and the study lists its misses.
+     - Release 2, open: release2:xor_search, release2:fa_xor8_raw,
+       release2:hv_fa_xor_1 (signoff logic)
+   * - R20
+     - The restored transmission-gate cell was allowed to take the
+       complements of A and CI from its input inverters. One polarity of each
+       then comes from the pins into transmission-gate data inputs, and with
+       pins A=0 and CI=1 a rising B charges the sum node from pin CI. This is
+       the quiet-pin case of R13.
+     - medium
+     - hv_fa_tg_1 keeps the core's own inverters behind its input inverters
+       (30 devices), and the quiet-pin testbench of R13 also runs on its B to
+       S arc.
+     - Release 2, open: release2:hv_fa_tg_1
+   * - R21
+     - The paper check had no rule for a match. The quoted 71.06% recomputes
+       to 71.087% against the 10T row (71.09 rounded, 71.08 truncated), so an
+       exact match would call that claim unreproduced. Table 2 truncates its
+       power-delay products (1.77187 is printed 1.771), and a 2% tolerance
+       would accept 16.5% for the hybrid row's 16.72%. The 8T text gives three
+       levels, and a single comparison hides the other.
+     - medium
+     - Values are recomputed at full precision, and each claim is printed
+       with the nearest row and column and the difference. A percentage
+       reproduces within 0.05 percentage points or one unit of its last
+       printed digit, whichever is larger. A power-delay product reproduces
+       within one unit of its last printed digit. Both 8T comparisons are
+       printed.
+     - Release 2, open: release2:paper_check (tests just inside and just
+       outside each limit)
+   * - R22
+     - In signoff's help, an analog cell defaults to a block that ties its
+       own wells. The raw adders in signoff/adders.toml are tapless, so drc
+       would report LU.a and LU.b on them in every run.
+     - medium
+     - Each raw cell in adders.toml is a row cell (``row = true``) with
+       ``tap = "hv_tap"``.
+     - Release 2, open: release2:adders_toml (signoff drc on the raw adders)

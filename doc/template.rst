@@ -63,9 +63,9 @@ Template
      - ``tapcell -distance 15 -tapcell_master hv_tap -endcap_master hv_tap``, a tap at both ends of every row
      - LU.a and LU.b, 20 um to a tie
 
-Cell widths are 1.44 um for hv_inv_1, hv_tiehi, hv_tielo and hv_tap, 0.48 um for
-hv_fill_1 and 0.96 um for hv_fill_2. The kit's 1.2 V cells are 3.78 um high, so
-hv_inv_1 takes 1.44 x 5.04 = 7.26 um2 against 1.44 x 3.78 = 5.44 um2 for
+The library's cells are listed once, in signoff/hv.toml, and each cell's width
+is in its LEF under lef/. The kit's 1.2 V cells are 3.78 um high, so hv_inv_1
+takes 1.44 x 5.04 = 7.26 um2 against 1.44 x 3.78 = 5.44 um2 for
 sg13g2_inv_1.
 
 Layout notes
@@ -93,32 +93,40 @@ Layout notes
 Height study
 ------------
 
-``make template`` (tech/template_study.tcl) draws three probe cells and hv_tap
-at each candidate height and has ``signoff run --only drc,lvs`` judge them, then
-``--only abutment`` on the cells that passed drc. The probes are inverters with
-Wn = 0.80 um and Wp = 1.60 um: probe_inv, and probe_rows_2 and probe_rows_3,
-which put their input contacts on two and three adjacent tracks of the gap. The
-table is the run of 2026-12-22 on the sources of commit 3286b31;
-tests/template_study.test holds every CI run to it.
+``make template`` (study/template/template_study.tcl) draws three probe cells
+and hv_tap at each candidate height and has ``signoff run --only drc,lvs``
+judge them, then ``--only abutment`` on the cells that passed drc. The probes
+are inverters with Wn = 0.80 um and Wp = 1.60 um: probe_inv, and probe_rows_2
+and probe_rows_3, which put their input contacts on two and three adjacent
+tracks of the gap. A cell entry is pass, or the rules that failed. The table is
+the run of RUN_NOTE; tests/template_study.test compares
+every entry of it, rule names and abutment cell sets included, with the report
+of each CI run, and fails on a row that either side lacks.
 
-==============  ================  ================  ====================  ========  ======================
-Height          probe_inv         probe_rows_2      probe_rows_3          hv_tap    abutment
-==============  ================  ================  ====================  ========  ======================
-5.04            pass              pass              pass                  pass      pass
-4.62            pass              pass              Cnt.e, M1.b           pass      pass (without rows_3)
-4.20            NW.d1, pSD.j1     NW.d1, pSD.j1,    NW.d1, pSD.j1,        NW.f1     not run
-                                  Cnt.e, M1.b       Cnt.j, Cnt.e, M1.b
-==============  ================  ================  ====================  ========  ======================
+=============  =====  =============  ==============  ===================  ======  ======================================
+Height         Check  probe_inv      probe_rows_2    probe_rows_3         hv_tap  Abutment
+=============  =====  =============  ==============  ===================  ======  ======================================
+5.04           drc    pass           pass            pass                 pass    pass (probe_inv, probe_rows_2,
+                                                                                  probe_rows_3, hv_tap)
+5.04           lvs    pass           pass            pass                 pass
+4.62           drc    pass           pass            Cnt.e, M1.b          pass    pass (probe_inv, probe_rows_2, hv_tap)
+4.62           lvs    pass           pass            pass                 pass
+4.20           drc    NW.d1, pSD.j1  NW.d1, pSD.j1,  NW.d1, pSD.j1,       NW.f1   not run
+                                     Cnt.e, M1.b     Cnt.j, Cnt.e, M1.b
+4.20           lvs    pass           pass            port_order           pass
+=============  =====  =============  ==============  ===================  ======  ======================================
 
-Every cell that passed drc also passed lvs; at 4.20 um probe_rows_3 fails lvs
-as well, because its third input pin runs into the PMOS source strap and joins A2
-to VDD. The smallest height that holds the
-inverter, the tap, the rails, two poly-contact rows and the pin tracks is
-therefore 4.62 um. We keep 5.04 um for Release 1. At 4.62 um the gap holds two
-contact rows and Wn + Wp is at most 2.58 um a finger, and we expect the compound
-AOI of the mirror adder, with its three-high stacks and inputs that cross in the
-gap, to need the third row and the wider PMOS. That is a choice made ahead of
-the adder's layout, not a measured need.
+At 4.20 um probe_rows_3 also fails lvs, because its third input pin runs into
+the PMOS source strap and shorts A2 to VDD; signoff reports the short and the
+port order that follows from it. Every other cell that passed drc passed lvs.
+The smallest height that holds the inverter, the tap, the rails, two
+poly-contact rows and the pin tracks is therefore 4.62 um. We keep 5.04 um for
+Release 1. At 4.62 um the gap holds two contact rows and Wn + Wp is at most
+2.58 um a finger, and we expect the compound AOI of the mirror adder, with its
+three-high stacks and inputs that cross in the gap, to need the third row and
+the wider PMOS. That is a choice made ahead of the adder's layout, not a
+measured need, and it stays open in signoff/pending until hv_fa_mirror_1 is
+drawn.
 
 DigiBnd
 -------
@@ -128,12 +136,14 @@ probes with DigiBnd over the outline and the PMOS generator's well surround set
 to 0.31 um (``sub_surround``); the NWell edge then moves down and the pSD edge
 follows the 0.40 um of pSD that Magic grows around the PMOS. Same run as above.
 
-==============  ================  ================  ====================  ========  ======================
-Height          probe_inv         probe_rows_2      probe_rows_3          hv_tap    abutment
-==============  ================  ================  ====================  ========  ======================
-4.62, DigiBnd   pass              pass              Cnt.e, M1.b           pass      pass (without rows_3)
-4.20, DigiBnd   pass              Cnt.e, M1.b       Cnt.j, Cnt.e, M1.b    pass      pass (inverter, tap)
-==============  ================  ================  ====================  ========  ======================
+=============  =====  =============  ==============  ===================  ======  ======================================
+Height         Check  probe_inv      probe_rows_2    probe_rows_3         hv_tap  Abutment
+=============  =====  =============  ==============  ===================  ======  ======================================
+4.62 DigiBnd   drc    pass           pass            Cnt.e, M1.b          pass    pass (probe_inv, probe_rows_2, hv_tap)
+4.62 DigiBnd   lvs    pass           pass            pass                 pass
+4.20 DigiBnd   drc    pass           Cnt.e, M1.b     Cnt.j, Cnt.e, M1.b   pass    pass (probe_inv, hv_tap)
+4.20 DigiBnd   lvs    pass           pass            port_order           pass
+=============  =====  =============  ==============  ===================  ======  ======================================
 
 - DigiBnd shortens the N to P gap from 1.24 to 0.62 um. On the 0.42 um grid
   that saves one track (4.62 to 4.20 um, 9%) for cells with one poly-contact
@@ -144,8 +154,9 @@ Height          probe_inv         probe_rows_2      probe_rows_3          hv_tap
   to VSS; with DigiBnd its tie joins only the DigiBnd region to VSS, and the
   wiring capacitance goes to a separate substrate node that nothing ties
   (signoff names it ``untied_substrate``).
-- Cell LVS still matches with DigiBnd, because signoff gives a tapless cell's
-  bodies to its supplies. LVS of a routed block with DigiBnd was not run; there
-  is no block yet.
+- Every probe that passes drc with DigiBnd also passes lvs, because signoff
+  gives a tapless cell's bodies to its supplies. LVS of a routed block with
+  DigiBnd was not run, because there is no block yet; it stays open in
+  signoff/pending.
 - We do not use DigiBnd in Release 1. The saving is one track for one-row
   cells, and the extraction splits the substrate.

@@ -1,22 +1,18 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout hv.tcl]
 
-if {![info exists ::env(HV_CELL)]} {
+# The library is drawn at the template height into build/ only. The template
+# study writes drivers of its own, so any other HV_ variable is a leftover and
+# is refused rather than ignored.
+foreach variable [lsort [array names ::env HV_*]] {
+    if {$variable ne "HV_CELL"} {
+        puts stderr "hv: $variable is set; the library build takes only HV_CELL"
+        exit 1
+    }
+}
+if {![info exists ::env(HV_CELL)] || $::env(HV_CELL) eq ""} {
     puts stderr "hv: HV_CELL is not set"
     exit 1
 }
 set name $::env(HV_CELL)
-set build [expr {[info exists ::env(HV_BUILD)] ? $::env(HV_BUILD) : [file join $root build]}]
-set source [expr {[info exists ::env(HV_SOURCE)] ? $::env(HV_SOURCE) : [file join $root cells $name $name.tcl]}]
-
-if {[catch {
-    if {[info exists ::env(HV_HEIGHT)]} {
-        hv::set_height $::env(HV_HEIGHT) [expr {[info exists ::env(HV_DIGIBND)] ? $::env(HV_DIGIBND) : 0}]
-    }
-    source $source
-    hv::finish $build
-} message]} {
-    puts stderr "hv: $name: $message\n$::errorInfo"
-    exit 1
-}
-quit -noprompt
+hv::main $name [file join $root cells $name $name.tcl] [file join $root build]

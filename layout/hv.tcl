@@ -8,22 +8,27 @@ namespace eval hv {
 # BOXES
 # Magic runs with units microns, as the kit's magicrc sets them.
 proc hv::rect {x1 y1 x2 y2} {
-    set x1 [on_grid $x1 "box x1"]
-    set y1 [on_grid $y1 "box y1"]
-    set x2 [on_grid $x2 "box x2"]
-    set y2 [on_grid $y2 "box y2"]
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "hv: empty box '$x1 $y1 $x2 $y2'"
-    }
+    lassign [box_check $x1 $y1 $x2 $y2] x1 y1 x2 y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     return [list $x1 $y1 $x2 $y2]
 }
 
+# Magic's own name of a layer or alias; Magic only warns on an unknown one and
+# paints nothing, so it is refused here.
+proc hv::layer {name} {
+    if {[catch {tech layers $name} canonical] || $canonical eq ""} {
+        error "hv: unknown layer '$name'"
+    }
+    return $canonical
+}
+
 proc hv::draw {layer x1 y1 x2 y2} {
     variable cell
+    set canonical [layer $layer]
     set box [rect $x1 $y1 $x2 $y2]
     paint $layer
-    if {$layer in {metal1 pc hvndc hvpdc hvnsc hvpsc} && $box ni $cell(rails)} {
+    if {$canonical in {metal1 pcontact hvndcontact hvpdcontact hvnsubstratencontact hvpsubstratepcontact}
+            && $box ni $cell(rails)} {
         lappend cell(metal1) $box
     }
     return $box
@@ -40,10 +45,7 @@ proc hv::begin {name width} {
     variable template
     array unset cell
     set width [on_grid $width "cell width"]
-    set sites [expr {round($width / $template(site_width))}]
-    if {$sites < 1 || abs($sites * $template(site_width) - $width) > 1e-6} {
-        error "hv: cell width $width is not a whole number of $template(site_width) um sites"
-    }
+    sites $width
     set cell(geometry) [derived]
     set cell(name) $name
     set cell(draw) ${name}__draw
@@ -89,12 +91,8 @@ proc hv::nwell {{left 0} {right ""}} {
 # A label on metal in the top cell, made a port.
 proc hv::pin {net layer x1 y1 x2 y2 class use} {
     variable cell
-    if {$class ni {input output inout}} {
-        error "hv: pin $net: class '$class' is not input, output or inout"
-    }
-    if {$use ni {signal power ground}} {
-        error "hv: pin $net: use '$use' is not signal, power or ground"
-    }
+    pin_kind $net $class $use
+    layer $layer
     if {$use eq "signal"} {
         pin_access [list $x1 $y1 $x2 $y2]
     }
@@ -119,15 +117,11 @@ proc hv::device {model x y args} {
     lassign [check_device $model [dict get $request w] [dict get $request l]] w l
     set x [on_grid $x "$model x"]
     set y [on_grid $y "$model y"]
-    switch -- $model {
-        sg13_hv_nmos {set margin_x 0; set margin_y 0.18}
-        sg13_hv_pmos {set margin_x 0.62; set margin_y 0.62}
-    }
+    lassign [generator_margin $model $template(digibnd)] margin_x margin_y
+
     # NW.c1 as relaxed inside DigiBnd, for the template study
     set extra {}
     if {$model eq "sg13_hv_pmos" && $template(digibnd)} {
-        set margin_x 0.31
-        set margin_y 0.31
         set extra {sub_surround 0.31}
     }
 
@@ -148,9 +142,7 @@ proc hv::device {model x y args} {
     select clear
     set expected [list [format %.3f [expr {$x - $margin_x}]] [format %.3f [expr {$y - $margin_y}]] \
         [format %.3f [expr {$right + $margin_x}]] [format %.3f [expr {$y + $w + $margin_y}]]]
-    if {$placed ne $expected} {
-        error "hv: $model $instance: the generator's cell lies at '$placed', expected '$expected'"
-    }
+    placement_check "$model $instance" $placed $expected
     lassign $active ax1 ay1 ax2 ay2
 
     set columns {}
@@ -186,17 +178,7 @@ proc hv::finish {build} {
     set width $cell(width)
     set height [value height]
 
-    # signal and strap metal must keep half of M1.b from both sides
-    if {[llength $cell(metal1)]} {
-        lassign [bbox_union $cell(metal1)] left bottom right top
-        set needed [cell_width [list $right]]
-        if {$needed > $width + 1e-9} {
-            error "hv: $name: metal reaches x = $right um and needs a width of $needed um, not $width um"
-        }
-        if {$left < [rule M1.b] / 2.0 - 1e-9} {
-            error "hv: $name: metal reaches x = $left um, closer than half of M1.b to the left edge"
-        }
-    }
+    metal_extent $name $cell(metal1) $width
 
     load $cell(draw)
     if {$template(digibnd)} {
@@ -225,14 +207,20 @@ proc hv::finish {build} {
     property LEFsite hv_site
     property LEFsymmetry "X Y"
 
+    set gds [file join $build gds $name.gds]
+    set lef [file join $build lef $name.lef]
     foreach folder {gds mag lef} {
         file mkdir [file join $build $folder]
     }
+    file delete $gds $lef [file join $build mag $name.mag]
+
     set here [pwd]
     cd [file join $build mag]
-    gds write [file join $build gds $name.gds]
+    gds write $gds
+    if {![file exists $gds] || [file size $gds] == 0} {
+        error "hv: $name: Magic wrote no GDS to $gds"
+    }
     save $name
-    set lef [file join $build lef $name.lef]
     lef write $lef.magic -nomaster
     cd $here
     set handle [open $lef.magic]
@@ -311,4 +299,38 @@ proc hv::inverter {x track_y {suffix ""} {wn 0.80} {wp 1.60}} {
     draw metal1 $nx1 $ny1 $right $py2
     pin Y$suffix metal1 $nx1 $ny1 $right $py2 output signal
     return [list $n $p]
+}
+
+# BUILD
+# Draw the cell that source begins and write its views under build; height
+# and digibnd are the template study's.
+proc hv::make {name source build {height ""} {digibnd 0}} {
+    variable cell
+    if {[tech name] ne "ihp-sg13g2"} {
+        error "hv: the technology loaded is '[tech name]', not ihp-sg13g2; check PDK_ROOT and the magicrc"
+    }
+    if {![file readable $source]} {
+        error "hv: no layout source '$source'"
+    }
+    if {$height ne ""} {
+        set_height $height $digibnd
+    }
+    array unset cell
+    uplevel #0 [list source $source]
+    if {![info exists cell(name)]} {
+        error "hv: $source begins no cell"
+    }
+    if {$cell(name) ne $name} {
+        error "hv: $source begins cell '$cell(name)', not '$name'"
+    }
+    finish $build
+}
+
+# Magic's exit status is the build's.
+proc hv::main {name args} {
+    if {[catch {make $name {*}$args} message]} {
+        puts stderr "hv: $name: $message\n$::errorInfo"
+        exit 1
+    }
+    quit -noprompt
 }

@@ -74,6 +74,71 @@ proc hv::on_grid {value {what coordinate}} {
     return [format %.3f [expr {$steps * $grid}]]
 }
 
+# Box corners on the grid, in order and with an area
+proc hv::box_check {x1 y1 x2 y2} {
+    set x1 [on_grid $x1 "box x1"]
+    set y1 [on_grid $y1 "box y1"]
+    set x2 [on_grid $x2 "box x2"]
+    set y2 [on_grid $y2 "box y2"]
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "hv: empty box '$x1 $y1 $x2 $y2'"
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Whole sites in a cell width
+proc hv::sites {width} {
+    variable template
+    set width [on_grid $width "cell width"]
+    set sites [expr {round($width / $template(site_width))}]
+    if {$sites < 1 || abs($sites * $template(site_width) - $width) > 1e-6} {
+        error "hv: cell width $width is not a whole number of $template(site_width) um sites"
+    }
+    return $sites
+}
+
+proc hv::pin_kind {net class use} {
+    if {$class ni {input output inout}} {
+        error "hv: pin $net: class '$class' is not input, output or inout"
+    }
+    if {$use ni {signal power ground}} {
+        error "hv: pin $net: use '$use' is not signal, power or ground"
+    }
+}
+
+# Signal and strap metal must keep half of M1.b from both cell edges, so that
+# abutted cells stay apart.
+proc hv::metal_extent {name boxes width} {
+    if {[llength $boxes] == 0} {
+        return
+    }
+    lassign [bbox_union $boxes] left bottom right top
+    set needed [cell_width [list $right]]
+    if {$needed > $width + 1e-9} {
+        error "hv: $name: metal reaches x = $right um and needs a width of $needed um, not $width um"
+    }
+    if {$left < [rule M1.b] / 2.0 - 1e-9} {
+        error "hv: $name: metal reaches x = $left um, closer than half of M1.b to the left edge"
+    }
+}
+
+# Lower left corner of the generator's cell, from the active area's, for the
+# well and select margins that the generator draws around a device.
+proc hv::generator_margin {model digibnd} {
+    switch -- $model {
+        sg13_hv_nmos {return {0 0.18}}
+        sg13_hv_pmos {return [expr {$digibnd ? {0.31 0.31} : {0.62 0.62}}]}
+    }
+    error "hv: no generator margin for '$model'"
+}
+
+# The generator's cell must lie where the active area was asked for.
+proc hv::placement_check {instance placed expected} {
+    if {[llength $placed] != 4 || $placed ne $expected} {
+        error "hv: $instance: the generator's cell lies at '$placed', expected '$expected'"
+    }
+}
+
 # A Metal1 track index for a y, or an error when y is not on a track.
 proc hv::m1_track {y} {
     variable template

@@ -54,6 +54,29 @@ test rows-2 {two rows in the 4.62 um gap} -body {hv::contact_tracks 1.20 2.62} -
 test rows-3 {an NMOS just past the clearance loses the lowest row} -body {hv::contact_tracks 1.465 3.04} -result {2.100 2.520}
 test rows-4 {a PMOS just past the clearance loses the highest row} -body {hv::contact_tracks 1.20 2.735} -result {1.680 2.100}
 
+# BOXES AND SITES
+test box-1 {a box one grid step wide passes} -body {hv::box_check 0.6 1.95 0.605 2.25} -result {0.600 1.950 0.605 2.250}
+test box-2 {a box of no width fails} -body {hv::box_check 0.6 1.95 0.6 2.25} -returnCodes error -match glob -result "*empty box*"
+test box-3 {a box with its corners swapped fails} -body {hv::box_check 0.6 2.25 0.9 1.95} -returnCodes error -match glob -result "*empty box*"
+test sites-1 {three sites} -body {hv::sites 1.44} -result 3
+test sites-2 {just past a whole site fails} -body {hv::sites 1.445} -returnCodes error -match glob -result "*not a whole number of 0.48 um sites*"
+test sites-3 {no width fails} -body {hv::sites 0} -returnCodes error -match glob -result "*not a whole number*"
+test pin-1 {an unknown pin class fails} -body {hv::pin_kind A in signal} -returnCodes error -match glob -result "*class 'in' is not*"
+test pin-2 {an unknown pin use fails} -body {hv::pin_kind VDD inout supply} -returnCodes error -match glob -result "*use 'supply' is not*"
+test extent-1 {metal at half of M1.b from the left edge passes} -body {hv::metal_extent c {{0.09 1 0.5 2}} 1.44} -result {}
+test extent-2 {metal just past it fails} -body {hv::metal_extent c {{0.085 1 0.5 2}} 1.44} -returnCodes error -match glob -result "*closer than half of M1.b*"
+test extent-3 {the leftmost box decides, in either order} -body {
+    list [catch {hv::metal_extent c {{0.5 1 0.9 2} {0.085 1 0.5 2}} 1.44}] [catch {hv::metal_extent c {{0.085 1 0.5 2} {0.5 1 0.9 2}} 1.44}]
+} -result {1 1}
+test margin-1 {PMOS margins with and without DigiBnd} -body {
+    list [hv::generator_margin sg13_hv_pmos 0] [hv::generator_margin sg13_hv_pmos 1] [hv::generator_margin sg13_hv_nmos 0]
+} -result {{0.62 0.62} {0.31 0.31} {0 0.18}}
+test margin-2 {an unknown device has no margin} -body {hv::generator_margin sg13_lv_pmos 0} -returnCodes error -match glob -result "*no generator margin*"
+test place-1 {a generator cell one step off fails} -body {
+    hv::placement_check pmos_0 {0.000 2.420 2.000 5.040} {0.005 2.420 2.000 5.040}
+} -returnCodes error -match glob -result "*lies at*"
+test place-2 {an empty placement fails} -body {hv::placement_check pmos_0 {} {0 0 1 1}} -returnCodes error -match glob -result "*lies at*"
+
 # TEMPLATE
 test template-1 {5.04 um template} -body {
     set d [hv::set_height 5.04]

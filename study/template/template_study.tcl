@@ -1,8 +1,7 @@
 package require json
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
-
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set here [file join $root study template]
 set cells {probe_inv probe_rows_2 probe_rows_3 hv_tap}
 set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
@@ -19,34 +18,47 @@ proc variant_name {variant} {
 }
 
 # DRAW
-proc draw_cell {cell folder height digibnd} {
-    global root magicrc
-    set source [file join $root tech study $cell.tcl]
-    if {![file exists $source]} {
-        set source [file join $root cells $cell $cell.tcl]
+# Each cell gets a driver script of its own, so that the height never travels
+# through the environment into the library build.
+proc draw_cell {cell folder height digibnd {source ""}} {
+    global root here magicrc
+    if {$source eq ""} {
+        set source [file join $here $cell.tcl]
+        if {![file exists $source]} {
+            set source [file join $root cells $cell $cell.tcl]
+        }
     }
     set log [file join $folder log $cell.log]
-    file mkdir [file dirname $log]
-    set env_list [list HV_CELL=$cell HV_SOURCE=$source HV_BUILD=$folder HV_HEIGHT=$height HV_DIGIBND=$digibnd]
-    if {[catch {exec env {*}$env_list magic -dnull -noconsole -rcfile $magicrc \
-            [file join $root layout build.tcl] >& $log} message]} {
+    set driver [file join $folder draw $cell.tcl]
+    file mkdir [file dirname $log] [file dirname $driver]
+    set handle [open $driver w]
+    puts $handle [list source [file join $root layout hv.tcl]]
+    puts $handle [list hv::main $cell $source $folder $height $digibnd]
+    close $handle
+
+    set gds [file join $folder gds $cell.gds]
+    file delete $gds
+    if {[catch {exec magic -dnull -noconsole -rcfile $magicrc $driver >& $log}]} {
         fail "$cell at $height um did not draw; see $log"
     }
-    if {![file exists [file join $folder gds $cell.gds]]} {
+    if {![file exists $gds] || [file size $gds] == 0} {
         fail "$cell at $height um wrote no GDS; see $log"
     }
 }
 
 # JUDGE
+# signoff ends in PARTIAL (exit 0) when the checks asked for pass and in FAIL
+# (exit 1) when one fails; anything else is a broken run.
 proc judge {name folder height cells checks} {
-    global root
+    global root here
     set handle [open [file join $folder hv_site.lef] w]
     puts $handle "VERSION 5.7 ;\nSITE hv_site\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY $height ;\nEND hv_site\nEND LIBRARY"
     close $handle
 
+    file mkdir [file join $root build template]
     set config [file join build template $name.toml]
-    set handle [open $config w]
-    puts $handle "# Written by tech/template_study.tcl"
+    set handle [open [file join $root $config] w]
+    puts $handle "# Written by study/template/template_study.tcl"
     puts $handle "kind = \"cells\""
     puts $handle "kit = \"ihp-sg13g2\""
     puts $handle "\[library\]"
@@ -55,27 +67,67 @@ proc judge {name folder height cells checks} {
     puts $handle "lef = \[\"build/template/$name/lef/{cell}.lef\", \"build/template/$name/hv_site.lef\"\]"
     puts $handle "tap = \"hv_tap\""
     foreach cell $cells {
-        set schematic [expr {[file exists tech/study/$cell.spice] ? "tech/study/$cell.spice" : "cells/$cell/$cell.spice"}]
+        set schematic [file join $here $cell.spice]
+        if {![file exists $schematic]} {
+            set schematic [file join $root cells $cell $cell.spice]
+        }
         puts $handle "\[\[cell\]\]"
         puts $handle "name = \"$cell\""
-        puts $handle "schematic = \"$schematic\""
+        puts $handle "schematic = \"[string range $schematic [string length $root/] end]\""
     }
     close $handle
 
+    set reports [file join $root build signoff $name]
+    file delete -force $reports
     set log [file join $folder log signoff_[join $checks _].log]
-    catch {exec signoff run $config --only [join $checks ,] >& $log}
-    set report [file join build signoff $name report.json]
+    file mkdir [file dirname $log]
+    set status 0
+    if {[catch {exec signoff run $config --only [join $checks ,] >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            fail "signoff did not run for $name: $message"
+        }
+        set status [lindex $code 2]
+    }
+    set last [last_line $log]
+    set verdict [lindex $last 1]
+    if {[lindex $last 0] ne "SIGNOFF" || !($status == 0 && $verdict eq "PARTIAL" || $status == 1 && $verdict eq "FAIL")} {
+        fail "signoff ended with status $status and the last line '$last' for $name; see $log"
+    }
+
+    set report [file join $reports report.json]
     if {![file exists $report]} {
         fail "signoff wrote no report for $name; see $log"
     }
     set handle [open $report]
-    set data [json::json2dict [read $handle]]
+    set text [read $handle]
     close $handle
+    if {[catch {json::json2dict $text} data]} {
+        fail "the report of $name is not JSON: $data"
+    }
+    if {![dict exists $data verdict] || [dict get $data verdict] ne $verdict} {
+        fail "the report of $name does not give the verdict $verdict of its last line"
+    }
     return $data
+}
+
+proc last_line {path} {
+    if {[catch {open $path} handle]} {
+        return ""
+    }
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return [lindex $lines end]
 }
 
 # Verdict of each cell and check: pass, or fail with the rules that fired.
 proc verdicts {data cells checks} {
+    if {![dict exists $data verdict]} {
+        fail "the report has no verdict"
+    }
+    if {[dict get $data verdict] eq "ERROR"} {
+        fail "signoff's verdict is ERROR"
+    }
     if {![dict exists $data checks]} {
         fail "the report has no checks"
     }
@@ -88,18 +140,32 @@ proc verdicts {data cells checks} {
             dict set result $cell $check ""
         }
     }
-    dict for {check entry} [dict get $data checks] {
-        if {$check ni $checks} {
-            continue
+    foreach check $checks {
+        if {![dict exists $data checks $check]} {
+            fail "the report has no check $check"
         }
-        if {![dict exists $entry items]} {
+        set entry [dict get $data checks $check]
+        set own [expr {[dict exists $entry status] ? [dict get $entry status] : ""}]
+        if {$own ni {pass fail}} {
+            fail "check $check has the status '$own'"
+        }
+        if {![dict exists $entry items] || [llength [dict get $entry items]] == 0} {
             fail "check $check has no items"
         }
+        set failed 0
         foreach item [dict get $entry items] {
+            foreach key {name status} {
+                if {![dict exists $item $key]} {
+                    fail "an item of $check has no $key"
+                }
+            }
             set itemname [dict get $item name]
             set status [dict get $item status]
             set cell [lindex [split $itemname /] 0]
             set rule [lindex [split $itemname /] 1]
+            if {$status eq "fail"} {
+                set failed 1
+            }
             if {$check eq "abutment"} {
                 dict set result all abutment [merge [dict get $result all abutment] $status $rule]
                 continue
@@ -108,6 +174,12 @@ proc verdicts {data cells checks} {
                 continue
             }
             dict set result $cell $check [merge [dict get $result $cell $check] $status $rule]
+        }
+        if {$own eq "fail" && !$failed} {
+            fail "check $check fails, but none of its items does"
+        }
+        if {$own eq "pass" && $failed} {
+            fail "check $check passes, but an item of it fails"
         }
     }
     dict for {cell byCheck} $result {
@@ -140,7 +212,9 @@ proc merge {verdict status rule} {
 # RUN
 proc main {variants} {
     global root cells
-    file mkdir build/template
+    set output [file join $root build template report.txt]
+    file mkdir [file dirname $output]
+    file delete $output
     set lines {}
     foreach variant $variants {
         set name [variant_name $variant]
@@ -171,7 +245,7 @@ proc main {variants} {
         lappend lines [format "%-22s %-13s %-9s %s" $name - abutment "[dict get $result all abutment] ([join $clean ,])"]
     }
 
-    set handle [open build/template/report.txt w]
+    set handle [open $output w]
     puts $handle [join $lines \n]
     close $handle
     puts [join $lines \n]
@@ -179,6 +253,7 @@ proc main {variants} {
 
 # variants are HEIGHT or HEIGHT:digibnd
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    cd $root
     set variants [expr {[llength $argv] ? $argv : {5.04 4.62 4.20 4.62:digibnd 4.20:digibnd}}]
     if {[catch {main $variants} message]} {
         puts stderr $message

@@ -1,0 +1,2 @@
+source [file join [file dirname [info script]] rows.tcl]
+probe_rows 2

@@ -1,0 +1,1 @@
+set width 1.44

@@ -1,0 +1,2 @@
+hv::begin part_site 1.445
+hv::rails

@@ -1,0 +1,4 @@
+hv::begin pin_class 1.44
+hv::rails
+hv::draw metal1 0.135 1.95 0.795 2.25
+hv::pin A metal1 0.135 1.95 0.795 2.25 in signal

@@ -1,0 +1,3 @@
+hv::begin hv_tielo 1.44
+hv::rails
+hv::nwell

@@ -22,8 +22,11 @@ Verilog model. doc/template.rst gives the cell template.
 - ngspice 45
 - OpenROAD
 - Tcl 8.6 with tcllib
+- Python with KLayout's `klayout` module, named by PYTHON_EXE (default
+  `python3`), for the check of each written GDS against its LEF
 - `signoff`, the project's sign-off command. Only a run whose last line reads
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
   is listed in signoff/pending.
 
-PDK_ROOT must hold ihp-sg13g2.
+PDK_ROOT must hold ihp-sg13g2. The cell list is kept once, in the `[library]`
+table of signoff/hv.toml; the Makefile and the tests read it from there.
