@@ -78,6 +78,12 @@ Layout notes
 - Mask hints are lost when a .mag is saved and loaded again (finding R11), so
   layout/build.tcl writes the GDS, the .mag and the LEF in the session that
   draws the cell, and signoff reads the GDS.
+- Each build removes the cell's old GDS, LEF and .mag before Magic starts,
+  and then checks that the new GDS holds one top cell of the cell's name with
+  the prBoundary that its LEF gives (layout/check_gds.py). layout/build.tcl
+  refuses a technology other than ihp-sg13g2, a source that begins another
+  cell, an unknown layer and any HV_ variable but HV_CELL, so that the
+  template study's settings cannot reach the library.
 - The pSD hint of hv_tap is four rectangles around its NWell tie. Magic adds
   hints after it cuts pSD away from N-type ties, so a hint over the tie would
   turn it P+ (finding R7). tests/layout.test checks each GDS for this, for
@@ -99,9 +105,10 @@ judge them, then ``--only abutment`` on the cells that passed drc. The probes
 are inverters with Wn = 0.80 um and Wp = 1.60 um: probe_inv, and probe_rows_2
 and probe_rows_3, which put their input contacts on two and three adjacent
 tracks of the gap. A cell entry is pass, or the rules that failed. The table is
-the run of RUN_NOTE; tests/template_study.test compares
-every entry of it, rule names and abutment cell sets included, with the report
-of each CI run, and fails on a row that either side lacks.
+the ``make template`` step of a clean-clone ``.ci/run`` of commit 7371512 on
+2026-12-22. tests/template_study.test compares every entry of it, rule names
+and abutment cell sets included, with the report of each CI run, and fails on a
+row that either side lacks.
 
 =============  =====  =============  ==============  ===================  ======  ======================================
 Height         Check  probe_inv      probe_rows_2    probe_rows_3         hv_tap  Abutment

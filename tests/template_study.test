@@ -298,6 +298,32 @@ test entries-2 {a document with no study table fails} -body {
 
 # THE STUDY'S RESULT, as doc/template.rst states it
 set documented [doc_entries [read_file [file join $root doc template.rst]]]
+
+# keys of reported that documented lacks
+proc extra_keys {documented reported} {
+    set keys {}
+    foreach key [dict keys $reported] {
+        if {![dict exists $documented $key]} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
+proc differences {documented reported} {
+    set keys [lmap key [extra_keys $documented $reported] {join $key}]
+    dict for {key verdict} $documented {
+        if {![dict exists $reported $key] || [dict get $reported $key] ne $verdict} {
+            lappend keys [join $key]
+        }
+    }
+    return [lsort -unique $keys]
+}
+test edited-1 {a report with another rule, a pass, another abutment set and no 4.62 DigiBnd rows differs at each} -body {
+    set edited [report_entries [read_file [file join $root tests cases template_report_edited.txt]]]
+    set keys [differences $documented $edited]
+    list [llength $keys] [lsearch -all -inline -not $keys template_462_digibnd*]
+} -result {12 {{template_420 probe_rows_2 drc} {template_462 probe_rows_3 drc} {template_504 - abutment}}}
 set reported [report_entries [read_file [file join $root build template report.txt]]]
 dict for {key verdict} $documented {
     test "study-[join $key -]" "[join $key] is as documented" -body {
@@ -305,13 +331,7 @@ dict for {key verdict} $documented {
     } -result $verdict
 }
 test study-extra {the report holds no line that the tables lack} -body {
-    set extra {}
-    foreach key [dict keys $reported] {
-        if {![dict exists $documented $key]} {
-            lappend extra $key
-        }
-    }
-    set extra
+    extra_keys $documented $reported
 } -result {}
 
 cleanupTests
