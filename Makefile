@@ -23,8 +23,8 @@ $(CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(MAGIC
 	@rm -f $@ build/lef/$*.lef build/mag/$*.mag
 	HV_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
 	    > build/log/$*.magic.log 2>&1 || { grep -A8 '^hv:' build/log/$*.magic.log; rm -f build/lef/$*.lef; exit 1; }
-	@test -s $@ || { echo "hv: $*: Magic wrote no $@"; rm -f build/lef/$*.lef; exit 1; }
-	@$(PYTHON_EXE) layout/check_gds.py $@ build/lef/$*.lef tech/hv_site.lef $* || { rm -f build/lef/$*.lef; exit 1; }
+	@{ test -s $@ || { echo "hv: $*: Magic wrote no $@"; false; }; } && \
+	    $(PYTHON_EXE) layout/check_gds.py $@ build/lef/$*.lef tech/hv_site.lef $* || { rm -f build/lef/$*.lef; exit 1; }
 
 $(MAGICRC):
 	@echo "hv: no ihp-sg13g2 technology at $@; PDK_ROOT must hold ihp-sg13g2"; exit 1

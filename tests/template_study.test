@@ -55,6 +55,16 @@ test verdict-13 {a check asked for and missing stops the study} -body {
 test variant-1 {a garbled variant stops the study} -body {
     variant_name 4.62:dgibnd
 } -returnCodes error -match glob -result "*HEIGHT or HEIGHT:digibnd*"
+test site-1 {the site at the study's height} -body {
+    regexp -inline {SIZE [^;]*;} [site_lef 4.20]
+} -result {{SIZE 0.48 BY 4.20 ;}}
+test site-2 {a site file with no SIZE line stops the study} -body {
+    set saved $site
+    set site [makeFile "SITE hv_site\n  CLASS CORE ;\nEND hv_site\n" garbled_site.lef]
+    set code [catch {site_lef 4.20} message]
+    set site $saved
+    list $code $message
+} -result {1 {template study: tech/hv_site.lef has no SIZE line}}
 test variant-2 {variant folder name} -body {variant_name 4.20:digibnd} -result template_420_digibnd
 
 # STAND-INS

@@ -2,6 +2,7 @@ package require json
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set here [file join $root study template]
+set site [file join $root tech hv_site.lef]
 set cells {probe_inv probe_rows_2 probe_rows_3 hv_tap}
 set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
@@ -17,16 +18,35 @@ proc variant_name {variant} {
     return "template_[string map {. ""} $height][expr {$option eq "" ? "" : "_digibnd"}]"
 }
 
+# A probe's file in study/template, or a library cell's
+proc cell_file {cell extension} {
+    global root here
+    set path [file join $here $cell.$extension]
+    if {![file exists $path]} {
+        set path [file join $root cells $cell $cell.$extension]
+    }
+    return $path
+}
+
+# The library's site at the study's height
+proc site_lef {height} {
+    global site
+    set handle [open $site]
+    set text [read $handle]
+    close $handle
+    if {![regsub {SIZE 0\.48 BY [0-9.]+ ;} $text "SIZE 0.48 BY $height ;" text]} {
+        fail "tech/hv_site.lef has no SIZE line"
+    }
+    return $text
+}
+
 # DRAW
 # Each cell gets a driver script of its own, so that the height never travels
 # through the environment into the library build.
 proc draw_cell {cell folder height digibnd {source ""}} {
-    global root here magicrc
+    global root magicrc
     if {$source eq ""} {
-        set source [file join $here $cell.tcl]
-        if {![file exists $source]} {
-            set source [file join $root cells $cell $cell.tcl]
-        }
+        set source [cell_file $cell tcl]
     }
     set log [file join $folder log $cell.log]
     set driver [file join $folder draw $cell.tcl]
@@ -50,9 +70,9 @@ proc draw_cell {cell folder height digibnd {source ""}} {
 # signoff ends in PARTIAL (exit 0) when the checks asked for pass and in FAIL
 # (exit 1) when one fails; anything else is a broken run.
 proc judge {name folder height cells checks} {
-    global root here
+    global root
     set handle [open [file join $folder hv_site.lef] w]
-    puts $handle "VERSION 5.7 ;\nSITE hv_site\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY $height ;\nEND hv_site\nEND LIBRARY"
+    puts -nonewline $handle [site_lef $height]
     close $handle
 
     file mkdir [file join $root build template]
@@ -67,10 +87,7 @@ proc judge {name folder height cells checks} {
     puts $handle "lef = \[\"build/template/$name/lef/{cell}.lef\", \"build/template/$name/hv_site.lef\"\]"
     puts $handle "tap = \"hv_tap\""
     foreach cell $cells {
-        set schematic [file join $here $cell.spice]
-        if {![file exists $schematic]} {
-            set schematic [file join $root cells $cell $cell.spice]
-        }
+        set schematic [cell_file $cell spice]
         puts $handle "\[\[cell\]\]"
         puts $handle "name = \"$cell\""
         puts $handle "schematic = \"[string range $schematic [string length $root/] end]\""
