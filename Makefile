@@ -9,7 +9,13 @@ ifeq ($(strip $(CELLS)),)
 $(error no cell list read from signoff/hv.toml)
 endif
 
-.PHONY: all lef template check signoff test
+CORNERS := tt ss
+LIBS := build/lib/hv_tt_3p30V_25C.lib build/lib/hv_ss_3p00V_125C.lib
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR := $(wildcard char/*.tcl) layout/cells.tcl
+
+.PHONY: all lef template check signoff test extract lib verilog views committed-views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -29,20 +35,55 @@ $(CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(MAGIC
 $(MAGICRC):
 	@echo "hv: no ihp-sg13g2 technology at $@; PDK_ROOT must hold ihp-sg13g2"; exit 1
 
+# CHARACTERISATION
+# The characteriser reads only signoff's own extraction, which the arcs check
+# simulates again.
+$(EXTRACTED) &: $(CELLS:%=build/gds/%.gds) signoff/hv.toml
+	@mkdir -p build/extracted
+	@rm -f $(EXTRACTED)
+	signoff extract signoff/hv.toml --out build/extracted/log > build/extracted/log.txt 2>&1 || { tail -20 build/extracted/log.txt; exit 1; }
+	@for cell in $(CELLS); do \
+	    grep -q "^\.subckt $$cell " build/extracted/$$cell.spice 2>/dev/null || { echo "hv: signoff extract wrote no subcircuit $$cell"; exit 1; }; \
+	done
+
+build/lib/hv_tt_3p30V_25C.lib: CORNER := tt
+build/lib/hv_ss_3p00V_125C.lib: CORNER := ss
+$(LIBS): $(EXTRACTED) $(CHAR)
+	tclsh char/char.tcl $(CORNER)
+	@grep -q "^library ($(basename $(notdir $@))) {" $@ || { echo "hv: $@ holds no library $(basename $(notdir $@))"; rm -f $@; exit 1; }
+
+$(VERILOG) &: build/lib/hv_tt_3p30V_25C.lib $(CHAR) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	@rm -f $(VERILOG)
+	tclsh char/verilog.tcl build/lib/hv_tt_3p30V_25C.lib build/verilog
+	@for cell in $(CELLS); do \
+	    grep -q "^module $$cell\b" build/verilog/$$cell.v 2>/dev/null || { echo "hv: no module $$cell in build/verilog/$$cell.v"; exit 1; }; \
+	done
+
+extract: $(EXTRACTED)
+lib: $(LIBS)
+verilog: $(VERILOG)
+views: all lib verilog
+
 # refresh the committed LEF after a layout change
 lef: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
+# refresh the committed Liberty and Verilog after a characterisation
+committed-views: lib verilog
+	@mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
 template: all
 	tclsh study/template/template_study.tcl
 
-signoff: all
+signoff: views
 	signoff run signoff/hv.toml
 
-test: all template
+test: views template
 	tclsh tests/all.tcl
 
-check: all template
+check: views template
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/hv.toml || status=1; \

@@ -94,6 +94,12 @@ Layout notes
   flipped row's across the VDD rail next to the tap (``signoff run --only
   drc,abutment``, 2026-12-22, sources of commit 3286b31 with the hint removed).
   The pSD around the hole keeps the band continuous at the tap's edges.
+- hv_buf_2 draws its three pairs on shared diffusion (``hv::chain``). The
+  first stage is mirrored, so its rail column is also that of the second
+  stage's first finger, and the two fingers of the second stage share the
+  output column. Each NMOS pitch is 0.05 um longer than the PMOS pitch, so the
+  gates step apart by 0.05 um a pair and the poly join narrows to 0.30 um at
+  the third pair.
 - No cell has DigiBnd.
 
 Height study

@@ -232,15 +232,39 @@ proc hv::finish {build} {
     close $handle
 }
 
+# Gates of an NMOS and a PMOS joined by a poly line across the N to P gap,
+# where the two overlap in x.
+proc hv::join_gates {n p} {
+    lassign [lindex [dict get $n gates] 0] nx1 ny1 nx2 ny2
+    lassign [lindex [dict get $p gates] 0] px1 py1 px2 py2
+    return [draw poly [expr {max($nx1, $px1)}] $ny2 [expr {min($nx2, $px2)}] $py1]
+}
+
 # NMOS and PMOS with their active areas left-aligned at x and their gates
 # joined by a poly line across the N to P gap.
 proc hv::pair {x wn wp {ln 0.45} {lp 0.40}} {
     set n [device sg13_hv_nmos $x [value nact_bottom] w $wn l $ln]
     set p [device sg13_hv_pmos $x [expr {[value pact_top] - $wp}] w $wp l $lp]
-    lassign [lindex [dict get $n gates] 0] nx1 ny1 nx2 ny2
-    lassign [lindex [dict get $p gates] 0] px1 py1 px2 py2
-    draw poly [expr {max($nx1, $px1)}] $ny2 [expr {min($nx2, $px2)}] $py1
+    join_gates $n $p
     return [list $n $p]
+}
+
+# Pairs in a row on shared diffusion, each device starting on the right
+# contact column of the one before it. The NMOS pitch is ln - lp longer than
+# the PMOS pitch, so each gate join is that much narrower than the one before.
+proc hv::chain {x count wn wp {ln 0.45} {lp 0.40}} {
+    set pairs {}
+    set nx $x
+    set px $x
+    for {set i 0} {$i < $count} {incr i} {
+        set n [device sg13_hv_nmos $nx [value nact_bottom] w $wn l $ln]
+        set p [device sg13_hv_pmos $px [expr {[value pact_top] - $wp}] w $wp l $lp]
+        join_gates $n $p
+        lappend pairs [list $n $p]
+        set nx [format %.3f [expr {[lindex [dict get $n active] 2] - 0.30}]]
+        set px [format %.3f [expr {[lindex [dict get $p active] 2] - 0.30}]]
+    }
+    return $pairs
 }
 
 # Strap a contact column of a device to its rail.

@@ -1,0 +1,325 @@
+set here [file dirname [file normalize [info script]]]
+foreach file {measure library deck pool liberty} {
+    source [file join $here $file.tcl]
+}
+source [file join $here .. layout cells.tcl]
+
+# AREA
+proc char::lef_area {path cell} {
+    if {![file readable $path]} {
+        error "char: no LEF $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]
+            || ![is_number $width] || ![is_number $height]} {
+        error "char: $path gives no SIZE for $cell"
+    }
+    return [format %.4f [expr {$width * $height}]]
+}
+
+# PLAN
+# One task a table (arc and side state) and one for the leakage states of a
+# cell; each runs in its own folder.
+proc char::plan {corner cells options} {
+    variable slews
+    set tasks {}
+    foreach cell $cells {
+        set info [cell_info $cell]
+        if {[dict exists $info physical]} {
+            continue
+        }
+        set netlist [file normalize [file join [dict get $options extracted] $cell.spice]]
+        set ports [subckt_ports $netlist $cell]
+        set outputs [dict keys [dict get $info function]]
+        foreach output $outputs {
+            if {$output ni $ports} {
+                error "char: $cell has no port $output in $netlist"
+            }
+        }
+        set inputs [lsearch -all -inline -not -regexp $ports "^([join [concat VDD VSS $outputs] |])\$"]
+
+        set base [file join [dict get $options out] $cell]
+        set index 0
+        foreach output $outputs {
+            set function [dict get $info function $output]
+            foreach arc [arcs $function $inputs] {
+                set side_index 0
+                foreach side [dict get $arc sides] {
+                    set points [points $slews [cell_loads $cell] $corner [dict get $info drive]]
+                    set dir [file join $base "arc$index.$side_index"]
+                    set deck [arc_deck $cell $corner $ports [dict get $arc input] $output $side $points $netlist]
+                    lappend tasks [dict create kind arc cell $cell dir $dir deck $deck output $output \
+                        arc $arc arc_index $index side $side points $points]
+                    incr side_index
+                }
+                incr index
+            }
+        }
+        set dir [file join $base leakage]
+        lappend tasks [dict create kind leakage cell $cell dir $dir output "" \
+            deck [leakage_deck $cell $corner $ports $inputs $outputs $netlist] \
+            inputs $inputs outputs $outputs info $info]
+    }
+    return $tasks
+}
+
+# ARC TABLES
+proc char::read_arc {task corner} {
+    variable library
+    set vdd [dict get [corner_info $corner] vdd]
+    set dir [dict get $task dir]
+    set points [dict get $task points]
+    set markers [lmap k [lsearch -all $points *] {format "char: point %d done" $k}]
+    run_log $dir $markers
+
+    set input [dict get $task arc input]
+    set output [dict get $task output]
+    set in [string tolower "v([node $input])"]
+    set out [string tolower "v([node $output])"]
+    set sense [dict get $task arc sense]
+    set first_out [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+    set second_out [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
+    set what "[dict get $task cell] $input to $output"
+    lassign [split $library(pin_cap)] cap_slew cap_load
+    set cap_point [expr {$cap_slew * [llength [lsort -unique [lmap p $points {dict get $p load}]]] + $cap_load}]
+
+    set rows [dict create]
+    set k 0
+    foreach point $points {
+        set wave [read_waveforms [file join $dir "point_$k.dat"] [list $in $out i(vdd) i(vin)]]
+        set half [expr {[dict get $point half] * 1e-9}]
+        set t1 [expr {[t1] * 1e-9}]
+        set times [dict get $wave time]
+        set end [lindex $times end]
+        if {abs($end - [stop [dict get $point half]] * 1e-9) > 1e-12} {
+            error "char: $what point $k: the waveform ends at $end s, short of its stop time"
+        }
+        set windows [list $t1 [expr {$t1 + $half}] [expr {$t1 + $half}] $end]
+        set load [expr {[dict get $point load] * 1e-12}]
+
+        foreach {from to} $windows in_direction {rise fall} out_direction [list $first_out $second_out] {
+            if {[catch {edge $wave $in $out $in_direction $out_direction $vdd $from $to} edge]} {
+                error "char: $what point $k: [regsub {^char: } $edge {}]"
+            }
+            set target [expr {$out_direction eq "rise" ? $vdd : 0.0}]
+            settled $wave $out $target $vdd $to "$what point $k"
+
+            set supply [expr {-$vdd * [integral $times [dict get $wave i(vdd)] $from $to]}]
+            set static [expr {-$vdd * [tail_current $times [dict get $wave i(vdd)] $from $to] * ($to - $from)}]
+            set energy [expr {$supply - $static}]
+            if {$out_direction eq "rise"} {
+                set energy [expr {$energy - $load * $vdd * $vdd}]
+            }
+            dict lappend rows cell_$out_direction [expr {[dict get $edge delay] * 1e9}]
+            dict lappend rows ${out_direction}_transition [expr {[dict get $edge slew] * 1e9}]
+            dict lappend rows ${out_direction}_power [expr {$energy * 1e12}]
+            if {$k == $cap_point} {
+                set charge [integral $times [dict get $wave i(vin)] $from $to]
+                set key [expr {$in_direction eq "rise" ? "rise_capacitance" : "fall_capacitance"}]
+                dict set rows $key [expr {abs($charge) / $vdd * 1e12}]
+            }
+        }
+        incr k
+    }
+
+    set width [llength [lsort -unique [lmap p $points {dict get $p load}]]]
+    set tables [dict create]
+    foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        set values [dict get $rows $key]
+        set table {}
+        for {set i 0} {$i < [llength $values]} {incr i $width} {
+            lappend table [lrange $values $i [expr {$i + $width - 1}]]
+        }
+        dict set tables $key $table
+    }
+    foreach key {rise_capacitance fall_capacitance} {
+        if {![dict exists $rows $key]} {
+            error "char: $what: no point for the pin capacitance"
+        }
+        dict set tables $key [dict get $rows $key]
+    }
+    return $tables
+}
+
+# LEAKAGE
+proc char::read_leakage {task corner} {
+    set vdd [dict get [corner_info $corner] vdd]
+    set inputs [dict get $task inputs]
+    set outputs [dict get $task outputs]
+    set function [dict get $task info function]
+    set states [states $inputs]
+    set markers [lmap k [lsearch -all $states *] {format "char: state %d " $k}]
+    set text [run_log [dict get $task dir] $markers]
+
+    set result {}
+    set index 0
+    foreach state $states {
+        set pattern "char: state $index current (\\S+)"
+        foreach output $outputs {
+            append pattern " $output (\\S+)"
+        }
+        set match [regexp -line -inline "^$pattern\\s*\$" $text]
+        if {[llength $match] == 0} {
+            error "char: [dict get $task cell]: garbled leakage line for state $index"
+        }
+        set current [lindex $match 1]
+        set values [lrange $match 2 end]
+        foreach value [concat $current $values] {
+            if {![is_number $value]} {
+                error "char: [dict get $task cell]: leakage state $index: '$value' is not a number"
+            }
+        }
+        foreach output $outputs value $values {
+            set expected [expr {[evaluate [dict get $function $output] $state] ? $vdd : 0.0}]
+            if {abs($value - $expected) > 0.1 * $vdd} {
+                error "char: [dict get $task cell] with [when $state]: $output reads $value V, expected $expected V"
+            }
+        }
+        lappend result [dict create when [when $state] value [expr {-$current * $vdd * 1e12}]]
+        incr index
+    }
+    return $result
+}
+
+# CHARACTERISE
+proc char::characterise {corner cells options} {
+    corner_info $corner
+    kit_root
+    set tasks [plan $corner $cells $options]
+    foreach task $tasks {
+        prepare [dict get $task dir] [dict get $task deck]
+    }
+    set results [run_all [lmap task $tasks {dict get $task dir}] [dict get $options jobs]]
+
+    set data [dict create]
+    set cpu [dict create]
+    foreach task $tasks {
+        set dir [dict get $task dir]
+        lassign [dict get $results $dir] status seconds
+        if {$status} {
+            error "char: $dir: ngspice failed; see [file join $dir ngspice.log]"
+        }
+        if {$seconds eq ""} {
+            error "char: $dir: no CPU time recorded"
+        }
+        set cell [dict get $task cell]
+        set kind [dict get $task kind]
+        dict set cpu $cell,$kind [expr {[dict exists $cpu $cell,$kind] ? [dict get $cpu $cell,$kind] + $seconds : $seconds}]
+        if {$kind eq "leakage"} {
+            dict set data $cell leakage [read_leakage $task $corner]
+            dict set data $cell,states [llength [states [dict get $task inputs]]]
+            continue
+        }
+        set key [list [dict get $task output] [dict get $task arc_index]]
+        dict set data $cell arcs $key arc [dict get $task arc]
+        dict lappend data $cell,tables,$key [read_arc $task $corner]
+        dict incr data $cell,points [llength [dict get $task points]]
+    }
+
+    set library [dict create]
+    foreach cell $cells {
+        set info [cell_info $cell]
+        set area [lef_area [file join [dict get $options lef] $cell.lef] $cell]
+        set entry [dict create area $area info $info]
+        if {![dict exists $info physical]} {
+            dict set entry leakage [dict get $data $cell leakage]
+            dict set entry points [expr {[dict exists $data $cell,points] ? [dict get $data $cell,points] : 0}]
+            dict set entry states [dict get $data $cell,states]
+            dict set entry cpu_arcs [expr {[dict exists $cpu $cell,arc] ? [dict get $cpu $cell,arc] : 0.0}]
+            dict set entry cpu_leakage [dict get $cpu $cell,leakage]
+            set arcs {}
+            if {[dict exists $data $cell arcs]} {
+                dict for {key value} [dict get $data $cell arcs] {
+                    lappend arcs [dict merge $value [dict create output [lindex $key 0] \
+                        tables [merge_sides [dict get $data $cell,tables,$key]]]]
+                }
+            }
+            dict set entry arcs $arcs
+        }
+        dict set library $cell $entry
+    }
+    return $library
+}
+
+# The slowest side state of an arc, point by point; the pin capacitance is
+# the largest seen.
+proc char::merge_sides {side_tables} {
+    set result [dict create]
+    foreach key [dict keys [lindex $side_tables 0]] {
+        set values [lmap tables $side_tables {dict get $tables $key}]
+        if {[string match *_capacitance $key]} {
+            dict set result $key [tcl::mathfunc::max {*}$values]
+        } else {
+            dict set result $key [worst_table $values]
+        }
+    }
+    return $result
+}
+
+# BUDGET
+proc char::budget_text {corner library} {
+    set text "# CPU seconds of the $corner characterisation, user plus system time of each ngspice run\n"
+    append text [format "%-12s %7s %9s %9s %7s %9s %9s\n" cell points arcs_s per_point states leakage_s total_s]
+    dict for {cell entry} $library {
+        if {![dict exists $entry points]} {
+            continue
+        }
+        set points [dict get $entry points]
+        set arcs [dict get $entry cpu_arcs]
+        set leakage [dict get $entry cpu_leakage]
+        set per_point [expr {$points ? [format %.4f [expr {$arcs / $points}]] : "-"}]
+        append text [format "%-12s %7d %9.2f %9s %7d %9.2f %9.2f\n" $cell $points $arcs $per_point \
+            [dict get $entry states] $leakage [expr {$arcs + $leakage}]]
+    }
+    return $text
+}
+
+# MAIN
+proc char::main {argv} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    if {[llength $argv] < 1} {
+        error "usage: tclsh char/char.tcl CORNER ?--jobs N? ?--cells LIST? ?--extracted DIR? ?--lef DIR? ?--out DIR? ?--lib FILE?"
+    }
+    set corner [lindex $argv 0]
+    corner_info $corner
+    set options [dict create jobs "" cells "" extracted build/extracted lef build/lef \
+        out build/char/$corner lib build/lib/[lib_name $corner]]
+    foreach {key value} [lrange $argv 1 end] {
+        set name [string range $key 2 end]
+        if {![string match --* $key] || ![dict exists $options $name] || $value eq ""} {
+            error "char: unknown or empty option '$key'"
+        }
+        dict set options $name $value
+    }
+    if {[dict get $options jobs] eq ""} {
+        dict set options jobs [jobs_default]
+    }
+    set cells [dict get $options cells]
+    if {$cells eq ""} {
+        set cells [hv::library_cells [file join $root signoff hv.toml]]
+    }
+    set lib [dict get $options lib]
+    file delete $lib
+
+    set library [characterise $corner $cells $options]
+    file mkdir [file dirname $lib]
+    set handle [open $lib.part w]
+    puts -nonewline $handle [liberty_text $corner $library]
+    close $handle
+    file rename -force $lib.part $lib
+
+    file mkdir [dict get $options out]
+    set handle [open [file join [dict get $options out] budget.txt] w]
+    puts -nonewline $handle [budget_text $corner $library]
+    close $handle
+    puts "char: wrote $lib"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,177 @@
+namespace eval char {}
+
+# NETLIST
+# Port list of the cell's subcircuit in an extracted netlist
+proc char::subckt_ports {path cell} {
+    if {![file readable $path]} {
+        error "char: no extracted netlist $path; run signoff extract signoff/hv.toml first"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {\n\+} $text " "]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "char: $path holds no subcircuit $cell"
+}
+
+proc char::node {pin} {
+    return "pin_[string tolower $pin]"
+}
+
+# Instance line with inputs on their nodes, side inputs on a rail and outputs
+# on their own nodes.
+proc char::instance {cell ports levels} {
+    set line "X1"
+    foreach port $ports {
+        switch -- $port {
+            VDD {append line " vdd"}
+            VSS {append line " vss"}
+            default {
+                if {[dict exists $levels $port]} {
+                    append line " [dict get $levels $port]"
+                } else {
+                    append line " [node $port]"
+                }
+            }
+        }
+    }
+    return "$line $cell"
+}
+
+# Model line of a corner, with the kit's path resolved here because ngspice
+# expands no variable in .lib.
+proc char::models {corner} {
+    variable library
+    set info [corner_info $corner]
+    set path [file join [kit_root] libs.tech ngspice models $library(models)]
+    if {![file readable $path]} {
+        error "char: no model file $path"
+    }
+    return ".lib \"$path\" mos_[dict get $info process]"
+}
+
+proc char::kit_root {} {
+    variable library
+    if {$library(kit) ne "ihp-sg13g2"} {
+        error "char: kit '$library(kit)' is not ihp-sg13g2"
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "char: PDK_ROOT is not set"
+    }
+    set root [file join $::env(PDK_ROOT) $library(kit)]
+    if {![file isdirectory $root]} {
+        error "char: no kit $library(kit) under $::env(PDK_ROOT)"
+    }
+    return $root
+}
+
+# ARC DECK
+# Points of a table, row by row (slew slowest): the input rises at t1 and
+# falls half a window later. The window grows with the ramp and with the load
+# per unit of drive; the settled check catches one that is too short.
+proc char::points {slews loads corner drive} {
+    set points {}
+    set scale [expr {[dict get [corner_info $corner] process] eq "ss" ? 1.6 : 1.0}]
+    foreach slew $slews {
+        foreach load $loads {
+            set full [expr {$slew / 0.6}]
+            set half [expr {1.0 + 3.0 * $full + 50.0 * $load * $scale / $drive}]
+            lappend points [dict create slew $slew load $load full $full half [format %.4g $half]]
+        }
+    }
+    return $points
+}
+
+proc char::t1 {} {
+    return 0.1
+}
+
+# Stop time half a picosecond off the step grid: a stop on the grid made
+# ngspice abort with 'Timestep too small' at the last step.
+proc char::stop {half} {
+    return [format %.4f [expr {[t1] + 2.0 * $half + 0.0005}]]
+}
+
+proc char::arc_deck {cell corner ports input output side points netlist} {
+    variable library
+    set info [corner_info $corner]
+    set vdd [dict get $info vdd]
+    set levels [dict create]
+    dict for {pin value} $side {
+        dict set levels $pin [expr {$value ? "vdd" : "vss"}]
+    }
+    set first [lindex $points 0]
+    set in [node $input]
+    set out [node $output]
+
+    set deck "* $cell $input to $output, $corner\n"
+    append deck ".param vdd=$vdd slew=[dict get $first slew]n load=[dict get $first load]p half=[dict get $first half]n\n"
+    append deck ".param full={slew/0.6} t1=[t1]n\n"
+    append deck ".temp [dict get $info temp]\n"
+    append deck "[models $corner]\n"
+    append deck ".include \"$netlist\"\n"
+    append deck "VDD vdd 0 {vdd}\nVSS vss 0 0\n"
+    append deck "VIN $in 0 pwl(0 0 {t1} 0 {t1+full} {vdd} {t1+half} {vdd} {t1+half+full} 0)\n"
+    append deck "[instance $cell $ports $levels]\n"
+    append deck "CLOAD $out 0 {load}\n"
+
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    foreach {vector key unit} {slews slew n loads load p halves half n} {
+        append deck "compose $vector values [lmap p $points {format %se-%d [dict get $p $key] [expr {$unit eq "n" ? 9 : 12}]}]\n"
+    }
+    append deck "compose stops values [lmap p $points {format %se-9 [stop [dict get $p half]]}]\n"
+    append deck "let k = 0\n"
+    append deck "while k < [llength $points]\n"
+    foreach {vector param} {slews slew loads load halves half} {
+        append deck "  let value = $vector\[k\]\n  alterparam $param = \$&value\n"
+    }
+    append deck "  reset\n"
+    append deck "  let value = stops\[k\]\n"
+    append deck "  tran 1p \$&value 0 $library(max_step)\n"
+    append deck "  wrdata point_{\$&k}.dat v($in) v($out) i(vdd) i(vin)\n"
+    append deck "  echo \"char: point \$&k done\"\n"
+    append deck "  let k = k + 1\nend\n.endc\n.end\n"
+    return $deck
+}
+
+# LEAKAGE DECK
+proc char::leakage_deck {cell corner ports inputs outputs netlist} {
+    set info [corner_info $corner]
+    set vdd [dict get $info vdd]
+    set deck "* $cell leakage, $corner\n"
+    append deck ".param vdd=$vdd"
+    foreach input $inputs {
+        append deck " level_[string tolower $input]=0"
+    }
+    append deck "\n.temp [dict get $info temp]\n"
+    append deck "[models $corner]\n"
+    append deck ".include \"$netlist\"\n"
+    append deck "VDD vdd 0 {vdd}\nVSS vss 0 0\n"
+    foreach input $inputs {
+        append deck "V[string toupper $input] [node $input] 0 {level_[string tolower $input]}\n"
+    }
+    append deck "[instance $cell $ports {}]\n"
+
+    append deck ".control\n"
+    set index 0
+    foreach state [states $inputs] {
+        dict for {pin value} $state {
+            append deck "alterparam level_[string tolower $pin] = [expr {$value ? $vdd : 0}]\n"
+        }
+        append deck "reset\nop\nlet current = vdd#branch\n"
+        set line "char: state $index current \$&current"
+        foreach output $outputs {
+            append deck "let out_[string tolower $output] = v([node $output])\n"
+            append line " $output \$&out_[string tolower $output]"
+        }
+        append deck "echo \"$line\"\n"
+        incr index
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}

@@ -1,0 +1,141 @@
+namespace eval char {
+    # A 10 ps step left the fastest hv_buf_2 slews 6% long; 5 ps is within 1%
+    # of a 2 ps run.
+    variable library
+    array set library {
+        name     hv
+        kit      ihp-sg13g2
+        models   cornerMOShv.lib
+        max_step 5p
+        pin_cap  {2 0}
+    }
+
+    # CORNERS
+    variable corners {
+        tt {process tt vdd 3.3 temp 25}
+        ss {process ss vdd 3.0 temp 125}
+    }
+
+    # INDEX
+    # Input slews from the fastest hv_buf_2 edge to a loaded hv_inv_1's; loads
+    # from one hv_inv_1 input to about 20 of them with wire, scaled by drive.
+    variable slews {0.02 0.06 0.18 0.5 1.2}         ;# ns, 20% to 80%
+    variable loads {0.002 0.006 0.018 0.045 0.1}    ;# pF at drive 1
+
+    # CELLS
+    # function: output and its Liberty function; physical: no logic
+    variable cells {
+        hv_inv_1  {function {Y !A} drive 1}
+        hv_buf_2  {function {X A} drive 2}
+        hv_tiehi  {function {HI 1}}
+        hv_tielo  {function {LO 0}}
+        hv_tap    {physical tap}
+        hv_fill_1 {physical fill}
+        hv_fill_2 {physical fill}
+    }
+}
+
+proc char::cell_info {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "char: no description of cell $cell in char/library.tcl"
+    }
+    return [dict get $cells $cell]
+}
+
+proc char::corner_info {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "char: unknown corner '$corner' (known: [dict keys $corners])"
+    }
+    return [dict get $corners $corner]
+}
+
+# Liberty file name of a corner, as hv_tt_3p30V_25C.lib
+proc char::lib_name {corner} {
+    variable library
+    set info [corner_info $corner]
+    set volts [string map {. p} [format %.2f [dict get $info vdd]]]
+    set temp [dict get $info temp]
+    if {$temp < 0} {
+        set temp "m[expr {-$temp}]"
+    }
+    return "$library(name)_${corner}_${volts}V_${temp}C.lib"
+}
+
+# Load index of a cell, in pF
+proc char::cell_loads {cell} {
+    variable loads
+    set drive [dict get [cell_info $cell] drive]
+    return [lmap load $loads {format %.4g [expr {$load * $drive}]}]
+}
+
+# LOGIC
+# A Liberty function as a Tcl expression over the inputs, for 0 and 1 only.
+proc char::evaluate {function state} {
+    set text [string map {! " !" & " && " | " || " ^ " ^ " * " && " + " || "} $function]
+    set names [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]]
+    foreach name $names {
+        if {![dict exists $state $name]} {
+            error "char: function '$function' names $name, which is no input"
+        }
+    }
+    set text [regsub -all {([A-Za-z_][A-Za-z0-9_]*)} $text {[dict get $state \1]}]
+    if {[catch {expr $text} value] || $value ni {0 1}} {
+        error "char: garbled function '$function'"
+    }
+    return $value
+}
+
+# Every state of the inputs, as dicts, A varying slowest
+proc char::states {inputs} {
+    set result [list [dict create]]
+    foreach input $inputs {
+        set next {}
+        foreach state $result {
+            lappend next [dict merge $state [dict create $input 0]] [dict merge $state [dict create $input 1]]
+        }
+        set result $next
+    }
+    return $result
+}
+
+# Arcs of one output: each input with the side states under which it switches
+# the output, grouped by sense. A sense that depends on the side state makes
+# one non-unate arc per side state.
+proc char::arcs {function inputs} {
+    set arcs {}
+    foreach input $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $input]
+        set found [dict create]
+        foreach side [states $others] {
+            set low [evaluate $function [dict merge $side [dict create $input 0]]]
+            set high [evaluate $function [dict merge $side [dict create $input 1]]]
+            if {$low == $high} {
+                continue
+            }
+            dict lappend found [expr {$high ? "positive_unate" : "negative_unate"}] $side
+        }
+        if {[dict size $found] == 1} {
+            dict for {sense sides} $found {
+                lappend arcs [dict create input $input sense $sense sides $sides when ""]
+            }
+        } elseif {[dict size $found] == 2} {
+            dict for {sense sides} $found {
+                foreach side $sides {
+                    lappend arcs [dict create input $input sense $sense sides [list $side] \
+                        when [when $side]]
+                }
+            }
+        }
+    }
+    return $arcs
+}
+
+proc char::when {side} {
+    set terms {}
+    dict for {name value} $side {
+        lappend terms [expr {$value ? $name : "!$name"}]
+    }
+    return [join $terms &]
+}

@@ -1,0 +1,88 @@
+Characterisation
+================
+
+The timing views of ``hv`` come from our own ngspice runs on the netlists
+that ``signoff extract signoff/hv.toml`` writes to build/extracted. That is
+the netlist that signoff's arcs check simulates again, so no second
+extraction enters the Liberty. The characteriser is Tcl, under char/.
+
+Views
+-----
+
+=====================================  =====================================
+File                                   Contents
+=====================================  =====================================
+lib/hv_tt_3p30V_25C.lib                tt models, 3.3 V, 25 C
+lib/hv_ss_3p00V_125C.lib               ss models, 3.0 V, 125 C
+verilog/CELL.v                         function from cells/CELL/CELL.v, with a specify block
+=====================================  =====================================
+
+The committed files are copies of build/lib and build/verilog, refreshed
+with ``make committed-views``. Their first line names the generator.
+signoff's rebuilt check holds them to the files that CI builds.
+
+Runs
+----
+
+- One deck for each arc table and side state, and one for the leakage states
+  of a cell. Every point of a table runs in one ngspice process, with
+  ``alterparam`` and ``reset`` in a control loop, so the models load once a
+  table.
+- Each deck runs in its own folder under build/char/CORNER/CELL, with the
+  kit's .spiceinit and ``set num_threads=1`` appended to it, and with
+  ``PDK=ihp-sg13g2``. A pool of as many workers as ``nproc`` reports shares
+  the cores (``--jobs N`` sets another count).
+- One transient a point: the input rises at 0.1 ns and falls half a window
+  later, so both output edges come from one run. The input is a straight ramp
+  whose 20% to 80% time is the index slew. The maximum step is 10 ps, and the
+  stop time lies 0.5 ps off that grid.
+- ngspice writes each point's waveforms with ``wrdata``. The characteriser
+  finds the crossings by linear interpolation between samples.
+
+Definitions
+-----------
+
+================  ==========================================================
+Figure            Definition
+================  ==========================================================
+Delay             input 50% to the last output 50% crossing in the window
+Slew              output 20% to 80% around that crossing
+Internal energy   supply energy over the window, less the mean supply current
+                  of the window's last tenth times its length, less C V^2 of
+                  the load on a rising output
+Pin capacitance   input charge over the swing, at the third slew and the
+                  smallest load, each edge apart
+Leakage           VDD current times VDD at the DC operating point of each
+                  input state
+================  ==========================================================
+
+A single sample of the supply current is no static figure, because the
+trapezoidal rule leaves it ringing by step, by up to 0.2 uA on hv_inv_1.
+Hence the mean over the window's last tenth.
+
+A run fails, and no Liberty is written, when ngspice exits with an error, its
+log holds an error line or lacks a point's marker, a waveform file is missing,
+garbled or ends short of its stop time, an output does not cross a threshold
+in its window, or an output ends its window more than 1% from its rail. The
+leakage run also checks each output against the cell's function.
+
+Index
+-----
+
+- Input slews of 0.02, 0.06, 0.18, 0.5 and 1.2 ns, from the fastest
+  hv_buf_2 edge to a heavily loaded hv_inv_1.
+- Loads of 2, 6, 18, 45 and 100 fF at drive 1, scaled by the drive
+  (hv_buf_2 runs to 200 fF). 2 fF is half an hv_inv_1 input, 100 fF about
+  twenty inputs with their wire.
+
+A unate arc with several side states holds, point by point, the slowest of
+them. An arc whose sense depends on the side state becomes one arc a side
+state, with its ``when``.
+
+Verilog delays
+--------------
+
+The specify block of each model takes, for every arc, ``cell_rise`` and
+``cell_fall`` at the middle of the tt tables (0.18 ns slew, 18 fF times
+drive). signoff's liberty check requires each such delay to lie within the
+tables' range at every corner.

@@ -1,0 +1,104 @@
+# Stand-in for ngspice in the characteriser tests. It reads a deck that
+# char/deck.tcl wrote and writes what ngspice would for an ideal inverter:
+# output 50% crossing 150 ps after the input's, 120 ps output slew (20% to
+# 80%), 10 fC drawn from VDD beyond the load on each rising output edge, and
+# 5 fF on the input. Currents are triangles, so that a trapezoidal integral
+# over the samples is exact. STANDIN_MODE spoils point 3: missing, truncated, stuck,
+# error (an ngspice measure error in the log) or exit (a non-zero status).
+
+set mode [expr {[info exists env(STANDIN_MODE)] ? $env(STANDIN_MODE) : "normal"}]
+set deck [lindex $argv end]
+set handle [open $deck]
+set text [read $handle]
+close $handle
+
+regexp {\.param vdd=(\S+)} $text -> vdd
+set delay 150e-12
+set slew_out 120e-12
+set charge 10e-15
+set input_cap 5e-15
+
+# LEAKAGE
+if {[regexp {leakage} [lindex [split $text \n] 0]]} {
+    set level 0.0
+    foreach line [split $text \n] {
+        regexp {^alterparam level_\S+ = (\S+)} $line -> level
+        if {[regexp {^echo "char: state (\d+) current \S+ (\S+) } $line -> index output]} {
+            puts "char: state $index current -1e-13 $output [expr {$vdd - $level}]"
+        }
+    }
+    exit 0
+}
+
+# ARC TABLE
+foreach vector {slews loads halves stops} {
+    regexp "compose $vector values (\[^\n\]+)" $text -> values
+    set $vector [regexp -all -inline {\S+} $values]
+}
+regexp {v\((pin_\w+)\) v\((pin_\w+)\) i\(vdd\) i\(vin\)} $text -> in out
+
+# Piecewise-linear value at t
+proc pwl {points t} {
+    foreach {t0 v0} [lrange $points 0 1] break
+    if {$t <= $t0} {
+        return $v0
+    }
+    foreach {t1 v1} [lrange $points 2 end] {
+        if {$t <= $t1} {
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+set t1 0.1e-9
+puts "char: PDK=[expr {[info exists env(PDK)] ? $env(PDK) : ""}]"
+foreach slew $slews load $loads half $halves stop $stops k [lsearch -all $slews *] {
+    if {$mode eq "missing" && $k == 3} {
+        puts "char: point $k done"
+        continue
+    }
+    set full [expr {$slew / 0.6}]
+    set out_full [expr {$slew_out / 0.6}]
+    set rise_in [list 0 0 $t1 0 [expr {$t1 + $full}] $vdd [expr {$t1 + $half}] $vdd [expr {$t1 + $half + $full}] 0]
+    set fall_at [expr {$t1 + $full / 2 + $delay - $out_full / 2}]
+    set rise_at [expr {$t1 + $half + $full / 2 + $delay - $out_full / 2}]
+    set output [list 0 $vdd $fall_at $vdd [expr {$fall_at + $out_full}] 0 $rise_at 0 [expr {$rise_at + $out_full}] $vdd]
+    if {$mode eq "stuck" && $k == 3} {
+        set output [list 0 $vdd]
+    }
+    set peak [expr {-2.0 * ($load * $vdd + $charge) / $out_full}]
+    set supply [list 0 0 $rise_at 0 [expr {$rise_at + $out_full / 2}] $peak [expr {$rise_at + $out_full}] 0]
+    set drive [expr {2.0 * $input_cap * $vdd / $full}]
+    set source [list 0 0 $t1 0 [expr {$t1 + $full / 2}] [expr {-$drive}] [expr {$t1 + $full}] 0 \
+        [expr {$t1 + $half}] 0 [expr {$t1 + $half + $full / 2}] $drive [expr {$t1 + $half + $full}] 0]
+
+    set times {}
+    for {set t 0.0} {$t < $stop} {set t [expr {$t + 5e-12}]} {
+        lappend times $t
+    }
+    foreach points [list $rise_in $output $supply $source] {
+        foreach {t v} $points {
+            lappend times $t
+        }
+    }
+    lappend times $stop
+    set times [lsort -real -unique [lmap t $times {expr {$t <= $stop ? $t : $stop}}]]
+    if {$mode eq "truncated" && $k == 3} {
+        set times [lrange $times 0 [expr {[llength $times] / 2}]]
+    }
+
+    set handle [open point_$k.dat w]
+    puts $handle [format "%-15s %-15s %-15s %-15s %-15s" time v($in) v($out) i(vdd) i(vin)]
+    foreach t $times {
+        puts $handle [format " %.8e  %.8e  %.8e  %.8e  %.8e " $t [pwl $rise_in $t] [pwl $output $t] [pwl $supply $t] [pwl $source $t]]
+    }
+    close $handle
+    if {$mode eq "error" && $k == 3} {
+        puts "Error: measure  tpd  (TRIG) : out of interval"
+    }
+    puts "char: point $k done"
+}
+exit [expr {$mode eq "exit"}]

@@ -1,0 +1,70 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+source [file join $root char char.tcl]
+source [file join $root char verilog.tcl]
+
+# HAND DECK
+# tests/cases/hand_inv_tt.sp times one falling input edge with .meas, Gear
+# integration and a 5 ps step, apart from the characteriser's decks and
+# waveform arithmetic. Its slew and load are the third entries of the index.
+proc hand_run {} {
+    global root
+    set dir [makeDirectory hand_inv_tt]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
+    set netlist [file join $root build extracted hv_inv_1.spice]
+    foreach path [list $models $netlist] {
+        if {![file readable $path]} {
+            error "no $path"
+        }
+    }
+    set handle [open [file join $root tests cases hand_inv_tt.sp]]
+    set deck [string map [list @MODELS@ $models @NETLIST@ $netlist] [read $handle]]
+    close $handle
+    char::prepare $dir $deck
+    set here [pwd]
+    cd $dir
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1} log]
+    cd $here
+    if {$status} {
+        error "ngspice failed: $log"
+    }
+    set result {}
+    foreach name {delay_rise energy_rise} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "no $name in the hand run"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+proc lib_table {path cell pin group table} {
+    set handle [open $path]
+    set library [char::liberty_parse [read $handle]]
+    close $handle
+    set cellgroup [lsearch -inline -index 2 [char::groups [lindex $library 3] cell] [list $cell]]
+    set pingroup [lsearch -inline -index 2 [char::groups [lindex $cellgroup 3] pin] [list $pin]]
+    set inner [lindex [char::groups [lindex $pingroup 3] $group] 0]
+    return [lindex [char::groups [lindex $inner 3] $table] 0]
+}
+
+set lib [file join $root build lib hv_tt_3p30V_25C.lib]
+
+# Rise and fall delays differ by about 13% here, so 2% catches a swapped
+# edge; the energies of the two edges differ by a factor of 20.
+test hand-1 {hv_inv_1 rise delay and rise energy against a hand-written run} -body {
+    lassign [hand_run] delay energy
+    set table_delay [char::table_entry [lib_table $lib hv_inv_1 Y timing cell_rise] 2 2 cell_rise]
+    set table_energy [char::table_entry [lib_table $lib hv_inv_1 Y internal_power rise_power] 2 2 rise_power]
+    set delay_error [expr {abs($table_delay / ($delay * 1e9) - 1)}]
+    set energy_error [expr {abs($table_energy / ($energy * 1e12) - 1)}]
+    puts "hand-1: delay [format %.4f [expr {$delay * 1e9}]] ns by hand, $table_delay ns in Liberty;\
+          energy [format %.5f [expr {$energy * 1e12}]] pJ by hand, $table_energy pJ in Liberty"
+    list [expr {$delay_error < 0.02}] [expr {$energy_error < 0.05}]
+} -result {1 1}
+
+cleanupTests

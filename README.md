@@ -7,19 +7,33 @@ or the published pass-transistor adders, compared on extracted layouts and
 Monte Carlo runs.
 
 Cells are named `hv_<function>_<drive>`. Each has a hand-written SPICE
-schematic, a Magic Tcl layout procedure, a LEF written from the layout and a
-Verilog model. doc/template.rst gives the cell template.
+schematic, a Magic Tcl layout procedure, a LEF written from the layout, and
+a Verilog model whose function is written by hand and whose specify delays
+come from the Liberty. doc/template.rst gives the cell template, and
+doc/characterisation.rst the Liberty at tt and ss.
+
+| Cell | Function |
+| --- | --- |
+| hv_inv_1 | Y = !A |
+| hv_buf_2 | X = A, second stage twice the first |
+| hv_tiehi | HI = 1 |
+| hv_tielo | LO = 0 |
+| hv_tap | NWell and substrate ties |
+| hv_fill_1, hv_fill_2 | filler, one and two sites |
 
 ## Commands
 
-    make          # every view of every cell, under build/
-    make check    # builds, runs the tests and `signoff run signoff/hv.toml`
+    make                  # GDS, .mag and LEF of every cell, under build/
+    make views            # also the extracted netlists, Liberty and Verilog
+    make lef              # copies the built LEF to lef/
+    make committed-views  # copies the built Liberty and Verilog to lib/ and verilog/
+    make check            # builds, runs the tests and `signoff run signoff/hv.toml`
 
 ## Tools
 
 - Magic 8.3 with the kit's technology and device generators
 - netgen and KLayout (used by `signoff`)
-- ngspice 45
+- ngspice 45, timed by GNU time (/usr/bin/time)
 - OpenROAD
 - Tcl 8.6 with tcllib
 - Python with KLayout's `klayout` module, named by PYTHON_EXE (default
