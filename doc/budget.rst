@@ -8,44 +8,103 @@ load change from machine to machine.
 Measured steps
 --------------
 
-All figures are from a fresh clone of commit 7371512 on 2026-12-22, on a
-machine where ``nproc`` gives 8, timed with ``/usr/bin/time`` (user plus
-system CPU seconds, and wall seconds). The installs were timed apart, on the
-same machine and day.
+All figures are from a fresh clone of commit 9a47847 on 2026-12-22, run with
+an empty HOME under ``taskset -c 0,1`` (two cores), timed with
+``/usr/bin/time`` (user plus system CPU seconds, and wall seconds). The whole
+``.ci/run`` was timed first, then each step again in the same clone.
 
 =====================================  ===========  ==========  ==============================
 Step                                   CPU s        Wall s      Unit
 =====================================  ===========  ==========  ==============================
-Installs (apt-get update and install)  3.1          3.1         once
-Layout, GDS and LEF, ``make all``      3.1          3.1         6 cells, 0.52 CPU s a cell
-Template study, ``make template``      165          74          5 heights, 10 signoff runs
-Own tests, ``tclsh tests/all.tcl``     13           14          195 tests
-``signoff run signoff/hv.toml``        39           8.8         6 cells, no Liberty yet
-Whole ``.ci/run``, 8 cores             218          100
-Whole ``.ci/run``, 2 cores             218          153         ``taskset -c 0,1``
+Installs (apt-get update and install)  3.1          3.2         once
+Layout, GDS and LEF, ``make all``      4.4          4.4         7 cells
+Extraction, ``make extract``           4.6          3.0         ``signoff extract``, 7 cells
+Liberty, ``make lib``                  24.9         19.9        tt and ss, 4 logic cells
+Verilog, ``make verilog``              0.05         0.05        7 cells
+Template study, ``make template``      220          149         5 heights, 10 signoff runs
+Own tests, ``tclsh tests/all.tcl``     27           28          258 tests
+``signoff run signoff/hv.toml``        55           29          7 cells, no block yet
+Whole ``.ci/run``                      290          205
 =====================================  ===========  ==========  ==============================
 
-The whole run on two cores takes under 3 minutes of the 50. Against commit
-3286b31 the layout step doubled, because every GDS is now read back with
-KLayout and compared with its LEF, and the tests grew from 3.4 to 13 CPU s,
-because make.test runs make on fresh copies of the layout sources and
-layout.test draws every guard's case in Magic. The signoff run above judges
-drc, abutment, lvs, pex, lef, original and rebuilt (lock had no lock folder
-to compare with beside that clone); logic, liberty and arcs
-stop at once for want of Liberty, and there is no block and no fault yet, so
-its figure will grow.
+The whole run on two cores takes under 4 minutes of the 50. The signoff run
+now simulates logic and arcs at tt and ss, which costs about 40 CPU s of its
+55, and there is still no block and no fault.
+
+Characterisation
+----------------
+
+The characteriser writes the CPU time of every ngspice run to
+build/char/CORNER/budget.txt. From the run above:
+
+=========  ======  ============  ===========================  ================
+Cell       Corner  Table points  ngspice CPU s a table point  Cell total CPU s
+=========  ======  ============  ===========================  ================
+hv_inv_1   tt      25            0.081                        2.09
+hv_buf_2   tt      25            0.197                        5.02
+hv_tiehi   tt      0             (one leakage state)          0.05
+hv_tielo   tt      0             (one leakage state)          0.06
+hv_inv_1   ss      25            0.100                        2.59
+hv_buf_2   ss      25            0.248                        6.28
+hv_tiehi   ss      0             (one leakage state)          0.06
+hv_tielo   ss      0             (one leakage state)          0.05
+=========  ======  ============  ===========================  ================
+
+``make lib`` took 24.9 CPU s in all, of which 16.2 s were ngspice. The other
+8.7 s are the Tcl that reads the waveforms and finds the crossings, about
+0.09 CPU s a point, so a point costs 0.17 to 0.34 CPU s in all.
+
+Two budgets apply. The issue "Characterisation: Liberty and Verilog for the
+Release 1 row cells, and hv_buf_2" (Budget) allows 0.5 CPU s a point, and
+the small cells stay within it. HV adder bake-off: architecture (Budgets)
+counts 0.03 CPU s a small-cell point and 0.35 CPU s an adder transient, 8
+minutes on two cores in all. Our small-cell points cost 6 to 11 times the
+0.03 s. Three things make a point dearer than that probe:
+
+- The maximum step is 5 ps, not 10 ps. At 10 ps the fastest hv_buf_2 slews
+  (about 28 ps) came out 6% long against a 2 ps run, and at 5 ps within 1%.
+  The step costs a factor of 1.8 on hv_buf_2 (3.42 against 6.18 CPU s for
+  its tt table, in work-tree runs of the same netlist before the window was
+  scaled by drive).
+- Each point carries both input edges, and its window grows with the ramp and
+  the load per unit of drive, so that every output settles within 1% of its
+  rail before the next edge.
+- The crossings are found in Tcl from ``wrdata`` output, 0.09 CPU s a point,
+  where the probe used ngspice's own measures.
+
+Release 2 estimate
+~~~~~~~~~~~~~~~~~~
+
+No adder is built, so the adder figures below are estimates. The adder cost
+is the architecture's probe (0.35 CPU s a transient at 10 ps) scaled by 1.8
+for the 5 ps step, plus 0.09 s of Tcl, about 0.72 CPU s a transient.
+
+================================================  ===========  ======================
+Count                                             CPU s        Minutes on two cores
+================================================  ===========  ======================
+2,000 points at the small-cell cost (0.34 s)      680          5.7
+2,000 points at the adder cost (0.72 s)           1,440        12
+2,400 adder transients and 1,000 small points     2,070        17
+================================================  ===========  ======================
+
+The last row is the architecture's own count, against its 8 minutes. It
+assumes one transient for both S and CO of an adder. The characteriser runs
+one deck for each output's arc, so that sharing is not built yet, and without
+it the adder count doubles. Both stay open in signoff/pending
+(release1:budget_char) until an adder is characterised and measured.
 
 Against the budget
 ------------------
 
-- Layout: 0.52 CPU s a cell against a budget of 2 minutes for about 20 cells.
-- The template study was not in the budget. It costs 165 CPU s, under 1.5
-  minutes on two cores, and stays in CI, because tests/template_study.test
-  holds doc/template.rst to it.
-- Characterisation, the block, the study benches and the Monte Carlo, and the
-  fault copies in ``signoff run``, are not built, so nothing is measured for
-  them yet. They are open in signoff/pending (release1:budget_char,
-  release1:budget_block, release2:budget_study).
+- Layout: 0.63 CPU s a cell against a budget of 2 minutes for about 20 cells.
+- The template study was not in the budget. It costs 220 CPU s, 2.5 minutes
+  on two cores, and stays in CI, because tests/template_study.test holds
+  doc/template.rst to it.
+- Characterisation of the Release 1 small cells costs 25 CPU s for both
+  corners. The Release 2 estimate above is 5.7 to 17 minutes against 8.
+- The block, the study benches and the Monte Carlo, and the fault copies in
+  ``signoff run``, are not built, so nothing is measured for them yet. They
+  are open in signoff/pending (release1:budget_block, release2:budget_study).
 
 The 50 minute budget holds for what is built. Whether it holds for Release 2
 depends on the unmeasured steps: characterisation, the block, the study and

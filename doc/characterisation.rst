@@ -34,8 +34,9 @@ Runs
   the cores (``--jobs N`` sets another count).
 - One transient a point: the input rises at 0.1 ns and falls half a window
   later, so both output edges come from one run. The input is a straight ramp
-  whose 20% to 80% time is the index slew. The maximum step is 10 ps, and the
-  stop time lies 0.5 ps off that grid.
+  whose 20% to 80% time is the index slew. The maximum step is 5 ps, and the
+  stop time lies 0.5 ps off that grid. At 10 ps the fastest hv_buf_2 slews
+  came out 6% long against a 2 ps run.
 - ngspice writes each point's waveforms with ``wrdata``. The characteriser
   finds the crossings by linear interpolation between samples.
 
@@ -86,3 +87,20 @@ The specify block of each model takes, for every arc, ``cell_rise`` and
 ``cell_fall`` at the middle of the tt tables (0.18 ns slew, 18 fF times
 drive). signoff's liberty check requires each such delay to lie within the
 tables' range at every corner.
+
+Checks
+------
+
+- tests/char.test runs the whole characteriser on a stand-in ngspice
+  (tests/cases/ngspice_standin.tcl) whose waveforms have a known delay, slew,
+  charge and input capacitance, and finds them in the Liberty. The same
+  stand-in spoils one point with a missing, truncated or stuck waveform, an
+  error line or a failed exit, and each must fail with no Liberty left.
+- tests/char_hand.test runs tests/cases/hand_inv_tt.sp, a deck written apart
+  with ``.meas``, Gear integration and a 5 ps step, on hv_inv_1 at tt, and
+  compares its rise delay within 2% and rise energy within 5% with the
+  Liberty's middle entries. In the run of commit 9a47847 they were 0.1548 ns
+  by hand against 0.15483 ns, and 0.04404 pJ against 0.044068 pJ.
+- signoff's logic, liberty and arcs checks simulate the cells again at both
+  corners.
+
