@@ -82,8 +82,9 @@ proc char::read_arc {task corner} {
     set first_out [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
     set second_out [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
     set what "[dict get $task cell] $input to $output"
+    set width [llength [lsort -unique [lmap p $points {dict get $p load}]]]
     lassign [split $library(pin_cap)] cap_slew cap_load
-    set cap_point [expr {$cap_slew * [llength [lsort -unique [lmap p $points {dict get $p load}]]] + $cap_load}]
+    set cap_point [expr {$cap_slew * $width + $cap_load}]
 
     set rows [dict create]
     set k 0
@@ -124,7 +125,6 @@ proc char::read_arc {task corner} {
         incr k
     }
 
-    set width [llength [lsort -unique [lmap p $points {dict get $p load}]]]
     set tables [dict create]
     foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
         set values [dict get $rows $key]

@@ -132,6 +132,29 @@ proc char::attribute {items name} {
     return ""
 }
 
+# A cell's table group, as cell, pin, group (timing or internal_power) and
+# table name; the first such group of the pin
+proc char::find_table {library cell pin group table} {
+    set cellgroup [lsearch -inline -index 2 [groups [lindex $library 3] cell] [list $cell]]
+    set pingroup [lsearch -inline -index 2 [groups [lindex $cellgroup 3] pin] [list $pin]]
+    set inner [lindex [groups [lindex $pingroup 3] $group] 0]
+    set found [lindex [groups [lindex $inner 3] $table] 0]
+    if {$found eq ""} {
+        error "char: no $table under $cell pin $pin $group"
+    }
+    return $found
+}
+
+proc char::read_liberty {path} {
+    if {![file readable $path]} {
+        error "char: no Liberty $path"
+    }
+    set handle [open $path]
+    set library [liberty_parse [read $handle]]
+    close $handle
+    return $library
+}
+
 # Entry of a values table at row i and column j
 proc char::table_entry {group i j what} {
     foreach item [lindex $group 3] {
@@ -218,12 +241,7 @@ proc char::verilog_main {argv} {
     }
     lassign $argv lib out
     set root [file normalize [file join [file dirname [info script]] ..]]
-    if {![file readable $lib]} {
-        error "char: no Liberty $lib"
-    }
-    set handle [open $lib]
-    set library [liberty_parse [read $handle]]
-    close $handle
+    set library [read_liberty $lib]
 
     file mkdir $out
     foreach cell [hv::library_cells [file join $root signoff hv.toml]] {

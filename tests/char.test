@@ -233,14 +233,7 @@ proc standin {mode} {
 }
 
 proc lib_value {lib cell pin group table i j} {
-    set handle [open $lib]
-    set library [char::liberty_parse [read $handle]]
-    close $handle
-    set cellgroup [lsearch -inline -index 2 [char::groups [lindex $library 3] cell] [list $cell]]
-    set pingroup [lsearch -inline -index 2 [char::groups [lindex $cellgroup 3] pin] [list $pin]]
-    set inner [lindex [char::groups [lindex $pingroup 3] $group] 0]
-    set tablegroup [lindex [char::groups [lindex $inner 3] $table] 0]
-    return [char::table_entry $tablegroup $i $j $table]
+    char::table_entry [char::find_table [char::read_liberty $lib] $cell $pin $group $table] $i $j $table
 }
 
 test char-30 {known waveforms give known tables} -body {
@@ -342,5 +335,8 @@ test char-39 {a hand model of another module fails} -body {
 test char-40 {a garbled value fails} -body {
     char::specify_lines [char::liberty_parse [string map {0.5 0.5x} $liberty]] hv_inv_1 1 1
 } -returnCodes error -match glob -result "*'0.5x' is not a number*"
+test char-41 {a table that the Liberty lacks fails} -body {
+    char::find_table [char::liberty_parse $liberty] hv_inv_1 Y timing rise_transition
+} -returnCodes error -match glob -result "*no rise_transition under hv_inv_1 pin Y timing*"
 
 cleanupTests

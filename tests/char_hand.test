@@ -42,15 +42,6 @@ proc hand_run {} {
     return $result
 }
 
-proc lib_table {path cell pin group table} {
-    set handle [open $path]
-    set library [char::liberty_parse [read $handle]]
-    close $handle
-    set cellgroup [lsearch -inline -index 2 [char::groups [lindex $library 3] cell] [list $cell]]
-    set pingroup [lsearch -inline -index 2 [char::groups [lindex $cellgroup 3] pin] [list $pin]]
-    set inner [lindex [char::groups [lindex $pingroup 3] $group] 0]
-    return [lindex [char::groups [lindex $inner 3] $table] 0]
-}
 
 set lib [file join $root build lib hv_tt_3p30V_25C.lib]
 
@@ -58,8 +49,9 @@ set lib [file join $root build lib hv_tt_3p30V_25C.lib]
 # edge; the energies of the two edges differ by a factor of 20.
 test hand-1 {hv_inv_1 rise delay and rise energy against a hand-written run} -body {
     lassign [hand_run] delay energy
-    set table_delay [char::table_entry [lib_table $lib hv_inv_1 Y timing cell_rise] 2 2 cell_rise]
-    set table_energy [char::table_entry [lib_table $lib hv_inv_1 Y internal_power rise_power] 2 2 rise_power]
+    set library [char::read_liberty $lib]
+    set table_delay [char::table_entry [char::find_table $library hv_inv_1 Y timing cell_rise] 2 2 cell_rise]
+    set table_energy [char::table_entry [char::find_table $library hv_inv_1 Y internal_power rise_power] 2 2 rise_power]
     set delay_error [expr {abs($table_delay / ($delay * 1e9) - 1)}]
     set energy_error [expr {abs($table_energy / ($energy * 1e12) - 1)}]
     puts "hand-1: delay [format %.4f [expr {$delay * 1e9}]] ns by hand, $table_delay ns in Liberty;\
