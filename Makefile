@@ -14,8 +14,11 @@ LIBS := build/lib/hv_tt_3p30V_25C.lib build/lib/hv_ss_3p00V_125C.lib
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR := $(wildcard char/*.tcl) layout/cells.tcl
+KIT := $(PDK_ROOT)/ihp-sg13g2
+TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK_DB := build/block/hv_block.odb build/block/hv_block.def build/block/flow_report.txt
 
-.PHONY: all lef template check signoff test extract lib verilog views committed-views
+.PHONY: all lef template check signoff test extract lib verilog views committed-views block
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -59,6 +62,28 @@ $(VERILOG) &: build/lib/hv_tt_3p30V_25C.lib $(CHAR) $(foreach cell,$(CELLS),cell
 	    grep -q "^module $$cell\b" build/verilog/$$cell.v 2>/dev/null || { echo "hv: no module $$cell in build/verilog/$$cell.v"; exit 1; }; \
 	done
 
+# BLOCK
+# OpenROAD places and routes block/hv_block.v on the committed LEF; the cells'
+# GDS then replace their LEF views in KLayout.
+$(BLOCK_DB) &: block/hv_block.v block/flow.tcl $(CELLS:%=lef/%.lef) tech/hv_site.lef lib/hv_tt_3p30V_25C.lib signoff/hv.toml layout/cells.tcl
+	@mkdir -p build/block
+	@rm -f $(BLOCK_DB) build/block/route_drc.rpt build/block/flow_time.txt
+	/usr/bin/time -f "%e %U %S" -o build/block/flow_time.txt openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 \
+	    || { grep -E '^hv:|ERROR|Error' build/block/flow.log | tail -5; rm -f $(BLOCK_DB); exit 1; }
+	@{ grep -q '^DESIGN hv_block ;' build/block/hv_block.def && grep -q '^END DESIGN' build/block/hv_block.def; } 2>/dev/null \
+	    || { echo "hv: block: build/block/hv_block.def is not a whole DEF of hv_block"; rm -f $(BLOCK_DB); exit 1; }
+	@{ test -s build/block/hv_block.odb && grep -q '^router_violations 0$$' build/block/flow_report.txt; } 2>/dev/null \
+	    || { echo "hv: block: no database, or no clean route in build/block/flow_report.txt"; rm -f $(BLOCK_DB); exit 1; }
+
+build/block/hv_block.gds: build/block/hv_block.def block/merge.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) block/merge.py $< $@ --map $(KIT)/libs.tech/klayout/tech/sg13g2.map \
+	    --lef $(TECH_LEF) tech/hv_site.lef $(CELLS:%=lef/%.lef) --gds $(CELLS:%=build/gds/%.gds)
+
+build/block/hv_block.png: build/block/hv_block.gds block/picture.py
+	$(PYTHON_EXE) block/picture.py $< $@ $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
+
+block: build/block/hv_block.gds build/block/hv_block.png
+
 extract: $(EXTRACTED)
 lib: $(LIBS)
 verilog: $(VERILOG)
@@ -77,13 +102,13 @@ committed-views: lib verilog
 template: all
 	tclsh study/template/template_study.tcl
 
-signoff: views
+signoff: views block
 	signoff run signoff/hv.toml
 
-test: views template
+test: views template block
 	tclsh tests/all.tcl
 
-check: views template
+check: views template block
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/hv.toml || status=1; \

@@ -70,8 +70,9 @@ yet. "Open" names the pending rows that hold the work.
      - high
      - ``tapcell -distance 15 -tapcell_master hv_tap -endcap_master hv_tap``,
        recorded in doc/template.rst.
-     - Release 1, open: release1:block and hv:routed (DRC and LVS of the
-       block)
+     - block/flow.tcl; signoff routed (the kit's DRC with LU.a and LU.b, and
+       LVS) on the routed block; doc/block.rst also has a probe with the old
+       ``-distance 30`` and no end caps
    * - R6
      - The Monte Carlo and the whole CI did not fit in 60 minutes on two cores.
      - high
@@ -92,7 +93,8 @@ yet. "Open" names the pending rows that hold the work.
        doc/template.rst.
      - signoff drc and abutment on hv_tap and its pairs (pass);
        tests/layout.test (``tap-1``: the tie has no pSD; ``nbulay-*``: no nBuLay in
-       any cell); routed LVS open with hv:routed
+       any cell); signoff routed LVS of the block, whose wells are tied only by
+       hv_tap
    * - R8
      - A zero-spread check over every figure fails clean runs, because flags,
        rail levels and area never vary; a raw adder with one working sample

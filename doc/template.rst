@@ -168,8 +168,9 @@ Height         Check  probe_inv      probe_rows_2    probe_rows_3         hv_tap
   wiring capacitance goes to a separate substrate node that nothing ties
   (signoff names it ``untied_substrate``).
 - Every probe that passes drc with DigiBnd also passes lvs, because signoff
-  gives a tapless cell's bodies to its supplies. LVS of a routed block with
-  DigiBnd was not run, because there is no block yet; it stays open in
+  gives a tapless cell's bodies to its supplies. The routed block
+  (doc/block.rst) has no DigiBnd, because no hv cell has it, so LVS of a
+  routed block with DigiBnd is still not run; it stays open in
   signoff/pending.
 - We do not use DigiBnd in Release 1. The saving is one track for one-row
   cells, and the extraction splits the substrate.

@@ -6,24 +6,12 @@ file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 set scratch [makeDirectory make_scratch]
 
-# A copy of what the layout build reads, so that make runs as on a fresh clone.
+source [file join $root tests helpers.tcl]
+
+# a copy of what the layout build reads
 proc fresh_copy {name} {
     global root scratch
-    set copy [file join $scratch $name]
-    file delete -force $copy
-    file mkdir [file join $copy signoff]
-    foreach item {Makefile layout tech cells} {
-        file copy [file join $root $item] $copy
-    }
-    file copy [file join $root signoff hv.toml] [file join $copy signoff]
-    return $copy
-}
-
-# make in a copy, with variables set in its environment; returns the exit
-# status and the output
-proc run_make {copy variables args} {
-    set status [catch {exec env {*}$variables make -C $copy --no-print-directory {*}$args 2>@1} output]
-    return [list $status $output]
+    project_copy $root $scratch $name {Makefile layout tech cells}
 }
 
 proc built {copy} {

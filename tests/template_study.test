@@ -4,6 +4,7 @@ namespace import tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set argv0 test
 source [file join $root study template template_study.tcl]
+source [file join $root tests helpers.tcl]
 set study_root $root
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
@@ -272,13 +273,6 @@ proc report_entries {text} {
         dict set entries [list $variant $cell $check] [canonical $verdict]
     }
     return $entries
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 test table-1 {a continued row joins its cells} -body {

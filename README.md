@@ -25,6 +25,7 @@ doc/characterisation.rst the Liberty at tt and ss.
 
     make                  # GDS, .mag and LEF of every cell, under build/
     make views            # also the extracted netlists, Liberty and Verilog
+    make block            # places and routes block/hv_block.v (doc/block.rst)
     make lef              # copies the built LEF to lef/
     make committed-views  # copies the built Liberty and Verilog to lib/ and verilog/
     make check            # builds, runs the tests and `signoff run signoff/hv.toml`
@@ -34,10 +35,12 @@ doc/characterisation.rst the Liberty at tt and ss.
 - Magic 8.3 with the kit's technology and device generators
 - netgen and KLayout (used by `signoff`)
 - ngspice 45, timed by GNU time (/usr/bin/time)
-- OpenROAD
+- OpenROAD, for the routed block
 - Tcl 8.6 with tcllib
 - Python with KLayout's `klayout` module, named by PYTHON_EXE (default
-  `python3`), for the check of each written GDS against its LEF
+  `python3`), for the check of each written GDS against its LEF, the block's
+  GDS merge and its picture
+- GNU patch, for the planted bugs that tests apply to copies
 - `signoff`, the project's sign-off command. Only a run whose last line reads
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
   is listed in signoff/pending.
