@@ -60,7 +60,7 @@ Flow
 Figures
 -------
 
-From a fresh clone of commit XXXXXXX on 2026-12-22 (the run of doc/budget.rst),
+From a fresh clone of commit 0ed00fc on 2026-12-22 (the run of doc/budget.rst),
 from build/block/flow_report.txt and the signoff report:
 
 ==============================  =====================================
@@ -87,15 +87,18 @@ Taps and latch-up
 - Every row has hv_tap at both ends, and rows 0, 2 and 3 one more in the
   middle. Row 1 has only its end caps, whose ties are 26.9 um apart, so no
   point of a row is more than 13.5 um from the nearest tie along it.
-- The kit's DRC run in signoff's ``routed`` check includes the extra rules,
-  and its log (build/signoff/hv/routed/extra.log) reads ``LU.a: 0`` and
-  ``LU.b: 0`` errors. LU.a and LU.b allow 20 um from an NWell tie and a
-  substrate tie.
-- Probe, run once in a copy on 2026-12-22 and not in CI: the flow with
-  ``tapcell -distance 30 -tapcell_master hv_tap`` and no end cap, as before
-  finding R5. OpenROAD placed no tap in the 28.8 um rows; the same check
-  then reported 13 LU.a and 13 LU.b markers, and LVS found every body
-  untied (15 NMOS on ``untied_substrate``, 15 PMOS on a floating well).
+- The kit's DRC in signoff's ``routed`` check ran both rules on the block
+  in that run: LU.a (20 um to an NWell tie) with the extra rules, whose log
+  reads ``Rule LU.a: 0 error(s)``, and LU.b (20 um to a substrate tie) with
+  the front-end rules. Both are categories with no item in the marker
+  databases (build/signoff/hv/routed/extra.lyrdb and front.lyrdb).
+- Probe, run once on 2026-12-22 in a clone of commit 0ed00fc and not in CI:
+  the flow with ``tapcell -distance 30 -tapcell_master hv_tap`` and no end
+  cap, as before finding R5, then ``signoff run signoff/hv.toml --only
+  routed``. OpenROAD placed no tap in the 28.8 um rows; the same check
+  then reported 13 LU.a and 13 LU.b markers, and LVS found 15 NMOS
+  bodies on ``untied_substrate`` and 15 PMOS bodies on a well of their own,
+  neither on its supply.
 
 Not done
 --------

@@ -8,28 +8,31 @@ load change from machine to machine.
 Measured steps
 --------------
 
-All figures are from a fresh clone of commit 9a47847 on 2026-12-22, run with
-an empty HOME under ``taskset -c 0,1`` (two cores), timed with
-``/usr/bin/time`` (user plus system CPU seconds, and wall seconds). The whole
-``.ci/run`` was timed first, then each step again in the same clone.
+Figures are from fresh clones run with an empty HOME under ``taskset -c 0,1``
+(two cores), timed with ``/usr/bin/time`` (user plus system CPU seconds, and
+wall seconds): commit 9a47847 and commit 0ed00fc, both on 2026-12-22. In each
+clone the whole ``.ci/run`` was timed first, then steps again in the same
+clone. The Run column names the clone.
 
-=====================================  ===========  ==========  ==============================
-Step                                   CPU s        Wall s      Unit
-=====================================  ===========  ==========  ==============================
-Installs (apt-get update and install)  3.1          3.2         once
-Layout, GDS and LEF, ``make all``      4.4          4.4         7 cells
-Extraction, ``make extract``           4.6          3.0         ``signoff extract``, 7 cells
-Liberty, ``make lib``                  24.9         19.9        tt and ss, 4 logic cells
-Verilog, ``make verilog``              0.05         0.05        7 cells
-Template study, ``make template``      220          149         5 heights, 10 signoff runs
-Own tests, ``tclsh tests/all.tcl``     27           28          258 tests
-``signoff run signoff/hv.toml``        55           29          7 cells, no block yet
-Whole ``.ci/run``                      290          205
-=====================================  ===========  ==========  ==============================
+=====================================  ======  ======  =======  ==============================
+Step                                   CPU s   Wall s  Run      Unit
+=====================================  ======  ======  =======  ==============================
+Installs (apt-get update and install)  3.1     3.2     9a47847  once
+Layout, GDS and LEF, ``make all``      4.4     4.4     9a47847  7 cells
+Extraction, ``make extract``           4.6     3.0     9a47847  ``signoff extract``, 7 cells
+Liberty, ``make lib``                  24.9    19.9    9a47847  tt and ss, 4 logic cells
+Verilog, ``make verilog``              0.05    0.05    9a47847  7 cells
+Template study, ``make template``      220     149     9a47847  5 heights, 10 signoff runs
+Block, ``make block``                  1.5     1.5     0ed00fc  107 instances, flow, GDS, PNG
+Own tests, ``tclsh tests/all.tcl``     30.2    32.2    0ed00fc  277 tests
+``signoff run signoff/hv.toml``        57.5    29.7    0ed00fc  7 cells and the routed block
+of which ``--only routed``             19.3    13.3    0ed00fc  DRC and LVS of the block
+Whole ``.ci/run``                      303     214     0ed00fc
+=====================================  ======  ======  =======  ==============================
 
 The whole run on two cores takes under 4 minutes of the 50. The signoff run
-now simulates logic and arcs at tt and ss, which costs about 40 CPU s of its
-55, and there is still no block and no fault.
+simulates logic and arcs at tt and ss, and runs the kit's DRC and Magic's
+LVS on the routed block; there is no fault yet.
 
 Characterisation
 ----------------
@@ -102,11 +105,16 @@ Against the budget
   doc/template.rst to it.
 - Characterisation of the Release 1 small cells costs 25 CPU s for both
   corners. The Release 2 estimate above is 5.7 to 17 minutes against 8.
-- The block, the study benches and the Monte Carlo, and the fault copies in
-  ``signoff run``, are not built, so nothing is measured for them yet. They
-  are open in signoff/pending (release1:budget_block, release2:budget_study).
+- Block place and route and GDS: 1.5 CPU s for 107 instances (13 logic
+  cells, 11 taps, 83 fill) against 4 minutes. Its DRC and LVS in signoff's
+  ``routed`` check cost 19.3 CPU s more. The OpenROAD flow alone took 0.73 s
+  wall and 0.73 CPU s (build/block/flow_time.txt). doc/block.rst has the
+  block's area, utilisation and wire length.
+- The study benches and the Monte Carlo, and the fault copies in ``signoff
+  run``, are not built, so nothing is measured for them yet. They are open in
+  signoff/pending (release2:budget_study).
 
 The 50 minute budget holds for what is built. Whether it holds for Release 2
-depends on the unmeasured steps: characterisation, the block, the study and
-the Monte Carlo were given 30 of the 49 budgeted minutes, and the whole signoff
-run with its fault copies another 12.
+depends on the unmeasured steps: characterisation, the study and the Monte
+Carlo were given 25 of the 49 budgeted minutes, and the whole signoff run
+with its fault copies another 12.
