@@ -1,3 +1,5 @@
+# Test input for tests/block.test, written for it: three placed cells,
+# one pin and no routing.
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
