@@ -6,6 +6,7 @@ Each placed cell is taken from its GDS, never from its LEF. The GDS is written
 to OUT.gds.part first and renamed only after every check below has passed.
 """
 import argparse
+import collections
 import os
 import re
 import sys
@@ -112,14 +113,8 @@ def merge(def_path, out, map_file, lefs, gds_files):
     if tops != [design]:
         raise MergeError(f"the merged layout's top cells are {tops}, not [{design}]")
     top = layout.cell(design)
-    placed = {}
-    for instance in top.each_inst():
-        name = instance.cell.name
-        if name in cells:
-            placed[name] = placed.get(name, 0) + 1
-    wanted = {}
-    for master in masters.values():
-        wanted[master] = wanted.get(master, 0) + 1
+    placed = collections.Counter(instance.cell.name for instance in top.each_inst() if instance.cell.name in cells)
+    wanted = collections.Counter(masters.values())
     if placed != wanted:
         raise MergeError(f"the merged layout places {dict(sorted(placed.items()))}, the DEF {dict(sorted(wanted.items()))}")
     for master in sorted(wanted):

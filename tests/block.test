@@ -151,6 +151,14 @@ print(merge.differs(*a, *b), merge.differs(*b, *a), merge.differs(*a, *c), merge
 } [file join $root block]
 } -result {['8/0'] ['8/0'] ['8/25'] ['8/25'] ['31/0'] ['31/0'] []}
 
+test block-19 {an unplaced component, which KLayout leaves out, fails the count of placed cells} -body {
+    set def [file join $scratch unplaced.def]
+    write_file $def [string map {"- u_end hv_tap + PLACED ( 2880 0 ) FN ;" "- u_end hv_tap ;"} [read_file $two]]
+    lassign [merge $def [file join $scratch unplaced.gds]] status output
+    list $status [string match "*places {'hv_inv_1': 1, 'hv_tap': 1}, the DEF {'hv_inv_1': 1, 'hv_tap': 2}*" $output] \
+        [file exists [file join $scratch unplaced.gds]]
+} -result {1 1 0}
+
 # PICTURE
 
 test block-10 {the picture of a missing GDS fails and writes no PNG} -body {
