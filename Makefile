@@ -1,22 +1,29 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 PYTHON_EXE ?= python3
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+NGSPICE_KIT := $(KIT)/libs.tech/ngspice
+MODELS := $(NGSPICE_KIT)/.spiceinit $(NGSPICE_KIT)/models/cornerMOShv.lib \
+    $(wildcard $(NGSPICE_KIT)/models/sg13g2_moshv_*.lib $(NGSPICE_KIT)/models/sg13g2_svaricaphv_*.lib \
+        $(NGSPICE_KIT)/osdi/*.osdi)
 LAYOUT := $(wildcard layout/*.tcl) layout/check_gds.py tech/hv_site.lef
 
-# the cell list is kept once, in signoff/hv.toml
+# cell list of signoff/hv.toml
 CELLS := $(shell tclsh layout/cells.tcl signoff/hv.toml)
 ifeq ($(strip $(CELLS)),)
 $(error no cell list read from signoff/hv.toml)
 endif
 
-CORNERS := tt ss
 LIBS := build/lib/hv_tt_3p30V_25C.lib build/lib/hv_ss_3p00V_125C.lib
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR := $(wildcard char/*.tcl) layout/cells.tcl
-KIT := $(PDK_ROOT)/ihp-sg13g2
-TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_DB := build/block/hv_block.odb build/block/hv_block.def build/block/flow_report.txt
+
+# corner of a Liberty, from its own file name
+lib_corner = $(word 2,$(subst _, ,$(notdir $(1))))
 
 .PHONY: all lef template check signoff test extract lib verilog views committed-views block
 .DELETE_ON_ERROR:
@@ -38,6 +45,9 @@ $(CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(MAGIC
 $(MAGICRC):
 	@echo "hv: no ihp-sg13g2 technology at $@; PDK_ROOT must hold ihp-sg13g2"; exit 1
 
+$(TECH_LEF) $(NGSPICE_KIT)/.spiceinit $(NGSPICE_KIT)/models/cornerMOShv.lib:
+	@echo "hv: no $@; PDK_ROOT must hold ihp-sg13g2"; exit 1
+
 # CHARACTERISATION
 # The characteriser reads only signoff's own extraction, which the arcs check
 # simulates again.
@@ -49,11 +59,10 @@ $(EXTRACTED) &: $(CELLS:%=build/gds/%.gds) signoff/hv.toml
 	    grep -q "^\.subckt $$cell " build/extracted/$$cell.spice 2>/dev/null || { echo "hv: signoff extract wrote no subcircuit $$cell"; exit 1; }; \
 	done
 
-build/lib/hv_tt_3p30V_25C.lib: CORNER := tt
-build/lib/hv_ss_3p00V_125C.lib: CORNER := ss
-$(LIBS): $(EXTRACTED) $(CHAR)
-	tclsh char/char.tcl $(CORNER)
-	@grep -q "^library ($(basename $(notdir $@))) {" $@ || { echo "hv: $@ holds no library $(basename $(notdir $@))"; rm -f $@; exit 1; }
+$(LIBS): $(EXTRACTED) $(CHAR) $(MODELS)
+	@rm -f $@
+	tclsh char/char.tcl $(call lib_corner,$@) --lib $@
+	@tclsh char/check_lib.tcl $(call lib_corner,$@) $@ || { rm -f $@; exit 1; }
 
 $(VERILOG) &: build/lib/hv_tt_3p30V_25C.lib $(CHAR) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 	@rm -f $(VERILOG)
@@ -63,9 +72,7 @@ $(VERILOG) &: build/lib/hv_tt_3p30V_25C.lib $(CHAR) $(foreach cell,$(CELLS),cell
 	done
 
 # BLOCK
-# OpenROAD places and routes block/hv_block.v on the committed LEF; the cells'
-# GDS then replace their LEF views in KLayout.
-$(BLOCK_DB) &: block/hv_block.v block/flow.tcl $(CELLS:%=lef/%.lef) tech/hv_site.lef lib/hv_tt_3p30V_25C.lib signoff/hv.toml layout/cells.tcl
+$(BLOCK_DB) &: block/hv_block.v block/flow.tcl $(CELLS:%=lef/%.lef) tech/hv_site.lef $(TECH_LEF) lib/hv_tt_3p30V_25C.lib signoff/hv.toml layout/cells.tcl
 	@mkdir -p build/block
 	@rm -f $(BLOCK_DB) build/block/route_drc.rpt build/block/flow_time.txt
 	/usr/bin/time -f "%e %U %S" -o build/block/flow_time.txt openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 \
@@ -75,7 +82,7 @@ $(BLOCK_DB) &: block/hv_block.v block/flow.tcl $(CELLS:%=lef/%.lef) tech/hv_site
 	@{ test -s build/block/hv_block.odb && grep -q '^router_violations 0$$' build/block/flow_report.txt; } 2>/dev/null \
 	    || { echo "hv: block: no database, or no clean route in build/block/flow_report.txt"; rm -f $(BLOCK_DB); exit 1; }
 
-build/block/hv_block.gds: build/block/hv_block.def block/merge.py $(CELLS:%=build/gds/%.gds)
+build/block/hv_block.gds: build/block/hv_block.def block/merge.py $(CELLS:%=build/gds/%.gds) $(TECH_LEF)
 	$(PYTHON_EXE) block/merge.py $< $@ --map $(KIT)/libs.tech/klayout/tech/sg13g2.map \
 	    --lef $(TECH_LEF) tech/hv_site.lef $(CELLS:%=lef/%.lef) --gds $(CELLS:%=build/gds/%.gds)
 
@@ -89,11 +96,11 @@ lib: $(LIBS)
 verilog: $(VERILOG)
 views: all lib verilog
 
-# refresh the committed LEF after a layout change
+# committed LEF
 lef: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
-# refresh the committed Liberty and Verilog after a characterisation
+# committed Liberty and Verilog
 committed-views: lib verilog
 	@mkdir -p lib verilog
 	cp $(LIBS) lib/

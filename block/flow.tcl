@@ -1,17 +1,34 @@
-# hv_block: floorplan, taps, power grid, pins, placement, routing and fill.
-# From the project's root: openroad -no_init -exit block/flow.tcl
-# Writes build/block/hv_block.odb, hv_block.def and flow_report.txt.
-
-set out build/block
-set kit $::env(PDK_ROOT)/ihp-sg13g2
-set cells [exec tclsh layout/cells.tcl signoff/hv.toml]
-
 proc fail {message} {
     puts stderr "hv: block: $message"
     exit 1
 }
 
-# kit's technology LEF for the layers, ours for the site and cells
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+}
+
+# site from our LEF
+proc site_size {path} {
+    if {[catch {open $path} handle]} { fail "no $path" }
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?:^|\n)SITE hv_site\s*\n(.*?)\nEND hv_site\M} $text -> body]} { fail "$path has no SITE hv_site" }
+    if {![regexp -line {^\s*SIZE\M.*$} $body line]} { fail "SITE hv_site in $path has no SIZE line" }
+    if {![regexp {^\s*SIZE ([0-9]+(?:\.[0-9]+)?) BY ([0-9]+(?:\.[0-9]+)?) ;\s*$} $line -> width height]
+        || $width <= 0 || $height <= 0} {
+        fail "garbled SIZE line in SITE hv_site of $path: '[string trim $line]'"
+    }
+    return [list $width $height]
+}
+
+set out build/block
+set kit $::env(PDK_ROOT)/ihp-sg13g2
+lassign [site_size tech/hv_site.lef] site_width row_height
+if {[catch {exec -ignorestderr tclsh layout/cells.tcl signoff/hv.toml} cells]} {
+    fail "no cell list from layout/cells.tcl: $cells"
+}
+
+# technology and cell views
 foreach file [list $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef tech/hv_site.lef \
                   {*}[lmap cell $cells {string cat lef/$cell.lef}]] {
     if {![file isfile $file]} { fail "no $file" }
@@ -21,50 +38,54 @@ read_liberty lib/hv_tt_3p30V_25C.lib
 read_verilog block/hv_block.v
 link_design hv_block
 
-# floorplan: core of 60 sites by 4 rows, 10 sites and one row of margin
-set site_w 0.48
-set row_h 5.04
+# core of 60 sites by 4 rows, 10 sites and one row of margin
 initialize_floorplan -site hv_site \
-    -die_area [list 0 0 [expr {80 * $site_w}] [expr {6 * $row_h}]] \
-    -core_area [list [expr {10 * $site_w}] $row_h [expr {70 * $site_w}] [expr {5 * $row_h}]]
+    -die_area [list 0 0 [expr {80 * $site_width}] [expr {6 * $row_height}]] \
+    -core_area [list [expr {10 * $site_width}] $row_height [expr {70 * $site_width}] [expr {5 * $row_height}]]
 
-# tracks of the template: 0.42 um across the rows, the site's 0.48 um along them
+# routing tracks
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-    make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+    make_tracks $layer -x_offset [expr {$site_width / 2}] -x_pitch $site_width \
+        -y_offset 0 -y_pitch 0.42 ;# the template's Metal1 pitch
 }
 
-# taps at both row ends and at most 15 um apart (finding R5)
+# Put a tap at each row end, as its end cap, and at most 15 um apart. LU.a and
+# LU.b allow 20 um from any point to a tie; without end caps OpenROAD put the
+# first tap 30 um into a row, and a narrow core got none.
 tapcell -distance 15 -tapcell_master hv_tap -endcap_master hv_tap
 
-# power grid: Metal1 rails, Metal2 straps; the straps are the supply pins
+# power grid
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
-define_pdn_grid -name core -pins Metal2
+define_pdn_grid -name core -pins Metal2 ;# the Metal2 straps are the supply pins
 add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
 add_pdn_stripe -grid core -layer Metal2 -width 0.44 -pitch 9.6 -offset 2.4
 add_pdn_connect -grid core -layers {Metal1 Metal2}
 pdngen
 
+# pins and placement
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.5
 detailed_placement
 check_placement -verbose
 
+# routing
 set_routing_layers -signal Metal2-Metal4
 global_route
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 20 -verbose 0
 set violations [drt::detailed_route_num_drvs]
 if {$violations != 0} { fail "the router left $violations violations ($out/route_drc.rpt)" }
 
+# fill
 filler_placement {hv_fill_2 hv_fill_1}
 check_placement -verbose
 
 write_db $out/hv_block.odb
 write_def $out/hv_block.def
 
-# OpenROAD's own figures, as it prints them
+# flow report
 tee -quiet -variable area { report_design_area }
 tee -quiet -variable wires { report_wire_length -detailed_route -summary }
 set report [open $out/flow_report.txt w]

@@ -5,6 +5,28 @@ foreach file {measure library deck pool liberty} {
 source [file join $here .. layout cells.tcl]
 
 # AREA
+# Width times height as decimal strings, so that the Liberty area equals the
+# LEF's to the last digit.
+proc char::decimal_product {a b} {
+    set digits 1
+    set places 0
+    foreach value [list $a $b] {
+        if {![regexp {^([0-9]+)(?:\.([0-9]+))?$} $value -> whole fraction]} {
+            error "char: '$value' is no plain decimal"
+        }
+        set number [string trimleft $whole$fraction 0]
+        set digits [expr {$digits * ($number eq "" ? 0 : $number)}]
+        incr places [string length $fraction]
+    }
+    set text [string repeat 0 [expr {max(0, $places + 1 - [string length $digits])}]]$digits
+    set split [expr {[string length $text] - $places}]
+    set fraction [string trimright [string range $text $split end] 0]
+    if {$fraction eq ""} {
+        set fraction 0
+    }
+    return "[string range $text 0 [expr {$split - 1}]].$fraction"
+}
+
 proc char::lef_area {path cell} {
     if {![file readable $path]} {
         error "char: no LEF $path"
@@ -12,16 +34,13 @@ proc char::lef_area {path cell} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]
-            || ![is_number $width] || ![is_number $height]} {
+    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
         error "char: $path gives no SIZE for $cell"
     }
-    return [format %.4f [expr {$width * $height}]]
+    return [decimal_product $width $height]
 }
 
 # PLAN
-# One task a table (arc and side state) and one for the leakage states of a
-# cell; each runs in its own folder.
 proc char::plan {corner cells options} {
     variable slews
     set tasks {}
@@ -33,10 +52,19 @@ proc char::plan {corner cells options} {
         set netlist [file normalize [file join [dict get $options extracted] $cell.spice]]
         set ports [subckt_ports $netlist $cell]
         set outputs [dict keys [dict get $info function]]
-        foreach output $outputs {
-            if {$output ni $ports} {
-                error "char: $cell has no port $output in $netlist"
+        set pins [concat [cell_inputs $info] $outputs VDD VSS]
+        foreach pin $pins {
+            if {$pin ni $ports} {
+                error "char: $cell has no port $pin in $netlist"
             }
+        }
+        foreach port $ports {
+            if {$port ni $pins} {
+                error "char: $cell: port $port of $netlist is no pin of the cell's description ([join $pins {, }])"
+            }
+        }
+        if {[llength [lsort -unique $ports]] != [llength $ports]} {
+            error "char: $cell names a port twice in $netlist"
         }
         set inputs [lsearch -all -inline -not -regexp $ports "^([join [concat VDD VSS $outputs] |])\$"]
 
@@ -94,7 +122,7 @@ proc char::read_arc {task corner} {
         set t1 [expr {[t1] * 1e-9}]
         set times [dict get $wave time]
         set end [lindex $times end]
-        if {abs($end - [stop [dict get $point half]] * 1e-9) > 1e-12} {
+        if {abs($end - [stop [dict get $point half]] * 1e-9) > 1e-12} {  ;# 1 ps, the tran print step
             error "char: $what point $k: the waveform ends at $end s, short of its stop time"
         }
         set windows [list $t1 [expr {$t1 + $half}] [expr {$t1 + $half}] $end]
@@ -145,6 +173,7 @@ proc char::read_arc {task corner} {
 
 # LEAKAGE
 proc char::read_leakage {task corner} {
+    variable library
     set vdd [dict get [corner_info $corner] vdd]
     set inputs [dict get $task inputs]
     set outputs [dict get $task outputs]
@@ -173,11 +202,19 @@ proc char::read_leakage {task corner} {
         }
         foreach output $outputs value $values {
             set expected [expr {[evaluate [dict get $function $output] $state] ? $vdd : 0.0}]
-            if {abs($value - $expected) > 0.1 * $vdd} {
+            if {abs($value - $expected) > 0.1 * $vdd} {  ;# 10% of a rail, as signoff's logic check
                 error "char: [dict get $task cell] with [when $state]: $output reads $value V, expected $expected V"
             }
         }
-        lappend result [dict create when [when $state] value [expr {-$current * $vdd * 1e12}]]
+        # A state below zero is written as 0. The operating point solves the
+        # supply current only to abstol, and the tie cells' 1e-17 A comes out
+        # with either sign; more than abstol into the supply is a fault.
+        set value [expr {-$current * $vdd * 1e12}]
+        set bound [expr {$library(abstol) * $vdd * 1e12}]
+        if {$value < -$bound} {
+            error "char: [dict get $task cell] with [when $state]: leakage [format %.4g $value] pW, more than 1 pA times VDD into the supply"
+        }
+        lappend result [dict create when [when $state] value [expr {max($value, 0.0)}]]
         incr index
     }
     return $result
@@ -243,8 +280,7 @@ proc char::characterise {corner cells options} {
     return $library
 }
 
-# The slowest side state of an arc, point by point; the pin capacitance is
-# the largest seen.
+# worst of the side states
 proc char::merge_sides {side_tables} {
     set result [dict create]
     foreach key [dict keys [lindex $side_tables 0]] {
@@ -278,14 +314,14 @@ proc char::budget_text {corner library} {
 
 # MAIN
 proc char::main {argv} {
-    set root [file normalize [file join [file dirname [info script]] ..]]
+    variable root
     if {[llength $argv] < 1} {
         error "usage: tclsh char/char.tcl CORNER ?--jobs N? ?--cells LIST? ?--extracted DIR? ?--lef DIR? ?--out DIR? ?--lib FILE?"
     }
     set corner [lindex $argv 0]
     corner_info $corner
-    set options [dict create jobs "" cells "" extracted build/extracted lef build/lef \
-        out build/char/$corner lib build/lib/[lib_name $corner]]
+    set defaults [dict create lib build/lib/[lib_name $corner] out build/char/$corner]
+    set options [dict merge [dict create jobs "" cells "" extracted build/extracted lef build/lef] $defaults]
     foreach {key value} [lrange $argv 1 end] {
         set name [string range $key 2 end]
         if {![string match --* $key] || ![dict exists $options $name] || $value eq ""} {
@@ -299,8 +335,25 @@ proc char::main {argv} {
     set cells [dict get $options cells]
     if {$cells eq ""} {
         set cells [hv::library_cells [file join $root signoff hv.toml]]
+    } else {
+        dict for {key path} $defaults {
+            if {[file normalize [dict get $options $key]] eq [file normalize $path]} {
+                error "char: a run of chosen cells must name its own --$key; $path is the whole library's"
+            }
+        }
+    }
+    foreach cell $cells {
+        if {[llength [lsearch -all -exact $cells $cell]] > 1} {
+            error "char: cell $cell is named twice"
+        }
     }
     set lib [dict get $options lib]
+    variable corners
+    foreach other [dict keys $corners] {
+        if {$other ne $corner && [file tail $lib] eq [lib_name $other]} {
+            error "char: $lib is the $other Liberty's name, not the $corner one's"
+        }
+    }
     file delete $lib
 
     set library [characterise $corner $cells $options]

@@ -1,7 +1,6 @@
 namespace eval char {}
 
 # NETLIST
-# Port list of the cell's subcircuit in an extracted netlist
 proc char::subckt_ports {path cell} {
     if {![file readable $path]} {
         error "char: no extracted netlist $path; run signoff extract signoff/hv.toml first"
@@ -23,8 +22,7 @@ proc char::node {pin} {
     return "pin_[string tolower $pin]"
 }
 
-# Instance line with inputs on their nodes, side inputs on a rail and outputs
-# on their own nodes.
+# instance, side inputs on a rail
 proc char::instance {cell ports levels} {
     set line "X1"
     foreach port $ports {
@@ -43,8 +41,7 @@ proc char::instance {cell ports levels} {
     return "$line $cell"
 }
 
-# Model line of a corner, with the kit's path resolved here because ngspice
-# expands no variable in .lib.
+# The kit's path is resolved here, because ngspice expands no variable in .lib.
 proc char::models {corner} {
     variable library
     set info [corner_info $corner]
@@ -71,16 +68,15 @@ proc char::kit_root {} {
 }
 
 # ARC DECK
-# Points of a table, row by row (slew slowest): the input rises at t1 and
-# falls half a window later. The window grows with the ramp and with the load
-# per unit of drive; the settled check catches one that is too short.
+# Points row by row, slew slowest. The input rises at t1 and falls half a
+# window later; the settled check catches a window that is too short.
 proc char::points {slews loads corner drive} {
     set points {}
-    set scale [expr {[dict get [corner_info $corner] process] eq "ss" ? 1.6 : 1.0}]
+    set scale [expr {[dict get [corner_info $corner] process] eq "ss" ? 1.6 : 1.0}]  ;# ss load slope over tt's
     foreach slew $slews {
         foreach load $loads {
-            set full [expr {$slew / 0.6}]
-            set half [expr {1.0 + 3.0 * $full + 50.0 * $load * $scale / $drive}]
+            set full [expr {$slew / 0.6}]  ;# whole ramp of a 20% to 80% slew
+            set half [expr {1.0 + 3.0 * $full + 50.0 * $load * $scale / $drive}]  ;# ns; 50 ns/pF is about 8 RC at drive 1
             lappend points [dict create slew $slew load $load full $full half [format %.4g $half]]
         }
     }

@@ -83,9 +83,12 @@ proc char::cell_text {cell entry} {
     variable slews
     set info [dict get $entry info]
     set text "  cell ($cell) \{\n"
-    append text "    area : [number [dict get $entry area]];\n"
+    append text "    area : [dict get $entry area];\n"
     if {[dict exists $info physical]} {
-        append text "    dont_use : true;\n"
+        append text "    dont_use : true;\n    dont_touch : true;\n"
+        if {[dict get $info physical] eq "fill"} {
+            append text "    is_filler_cell : true;\n"
+        }
     }
     append text "    pg_pin (VDD) \{\n      pg_type : primary_power;\n      voltage_name : VDD;\n    \}\n"
     append text "    pg_pin (VSS) \{\n      pg_type : primary_ground;\n      voltage_name : VSS;\n    \}\n"
@@ -128,6 +131,7 @@ proc char::cell_text {cell entry} {
         append text "    pin ($input) \{\n      direction : input;\n"
         append text "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
         append text "      capacitance : [number [expr {($rise + $fall) / 2.0}]];\n"
+        append text "      max_transition : [number [lindex $slews end]];\n"
         append text "      rise_capacitance : [number $rise];\n"
         append text "      fall_capacitance : [number $fall];\n    \}\n"
     }
@@ -171,4 +175,214 @@ proc char::cell_text {cell entry} {
     }
     append text "  \}\n"
     return $text
+}
+
+# LIBERTY READER
+# Groups come back as {group NAME ARGS ITEMS}, simple attributes as
+# {simple NAME VALUE} and complex ones as {complex NAME ARGS}.
+proc char::liberty_tokens {text} {
+    set text [regsub -all {/\*.*?\*/} $text " "]
+    set text [regsub -all {\\\n} $text " "]
+    set tokens {}
+    set length [string length $text]
+    set i 0
+    while {$i < $length} {
+        set c [string index $text $i]
+        if {[string is space $c]} {
+            incr i
+        } elseif {$c in {( ) \{ \} : ; ,}} {
+            lappend tokens [list punct $c]
+            incr i
+        } elseif {$c eq "\""} {
+            set end [string first "\"" $text [expr {$i + 1}]]
+            if {$end < 0} {
+                error "char: Liberty has an unclosed string"
+            }
+            lappend tokens [list string [string range $text [expr {$i + 1}] [expr {$end - 1}]]]
+            set i [expr {$end + 1}]
+        } else {
+            if {![regexp -start $i -indices {\A[^\s()\{\}:;,"]+} $text range]} {
+                error "char: Liberty: unreadable text at offset $i"
+            }
+            lappend tokens [list word [string range $text {*}$range]]
+            set i [expr {[lindex $range 1] + 1}]
+        }
+    }
+    return $tokens
+}
+
+proc char::liberty_parse {text} {
+    set tokens [liberty_tokens $text]
+    set position 0
+    set items [liberty_items $tokens position]
+    if {$position != [llength $tokens]} {
+        error "char: Liberty has a '\}' with no group open"
+    }
+    if {[llength $items] != 1 || [lindex $items 0 0] ne "group" || [lindex $items 0 1] ne "library"} {
+        error "char: Liberty holds no single library group"
+    }
+    return [lindex $items 0]
+}
+
+proc char::liberty_items {tokens positionName} {
+    upvar $positionName position
+    set items {}
+    set count [llength $tokens]
+    while {$position < $count} {
+        lassign [lindex $tokens $position] kind value
+        if {$kind eq "punct" && $value eq "\}"} {
+            return $items
+        }
+        if {$kind ni {word string}} {
+            error "char: Liberty: '$value' where a name should stand"
+        }
+        set name $value
+        incr position
+        lassign [lindex $tokens $position] kind value
+        if {$kind eq "punct" && $value eq ":"} {
+            incr position
+            lassign [lindex $tokens $position] kind value
+            if {$kind ni {word string}} {
+                error "char: Liberty: attribute $name has no value"
+            }
+            incr position
+            expect $tokens position ";" "after attribute $name"
+            lappend items [list simple $name $value]
+            continue
+        }
+        expect $tokens position "(" "after $name"
+        set arguments {}
+        while {1} {
+            if {$position >= $count} {
+                error "char: Liberty ends inside the arguments of $name"
+            }
+            lassign [lindex $tokens $position] kind value
+            incr position
+            if {$kind eq "punct" && $value eq ")"} {
+                break
+            }
+            if {$kind eq "punct" && $value eq ","} {
+                continue
+            }
+            if {$kind eq "punct"} {
+                error "char: Liberty: '$value' among the arguments of $name"
+            }
+            lappend arguments $value
+        }
+        lassign [lindex $tokens $position] kind value
+        if {$kind eq "punct" && $value eq "\{"} {
+            incr position
+            set body [liberty_items $tokens position]
+            expect $tokens position "\}" "to close group $name"
+            lappend items [list group $name $arguments $body]
+        } else {
+            expect $tokens position ";" "after $name"
+            lappend items [list complex $name $arguments]
+        }
+    }
+    return $items
+}
+
+proc char::expect {tokens positionName punct what} {
+    upvar $positionName position
+    lassign [lindex $tokens $position] kind value
+    if {$kind ne "punct" || $value ne $punct} {
+        error "char: Liberty: expected '$punct' $what"
+    }
+    incr position
+}
+
+proc char::groups {items name} {
+    return [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $items group] $name]
+}
+
+proc char::attribute {items name} {
+    foreach item $items {
+        if {[lindex $item 0] eq "simple" && [lindex $item 1] eq $name} {
+            return [lindex $item 2]
+        }
+    }
+    return ""
+}
+
+# first table of a pin's timing or internal_power
+proc char::find_table {library cell pin group table} {
+    set cellgroup [lsearch -inline -index 2 [groups [lindex $library 3] cell] [list $cell]]
+    set pingroup [lsearch -inline -index 2 [groups [lindex $cellgroup 3] pin] [list $pin]]
+    set inner [lindex [groups [lindex $pingroup 3] $group] 0]
+    set found [lindex [groups [lindex $inner 3] $table] 0]
+    if {$found eq ""} {
+        error "char: no $table under $cell pin $pin $group"
+    }
+    return $found
+}
+
+proc char::read_liberty {path} {
+    if {![file readable $path]} {
+        error "char: no Liberty $path"
+    }
+    set handle [open $path]
+    set library [liberty_parse [read $handle]]
+    close $handle
+    return $library
+}
+
+proc char::table_entry {group i j what} {
+    foreach item [lindex $group 3] {
+        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq "values"} {
+            set rows [lindex $item 2]
+            set row [split [lindex $rows $i] ,]
+            if {$i >= [llength $rows] || $j >= [llength $row]} {
+                error "char: $what has no entry at row $i, column $j"
+            }
+            set value [string trim [lindex $row $j]]
+            if {![is_number $value]} {
+                error "char: $what: '$value' is not a number"
+            }
+            return $value
+        }
+    }
+    error "char: $what has no values"
+}
+
+# LIBRARY CHECK
+proc char::check_library {library corner cells} {
+    set info [corner_info $corner]
+    set name [file rootname [lib_name $corner]]
+    if {[lindex $library 2] ne [list $name]} {
+        error "char: the Liberty is library [lindex $library 2], not $name"
+    }
+    set items [lindex $library 3]
+    foreach {attribute key} {nom_voltage vdd nom_temperature temp} {
+        set value [attribute $items $attribute]
+        if {![is_number $value] || $value != [dict get $info $key]} {
+            error "char: $name has $attribute '$value', not [dict get $info $key]"
+        }
+    }
+
+    set found [lmap group [groups $items cell] {lindex $group 2 0}]
+    foreach cell $found {
+        if {$cell ni $cells} {
+            error "char: $name holds cell $cell, which the cell list lacks"
+        }
+        if {[llength [lsearch -all -exact $found $cell]] > 1} {
+            error "char: $name holds cell $cell twice"
+        }
+    }
+    foreach cell $cells {
+        if {$cell ni $found} {
+            error "char: $name lacks cell $cell"
+        }
+        set description [cell_info $cell]
+        if {[dict exists $description physical]} {
+            continue
+        }
+        set group [lsearch -inline -index 2 [groups $items cell] [list $cell]]
+        set pins [groups [lindex $group 3] pin]
+        foreach pin [concat [cell_inputs $description] [dict keys [dict get $description function]]] {
+            if {[lsearch -index 2 $pins [list $pin]] < 0} {
+                error "char: $name: cell $cell lacks pin $pin"
+            }
+        }
+    }
 }

@@ -1,14 +1,12 @@
 namespace eval char {
-    # A 10 ps step left the fastest hv_buf_2 slews 6% long; 5 ps is within 1%
-    # of a 2 ps run.
+    variable root [file normalize [file join [file dirname [info script]] ..]]
     variable library
-    array set library {
-        name     hv
-        kit      ihp-sg13g2
-        models   cornerMOShv.lib
-        max_step 5p
-        pin_cap  {2 0}
-    }
+    set library(name) hv
+    set library(kit) ihp-sg13g2
+    set library(models) cornerMOShv.lib
+    set library(max_step) 5p        ;# 10 ps left the fastest hv_buf_2 slews 6% long
+    set library(pin_cap) {2 0}      ;# slew and load index of the capacitance point
+    set library(abstol) 1e-12       ;# A, ngspice's default current tolerance
 
     # CORNERS
     variable corners {
@@ -51,7 +49,7 @@ proc char::corner_info {corner} {
     return [dict get $corners $corner]
 }
 
-# Liberty file name of a corner, as hv_tt_3p30V_25C.lib
+# Liberty file name, as hv_tt_3p30V_25C.lib
 proc char::lib_name {corner} {
     variable library
     set info [corner_info $corner]
@@ -63,15 +61,23 @@ proc char::lib_name {corner} {
     return "$library(name)_${corner}_${volts}V_${temp}C.lib"
 }
 
-# Load index of a cell, in pF
+# load index, pF
 proc char::cell_loads {cell} {
     variable loads
     set drive [dict get [cell_info $cell] drive]
     return [lmap load $loads {format %.4g [expr {$load * $drive}]}]
 }
 
+# input pins
+proc char::cell_inputs {info} {
+    set names {}
+    dict for {output function} [dict get $info function] {
+        lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]
+    }
+    return [lsort -unique $names]
+}
+
 # LOGIC
-# A Liberty function as a Tcl expression over the inputs, for 0 and 1 only.
 proc char::evaluate {function state} {
     set text [string map {! " !" & " && " | " || " ^ " ^ " * " && " + " || "} $function]
     set names [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]]
@@ -87,7 +93,7 @@ proc char::evaluate {function state} {
     return $value
 }
 
-# Every state of the inputs, as dicts, A varying slowest
+# input states, first input slowest
 proc char::states {inputs} {
     set result [list [dict create]]
     foreach input $inputs {
@@ -100,9 +106,8 @@ proc char::states {inputs} {
     return $result
 }
 
-# Arcs of one output: each input with the side states under which it switches
-# the output, grouped by sense. A sense that depends on the side state makes
-# one non-unate arc per side state.
+# A sense that depends on the side state makes one non-unate arc a side
+# state.
 proc char::arcs {function inputs} {
     set arcs {}
     foreach input $inputs {

@@ -6,10 +6,8 @@ proc char::is_number {value} {
 }
 
 # WAVEFORMS
-# A point's waveforms as ngspice's wrdata writes them with wr_singlescale and
-# wr_vecnames: one header of vector names, then one row of numbers per time
-# step. Returns a dict of name to list, with the names checked against
-# expected.
+# wrdata with wr_singlescale and wr_vecnames: a header of vector names, then
+# one row a time step
 proc char::read_waveforms {path expected} {
     if {![file readable $path]} {
         error "char: no waveform file $path"
@@ -56,9 +54,7 @@ proc char::read_waveforms {path expected} {
 }
 
 # CROSSINGS
-# Times at which values cross level in a direction (rise or fall), linearly
-# interpolated, between from and to. A sample that sits exactly on the level
-# counts as the crossing, once.
+# A sample that sits exactly on the level counts as the crossing, once.
 proc char::crossings {times values level direction from to} {
     if {$direction ni {rise fall}} {
         error "char: direction '$direction' is not rise or fall"
@@ -88,7 +84,6 @@ proc char::crossings {times values level direction from to} {
     return $result
 }
 
-# The last crossing in the window; an error when there is none.
 proc char::last_crossing {times values level direction from to what} {
     set found [crossings $times $values $level $direction $from $to]
     if {[llength $found] == 0} {
@@ -97,7 +92,6 @@ proc char::last_crossing {times values level direction from to what} {
     return [lindex $found end]
 }
 
-# The first crossing in the window; an error when there is none.
 proc char::first_crossing {times values level direction from to what} {
     set found [crossings $times $values $level $direction $from $to]
     if {[llength $found] == 0} {
@@ -106,7 +100,7 @@ proc char::first_crossing {times values level direction from to what} {
     return [lindex $found 0]
 }
 
-# Value at time t, linearly interpolated; t must lie within the samples.
+# linear interpolation
 proc char::value_at {times values t} {
     set count [llength $times]
     if {$count == 0 || $t < [lindex $times 0] || $t > [lindex $times end]} {
@@ -127,7 +121,7 @@ proc char::value_at {times values t} {
     return [lindex $values 0]
 }
 
-# Trapezoidal integral between from and to.
+# trapezoidal integral
 proc char::integral {times values from to} {
     if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
         error "char: integral window $from to $to lies outside the waveform"
@@ -157,8 +151,7 @@ proc char::tail_current {times values from to} {
 }
 
 # EDGES
-# Delay from the input's 50% crossing to the output's last 50% crossing in
-# the window, and the output's 20% to 80% slew around that crossing.
+# delay to the output's last 50% crossing, slew around it
 proc char::edge {wave input output in_direction out_direction vdd from to} {
     set times [dict get $wave time]
     set vin [dict get $wave $input]
@@ -179,7 +172,7 @@ proc char::edge {wave input output in_direction out_direction vdd from to} {
     return [dict create delay [expr {$t_out - $t_in}] slew [expr {$t_second - $t_first}]]
 }
 
-# The output must end the window within 1% of the rail it was driven to.
+# within 1% of the rail at the window's end
 proc char::settled {wave output target vdd to what} {
     set times [dict get $wave time]
     set v [value_at $times [dict get $wave $output] $to]
@@ -190,7 +183,6 @@ proc char::settled {wave output target vdd to what} {
 }
 
 # TABLES
-# Pointwise greatest of several tables of equal shape, as lists of rows.
 proc char::worst_table {tables} {
     if {[llength $tables] == 0} {
         error "char: no table to take the worst of"
@@ -212,7 +204,7 @@ proc char::worst_table {tables} {
     return $result
 }
 
-# Greatest entry of a table with its row and column.
+# greatest entry and its place
 proc char::table_max {table} {
     set best ""
     set where {}

@@ -24,15 +24,14 @@ proc char::prepare {dir deck} {
 }
 
 proc char::jobs_default {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec -ignorestderr nproc} count] || ![string is integer -strict $count] || $count < 1} {
         error "char: nproc gave no core count"
     }
     return $count
 }
 
 # POOL
-# Runs ngspice in each folder of dirs, at most jobs at a time. Returns a dict
-# of folder to {status cpu_seconds}; the log is ngspice.log in the folder.
+# folder -> {status cpu_seconds}; ngspice.log in each folder
 proc char::run_all {dirs jobs} {
     variable pool
     if {![string is integer -strict $jobs] || $jobs < 1} {

@@ -1,9 +1,10 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on a two-core machine; we plan for 50 and
-keep 10 in reserve. Budgets are kept in CPU seconds, because core counts and
-load change from machine to machine.
+CI must finish within 60 minutes on a two-core machine. HV adder bake-off:
+architecture (Budgets) budgets 55 of them and keeps 5 in reserve. Budgets
+are kept in CPU seconds, because core counts and load change from machine to
+machine.
 
 Measured steps
 --------------
@@ -30,7 +31,7 @@ of which ``--only routed``             19.3    13.3    0ed00fc  DRC and LVS of t
 Whole ``.ci/run``                      303     214     0ed00fc
 =====================================  ======  ======  =======  ==============================
 
-The whole run on two cores takes under 4 minutes of the 50. The signoff run
+The whole run on two cores takes under 4 minutes of the 55. The signoff run
 simulates logic and arcs at tt and ss, and runs the kit's DRC and Magic's
 LVS on the routed block; there is no fault yet.
 
@@ -57,12 +58,11 @@ hv_tielo   ss      0             (one leakage state)          0.05
 8.7 s are the Tcl that reads the waveforms and finds the crossings, about
 0.09 CPU s a point, so a point costs 0.17 to 0.34 CPU s in all.
 
-Two budgets apply. The issue "Characterisation: Liberty and Verilog for the
-Release 1 row cells, and hv_buf_2" (Budget) allows 0.5 CPU s a point, and
-the small cells stay within it. HV adder bake-off: architecture (Budgets)
-counts 0.03 CPU s a small-cell point and 0.35 CPU s an adder transient, 8
-minutes on two cores in all. Our small-cell points cost 6 to 11 times the
-0.03 s. Three things make a point dearer than that probe:
+HV adder bake-off: architecture (Budgets) gives characterisation at tt and
+ss 18 minutes on two cores, with unit budgets of 0.3 CPU s a small-cell
+point and 0.66 CPU s an adder transient. Our small-cell points cost 0.17 to
+0.34 CPU s, so hv_buf_2 at ss is just over its unit budget. Three things make
+a point dearer than the architecture's early probe (0.03 CPU s):
 
 - The maximum step is 5 ps, not 10 ps. At 10 ps the fastest hv_buf_2 slews
   (about 28 ps) came out 6% long against a 2 ps run, and at 5 ps within 1%.
@@ -90,7 +90,7 @@ Count                                             CPU s        Minutes on two co
 2,400 adder transients and 1,000 small points     2,070        17
 ================================================  ===========  ======================
 
-The last row is the architecture's own count, against its 8 minutes. It
+The last row is the architecture's own count, against its 18 minutes. It
 assumes one transient for both S and CO of an adder. The characteriser runs
 one deck for each output's arc, so that sharing is not built yet, and without
 it the adder count doubles. Both stay open in signoff/pending
@@ -99,14 +99,15 @@ it the adder count doubles. Both stay open in signoff/pending
 Against the budget
 ------------------
 
-- Layout: 0.63 CPU s a cell against a budget of 2 minutes for about 20 cells.
-- The template study was not in the budget. It costs 220 CPU s, 2.5 minutes
-  on two cores, and stays in CI, because tests/template_study.test holds
-  doc/template.rst to it.
+- Layout: 0.63 CPU s a cell against 1 minute for about 20 cells.
+- The template study costs 220 CPU s, 2.5 minutes on two cores, against 1
+  minute. It stays in CI, because tests/template_study.test holds
+  doc/template.rst to it; the architecture's remedy is a study of only the
+  chosen height and the next one down.
 - Characterisation of the Release 1 small cells costs 25 CPU s for both
-  corners. The Release 2 estimate above is 5.7 to 17 minutes against 8.
+  corners. The Release 2 estimate above is 5.7 to 17 minutes against 18.
 - Block place and route and GDS: 1.5 CPU s for 107 instances (13 logic
-  cells, 11 taps, 83 fill) against 4 minutes. Its DRC and LVS in signoff's
+  cells, 11 taps, 83 fill) against 1 minute. Its DRC and LVS in signoff's
   ``routed`` check cost 19.3 CPU s more. The OpenROAD flow alone took 0.73 s
   wall and 0.73 CPU s (build/block/flow_time.txt). doc/block.rst has the
   block's area, utilisation and wire length.
@@ -114,7 +115,7 @@ Against the budget
   run``, are not built, so nothing is measured for them yet. They are open in
   signoff/pending (release2:budget_study).
 
-The 50 minute budget holds for what is built. Whether it holds for Release 2
-depends on the unmeasured steps: characterisation, the study and the Monte
-Carlo were given 25 of the 49 budgeted minutes, and the whole signoff run
-with its fault copies another 12.
+The 55 minute budget holds for what is built. Whether it holds for Release 2
+depends on the unmeasured steps: characterisation, the study benches, the
+searches and the Monte Carlo hold 40 of the 55 budgeted minutes, and the
+whole signoff run with its fault copies another 8.

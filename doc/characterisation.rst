@@ -21,6 +21,21 @@ The committed files are copies of build/lib and build/verilog, refreshed
 with ``make committed-views``. Their first line names the generator.
 signoff's rebuilt check holds them to the files that CI builds.
 
+Each Liberty recipe of the Makefile takes its corner from its own file
+name, deletes the file, runs ``tclsh char/char.tcl CORNER --lib FILE`` and
+then ``tclsh char/check_lib.tcl CORNER FILE``. The check refuses a file that
+is missing, does not parse, is another corner's library (name, nominal
+voltage or temperature), or does not hold exactly the cells of the list in
+signoff/hv.toml, each logic cell with the pins of its description. The
+Liberty depends on cornerMOShv.lib, the kit's hv model and OSDI files and its
+.spiceinit, so a changed kit makes it again.
+
+A run of chosen cells (``--cells``) must name its own ``--lib`` and
+``--out``, so that it never stands in build/lib for the whole library. A cell
+named twice, a ``--lib`` with the other corner's file name, and an extracted
+netlist whose ports differ from the pins of the cell's description
+(char/library.tcl) are refused.
+
 Runs
 ----
 
@@ -57,6 +72,12 @@ Leakage           VDD current times VDD at the DC operating point of each
                   input state
 ================  ==========================================================
 
+Leakage below zero is written as 0. The operating point solves the supply
+current to ngspice's absolute tolerance of 1 pA. The tie cells' single
+states read 1e-18 to 3e-17 A of either sign in our leakage runs at tt and
+ss, and came out at -2e-06 and -8e-05 pW at ss before this floor. A state below -1 pA times VDD is an error, because a cell cannot
+feed its supply.
+
 A single sample of the supply current is no static figure, because the
 trapezoidal rule leaves it ringing by step, by up to 0.2 uA on hv_inv_1.
 Hence the mean over the window's last tenth.
@@ -66,6 +87,17 @@ log holds an error line or lacks a point's marker, a waveform file is missing,
 garbled or ends short of its stop time, an output does not cross a threshold
 in its window, or an output ends its window more than 1% from its rail. The
 leakage run also checks each output against the cell's function.
+
+Attributes
+----------
+
+- ``area`` is the LEF's width times height, written to the last digit
+  (hv_buf_2: 3.36 x 5.04 = 16.9344 um2).
+- Every input pin has ``max_transition`` at the largest index slew (1.2 ns),
+  and every output ``max_transition`` and ``max_capacitance`` at the largest
+  slew and load.
+- Tap and fill cells are ``dont_use`` and ``dont_touch``, and fill cells are
+  ``is_filler_cell``.
 
 Index
 -----
@@ -85,8 +117,11 @@ Verilog delays
 
 The specify block of each model takes, for every arc, ``cell_rise`` and
 ``cell_fall`` at the middle of the tt tables (0.18 ns slew, 18 fF times
-drive). signoff's liberty check requires each such delay to lie within the
-tables' range at every corner.
+drive). char/verilog.tcl refuses a timing group with no ``related_pin``, a
+related pin that is no input pin of the cell, a path through a pin that the
+hand-written model lacks, and a middle entry of zero or below. signoff's
+liberty check requires each such delay to lie within the tables' range at
+every corner.
 
 Checks
 ------

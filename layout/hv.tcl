@@ -64,7 +64,7 @@ proc hv::value {key} {
     return [dict get $cell(geometry) $key]
 }
 
-# Rails on Metal1, centred on the bottom (VSS) and top (VDD) edges.
+# rails, VSS bottom and VDD top
 proc hv::rails {} {
     variable cell
     variable template
@@ -78,8 +78,7 @@ proc hv::rails {} {
     }
 }
 
-# NWell band of the P half, to the top edge and past it so that the flipped
-# row's well merges with it.
+# NWell runs past the top edge, so that it merges with the flipped row's.
 proc hv::nwell {{left 0} {right ""}} {
     variable cell
     if {$right eq ""} {
@@ -88,7 +87,7 @@ proc hv::nwell {{left 0} {right ""}} {
     draw nwell $left [value nwell_y] $right [value nwell_top]
 }
 
-# A label on metal in the top cell, made a port.
+# port label
 proc hv::pin {net layer x1 y1 x2 y2 class use} {
     variable cell
     pin_kind $net $class $use
@@ -107,8 +106,7 @@ proc hv::pin {net layer x1 y1 x2 y2 class use} {
 }
 
 # DEVICES
-# Place a single-finger thick-oxide transistor with the kit's generator so
-# that its active area has its lower left corner at x y. The generator's Via1 stubs are
+# x y is the active area's lower left corner. The generator's Via1 stubs are
 # turned off, because they break M2.d in a cell this small.
 proc hv::device {model x y args} {
     variable cell
@@ -162,15 +160,14 @@ proc hv::device {model x y args} {
     return $result
 }
 
-# Poly contact of a 0.30 um square (Cont with 0.07 poly and Metal1 around it).
+# poly contact, Cont with 0.07 of poly and Metal1 around
 proc hv::poly_contact {x y} {
     draw pc $x $y [expr {$x + 0.30}] [expr {$y + 0.30}]
 }
 
 # FINISH
-# Flatten the drawing into the cell, add the mask hints and the abutment box,
-# and write the GDS, the .mag and the LEF. The hints live only in this session
-# (a saved .mag loses them), so the GDS must be written here.
+# The mask hints live only in this session (a saved .mag loses them), so the
+# GDS is written here.
 proc hv::finish {build} {
     variable cell
     variable template
@@ -232,16 +229,14 @@ proc hv::finish {build} {
     close $handle
 }
 
-# Gates of an NMOS and a PMOS joined by a poly line across the N to P gap,
-# where the two overlap in x.
+# gate join across the N to P gap
 proc hv::join_gates {n p} {
     lassign [lindex [dict get $n gates] 0] nx1 ny1 nx2 ny2
     lassign [lindex [dict get $p gates] 0] px1 py1 px2 py2
     return [draw poly [expr {max($nx1, $px1)}] $ny2 [expr {min($nx2, $px2)}] $py1]
 }
 
-# NMOS and PMOS with their active areas left-aligned at x and their gates
-# joined by a poly line across the N to P gap.
+# NMOS and PMOS pair
 proc hv::pair {x wn wp {ln 0.45} {lp 0.40}} {
     set n [device sg13_hv_nmos $x [value nact_bottom] w $wn l $ln]
     set p [device sg13_hv_pmos $x [expr {[value pact_top] - $wp}] w $wp l $lp]
@@ -249,9 +244,8 @@ proc hv::pair {x wn wp {ln 0.45} {lp 0.40}} {
     return [list $n $p]
 }
 
-# Pairs in a row on shared diffusion, each device starting on the right
-# contact column of the one before it. The NMOS pitch is ln - lp longer than
-# the PMOS pitch, so each gate join is that much narrower than the one before.
+# Pairs on shared diffusion. The NMOS pitch is ln - lp longer than the PMOS
+# pitch, so each gate join is that much narrower than the one before.
 proc hv::chain {x count wn wp {ln 0.45} {lp 0.40}} {
     set pairs {}
     set nx $x
@@ -267,7 +261,7 @@ proc hv::chain {x count wn wp {ln 0.45} {lp 0.40}} {
     return $pairs
 }
 
-# Strap a contact column of a device to its rail.
+# column to rail
 proc hv::to_rail {device column} {
     variable template
     lassign [lindex [dict get $device columns] $column] x1 y1 x2 y2
@@ -278,8 +272,7 @@ proc hv::to_rail {device column} {
     return [draw metal1 $x1 $y1 $x2 [expr {[value height] + $half}]]
 }
 
-# Poly contact on the gate line of a pair, its left edge on the gate's, with
-# its bottom at y.
+# gate contact, bottom at y
 proc hv::gate_contact {device y} {
     lassign [lindex [dict get $device gates] 0] x1 y1 x2 y2
     return [poly_contact $x1 $y]
@@ -302,8 +295,7 @@ proc hv::lef_class {class} {
     set cell(lefclass) $class
 }
 
-# An inverter of one pair at x, its input contact centred on the Metal1 track
-# at track_y; pins A and Y carry the suffix.
+# inverter, pins A and Y with suffix
 proc hv::inverter {x track_y {suffix ""} {wn 0.80} {wp 1.60}} {
     m1_track $track_y
     lassign [pair $x $wn $wp] n p
@@ -319,15 +311,14 @@ proc hv::inverter {x track_y {suffix ""} {wn 0.80} {wp 1.60}} {
     # OUTPUT
     lassign [lindex [dict get $n columns] 1] nx1 ny1 nx2 ny2
     lassign [lindex [dict get $p columns] 1] px1 py1 px2 py2
-    set right [expr {$nx2 + 0.045}]
+    set right [expr {$nx2 + 0.045}]  ;# Via1 landing on the next Metal2 track
     draw metal1 $nx1 $ny1 $right $py2
     pin Y$suffix metal1 $nx1 $ny1 $right $py2 output signal
     return [list $n $p]
 }
 
 # BUILD
-# Draw the cell that source begins and write its views under build; height
-# and digibnd are the template study's.
+# height and digibnd are the template study's
 proc hv::make {name source build {height ""} {digibnd 0}} {
     variable cell
     if {[tech name] ne "ihp-sg13g2"} {
@@ -350,7 +341,7 @@ proc hv::make {name source build {height ""} {digibnd 0}} {
     finish $build
 }
 
-# Magic's exit status is the build's.
+# exit status of the build
 proc hv::main {name args} {
     if {[catch {make $name {*}$args} message]} {
         puts stderr "hv: $name: $message\n$::errorInfo"

@@ -71,6 +71,7 @@ library (hv_ss_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.0042856;
+      max_transition : 1.2;
       rise_capacitance : 0.0042854;
       fall_capacitance : 0.0042858;
     }
@@ -158,7 +159,7 @@ library (hv_ss_3p00V_125C) {
     }
   }
   cell (hv_buf_2) {
-    area : 16.934;
+    area : 16.9344;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -181,6 +182,7 @@ library (hv_ss_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.0044686;
+      max_transition : 1.2;
       rise_capacitance : 0.0044684;
       fall_capacitance : 0.0044688;
     }
@@ -277,7 +279,7 @@ library (hv_ss_3p00V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : -2.2768e-06;
+    cell_leakage_power : 0.0;
     pin (HI) {
       direction : output;
       function : "1";
@@ -295,7 +297,7 @@ library (hv_ss_3p00V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : -8.4823e-05;
+    cell_leakage_power : 0.0;
     pin (LO) {
       direction : output;
       function : "0";
@@ -306,6 +308,7 @@ library (hv_ss_3p00V_125C) {
   cell (hv_tap) {
     area : 7.2576;
     dont_use : true;
+    dont_touch : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -318,6 +321,8 @@ library (hv_ss_3p00V_125C) {
   cell (hv_fill_1) {
     area : 2.4192;
     dont_use : true;
+    dont_touch : true;
+    is_filler_cell : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -330,6 +335,8 @@ library (hv_ss_3p00V_125C) {
   cell (hv_fill_2) {
     area : 4.8384;
     dont_use : true;
+    dont_touch : true;
+    is_filler_cell : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

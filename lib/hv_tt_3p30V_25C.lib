@@ -71,6 +71,7 @@ library (hv_tt_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.0044721;
+      max_transition : 1.2;
       rise_capacitance : 0.0044719;
       fall_capacitance : 0.0044723;
     }
@@ -158,7 +159,7 @@ library (hv_tt_3p30V_25C) {
     }
   }
   cell (hv_buf_2) {
-    area : 16.934;
+    area : 16.9344;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -181,6 +182,7 @@ library (hv_tt_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.0046552;
+      max_transition : 1.2;
       rise_capacitance : 0.004655;
       fall_capacitance : 0.0046554;
     }
@@ -306,6 +308,7 @@ library (hv_tt_3p30V_25C) {
   cell (hv_tap) {
     area : 7.2576;
     dont_use : true;
+    dont_touch : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -318,6 +321,8 @@ library (hv_tt_3p30V_25C) {
   cell (hv_fill_1) {
     area : 2.4192;
     dont_use : true;
+    dont_touch : true;
+    is_filler_cell : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -330,6 +335,8 @@ library (hv_tt_3p30V_25C) {
   cell (hv_fill_2) {
     area : 4.8384;
     dont_use : true;
+    dont_touch : true;
+    is_filler_cell : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

@@ -9,7 +9,7 @@ set cases [file join $root tests cases block]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set kit [file join $pdk_root ihp-sg13g2]
-set cells [exec tclsh [file join $root layout cells.tcl] [file join $root signoff hv.toml]]
+set cells [exec -ignorestderr tclsh [file join $root layout cells.tcl] [file join $root signoff hv.toml]]
 source [file join $root tests helpers.tcl]
 
 # block/merge.py (or a copy) on one DEF, with the library's LEF and GDS unless
@@ -28,7 +28,7 @@ proc merge {def out {gds {}} {script {}}} {
 # top cell and placed cells of a GDS, as "TOP CELL:COUNT ..."
 proc placed {gds} {
     global python
-    exec $python -c {
+    exec -ignorestderr $python -c {
 import sys, klayout.db as db
 layout = db.Layout(); layout.read(sys.argv[1])
 top = layout.top_cell()
@@ -38,6 +38,45 @@ for instance in top.each_inst():
         counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
 print(top.name, *(f"{name}:{count}" for name, count in sorted(counts.items())))
 } $gds
+}
+
+# block/picture.py on a GDS; returns the exit status and the output
+proc picture {gds png} {
+    global root python kit
+    set status [catch {exec $python [file join $root block picture.py] $gds $png \
+                           [file join $kit libs.tech klayout tech sg13g2.lyp] 2>@1} output]
+    return [list $status $output]
+}
+
+proc png_head {png} {
+    set handle [open $png rb]
+    set head [read $handle 8]
+    close $handle
+    expr {$head eq "\x89PNG\r\n\x1a\n"}
+}
+
+# Stand-in for python: the warning that the system's klayout module prints on
+# stderr, then the real python, then TAIL
+proc python_stand_in {name tail} {
+    global python scratch
+    set real [lindex [auto_execok $python] 0]
+    if {$real eq ""} { error "no $python to stand in for" }
+    set path [file join $scratch $name]
+    write_file $path [join [list "#!/bin/sh" "# stand-in for python in tests/block.test" \
+        "echo 'QObject::startTimer: Timers can only be used with threads started with QThread' >&2" \
+        "'$real' \"\$@\"" $tail] \n]\n
+    file attributes $path -permissions 0755
+    return $path
+}
+
+# openroad on the flow in a copy, with ENVIRONMENT for env
+proc run_flow {copy {environment {}}} {
+    set status [catch {exec env {*}$environment sh -c "cd $copy && openroad -no_init -exit block/flow.tcl" 2>@1} output]
+    return [list $status $output]
+}
+
+proc build_block_files {copy} {
+    lsort [lmap path [glob -nocomplain -directory [file join $copy build block] *] {file tail $path}]
 }
 
 # a copy of what the block's make steps read
@@ -120,15 +159,16 @@ test block-8 {a merge that takes the cells from their LEF is refused (planted in
     file delete -force $copy
     file mkdir [file join $copy block]
     file copy [file join $root block merge.py] [file join $copy block]
-    exec patch -s -d $copy -p1 -i [file join $cases lef_cells.patch]
+    exec patch -s -d $copy -p1 -i [file join $cases lef_cells.patch] 2>@1
     lassign [merge $two [file join $scratch lef.gds] {} [file join $copy block merge.py]] status output
     list $status [regexp {hv_(inv_1|tap) in the merged layout differs from its GDS on [^\n]*\m31/0} $output] \
         [file exists [file join $scratch lef.gds]]
 } -result {1 1 0}
 
 test block-9 {the layer compare finds a changed box and a changed label, in both orders, and passes equal cells} -body {
-    exec $python -c {
+    exec -ignorestderr $python -c {
 import sys, klayout.db as db
+sys.dont_write_bytecode = True
 sys.path.insert(0, sys.argv[1])
 import merge
 
@@ -163,22 +203,60 @@ test block-19 {an unplaced component, which KLayout leaves out, fails the count 
 
 test block-10 {the picture of a missing GDS fails and writes no PNG} -body {
     set png [file join $scratch none.png]
-    set status [catch {exec $python [file join $root block picture.py] [file join $scratch nowhere.gds] $png \
-                           [file join $kit libs.tech klayout tech sg13g2.lyp] 2>@1} output]
+    lassign [picture [file join $scratch nowhere.gds] $png] status output
     list $status [string match "*no *nowhere.gds*" $output] [file exists $png]
 } -result {1 1 0}
 
 test block-11 {the picture of a merged GDS is a PNG} -body {
     set png [file join $scratch two.png]
-    exec $python [file join $root block picture.py] [file join $scratch two.gds] $png \
-        [file join $kit libs.tech klayout tech sg13g2.lyp]
-    set handle [open $png rb]
-    set head [read $handle 8]
-    close $handle
-    expr {$head eq "\x89PNG\r\n\x1a\n"}
+    lassign [picture [file join $scratch two.gds] $png] status output
+    list $status [png_head $png]
 } -setup {
     merge $two [file join $scratch two.gds]
-} -result 1
+} -result {0 1}
+
+# PYTHON THAT WARNS ON STDERR
+
+test block-20 {merge and picture pass with a python that warns on stderr, and the warning stays in their output} -setup {
+    set saved $python
+    set python [python_stand_in warning_python {}]
+} -body {
+    set gds [file join $scratch warned.gds]
+    set png [file join $scratch warned.png]
+    file delete $gds $png
+    lassign [merge $two $gds] merge_status merge_output
+    lassign [picture $gds $png] picture_status picture_output
+    list $merge_status [string match "*QObject::startTimer*" $merge_output] \
+        [string match "*two_cells, 3 components, each from its GDS*" $merge_output] [placed $gds] \
+        $picture_status [string match "*QObject::startTimer*" $picture_output] [png_head $png]
+} -cleanup {
+    set python $saved
+} -result {0 1 1 {two_cells hv_inv_1:1 hv_tap:2} 0 1 1}
+
+test block-21 {merge and picture fail when python exits 1 after a run that wrote its file} -setup {
+    set saved $python
+    set python [python_stand_in failing_python {exit 1}]
+} -body {
+    set gds [file join $scratch failed.gds]
+    set png [file join $scratch failed.png]
+    file delete $gds $png
+    lassign [merge $two $gds] merge_status
+    lassign [picture $gds $png] picture_status
+    list $merge_status [file exists $gds] $picture_status [file exists $png]
+} -cleanup {
+    set python $saved
+} -result {1 1 1 1}
+
+test block-22 {the picture of a missing GDS fails with a python that warns on stderr} -setup {
+    set saved $python
+    set python [python_stand_in warning_python {}]
+} -body {
+    set png [file join $scratch none.png]
+    lassign [picture [file join $scratch nowhere.gds] $png] status output
+    list $status [string match "*no *nowhere.gds*" $output] [file exists $png]
+} -cleanup {
+    set python $saved
+} -result {1 1 0}
 
 # FLOW AND ITS MAKE STEP
 
@@ -186,13 +264,41 @@ test block-12 {the flow stops on a missing cell LEF and writes no DEF} -body {
     set copy [block_copy no_lef]
     file delete [file join $copy lef hv_tap.lef]
     file mkdir [file join $copy build block]
-    set status [catch {exec sh -c "cd $copy && openroad -no_init -exit block/flow.tcl" 2>@1} output]
+    lassign [run_flow $copy] status output
     list $status [string match "*hv: block: no lef/hv_tap.lef*" $output] [block_files $copy]
+} -result {1 1 {}}
+
+test block-23 {the flow refuses an unset or empty PDK_ROOT and writes nothing} -body {
+    set copy [block_copy no_pdk_root]
+    file mkdir [file join $copy build block]
+    set result {}
+    foreach environment {{-u PDK_ROOT} PDK_ROOT=} {
+        lassign [run_flow $copy $environment] status output
+        lappend result $status [string match "*hv: block: PDK_ROOT is not set*" $output] [build_block_files $copy]
+    }
+    set result
+} -result {1 1 {} 1 1 {}}
+
+test block-24 {the flow refuses a garbled SIZE line in the site's LEF and writes nothing (planted in a copy)} -body {
+    set copy [block_copy garbled_site]
+    exec patch -s -d $copy -p1 -i [file join $cases garbled_site.patch] 2>@1
+    file mkdir [file join $copy build block]
+    lassign [run_flow $copy] status output
+    list $status [string match "*hv: block: garbled SIZE line in SITE hv_site of tech/hv_site.lef: 'SIZE 0.48 5.04 ;'*" $output] \
+        [build_block_files $copy]
+} -result {1 1 {}}
+
+test block-25 {the flow stops on a missing site LEF and writes nothing} -body {
+    set copy [block_copy no_site]
+    file delete [file join $copy tech hv_site.lef]
+    file mkdir [file join $copy build block]
+    lassign [run_flow $copy] status output
+    list $status [string match "*hv: block: no tech/hv_site.lef*" $output] [build_block_files $copy]
 } -result {1 1 {}}
 
 test block-13 {router shorts stop the flow and make leaves no database (planted in a copy)} -body {
     set copy [block_copy shorts]
-    exec patch -s -d $copy -p1 -i [file join $cases router_shorts.patch]
+    exec patch -s -d $copy -p1 -i [file join $cases router_shorts.patch] 2>@1
     lassign [run_make $copy {} build/block/hv_block.def] status output
     list $status [regexp {the router left [1-9]\d* violations} $output] [block_files $copy]
 } -result {1 1 {}}

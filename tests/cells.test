@@ -34,8 +34,8 @@ test cells-8 {an empty list fails} -body {
     hv::library_cells [config "\[library\]\ncells = \[\]\n"]
 } -returnCodes error -match glob -result "*the cell list is empty*"
 test cells-9 {the command line prints the list and fails on a garbled file} -body {
-    set good [exec tclsh [file join $root layout cells.tcl] [file join $root signoff hv.toml]]
-    set bad [catch {exec tclsh [file join $root layout cells.tcl] [config "\[library\]\n"]}]
+    set good [exec -ignorestderr tclsh [file join $root layout cells.tcl] [file join $root signoff hv.toml]]
+    set bad [catch {exec tclsh [file join $root layout cells.tcl] [config "\[library\]\n"] 2>@1}]
     list [expr {$good eq [join [hv::library_cells [file join $root signoff hv.toml]]]}] $bad
 } -result {1 1}
 

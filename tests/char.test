@@ -126,6 +126,12 @@ test char-leakage-3 {a garbled current fails} -body {
 test char-leakage-4 {a missing state fails} -body {
     char::read_leakage [leakage_log "char: state 0 current -1e-13 Y 3.3\n"] tt
 } -returnCodes error -match glob -result "*lacks 'char: state 1 '*"
+test char-leakage-5 {leakage below zero by up to 1 pA times VDD is written as 0, just past it fails} -body {
+    set states [char::read_leakage [leakage_log "char: state 0 current 1e-12 Y 3.3\nchar: state 1 current 1e-18 Y 0.0\n"] tt]
+    set result [lmap state $states {dict get $state value}]
+    lappend result [catch {char::read_leakage [leakage_log "char: state 0 current 1.01e-12 Y 3.3\nchar: state 1 current -2e-13 Y 0.0\n"] tt} message]
+    lappend result [string match "*with !A: leakage -3.333 pW, more than 1 pA times VDD into the supply*" $message]
+} -result {0.0 0.0 1 1}
 
 # WAVEFORM FILES
 test char-11 {a missing waveform file fails} -body {
@@ -205,6 +211,90 @@ test char-28 {an unknown corner fails} -body {
 test char-29 {a cell with no description fails} -body {
     char::cell_info hv_none_1
 } -returnCodes error -match glob -result "*no description of cell hv_none_1*"
+
+# PORTS
+proc plan_ports {name} {
+    global cases
+    char::plan tt hv_inv_1 [dict create extracted [file join $cases char_ports $name] out [makeDirectory ports_$name]]
+}
+test char-ports-1 {a port that the description does not name fails} -body {
+    plan_ports extra
+} -returnCodes error -match glob -result "*hv_inv_1: port SUB of */extra/hv_inv_1.spice is no pin of the cell's description (A, Y, VDD, VSS)"
+test char-ports-2 {a pin of the description with no port fails} -body {
+    plan_ports missing
+} -returnCodes error -match glob -result "*hv_inv_1 has no port A in *"
+test char-ports-3 {a port named twice fails} -body {
+    plan_ports twice
+} -returnCodes error -match glob -result "*hv_inv_1 names a port twice*"
+test char-ports-4 {the ports of the description plan one arc and the leakage} -body {
+    set tasks [char::plan tt hv_inv_1 [dict create extracted [file join $cases char] out [makeDirectory ports_good]]]
+    lmap task $tasks {dict get $task kind}
+} -result {arc leakage}
+
+# AREA
+test char-area-1 {width times height to the last digit} -body {
+    lmap {a b} {3.36 5.04 0.1 0.1 0.485 5.045 2 3 0.48 5.040} {char::decimal_product $a $b}
+} -result {16.9344 0.01 2.446825 6.0 2.4192}
+test char-area-2 {a size in another notation fails} -body {
+    char::decimal_product 3.36e0 5.04
+} -returnCodes error -match glob -result "*'3.36e0' is no plain decimal*"
+test char-area-3 {a LEF with no SIZE for the cell fails} -body {
+    char::lef_area [write_file nosize.lef "MACRO hv_inv_1\n  CLASS CORE ;\nEND hv_inv_1\n"] hv_inv_1
+} -returnCodes error -match glob -result "*gives no SIZE for hv_inv_1*"
+test char-area-4 {the Liberty area is the LEF's} -body {
+    set area [char::lef_area [write_file buf.lef "MACRO hv_buf_2\n  SIZE 3.36 BY 5.04 ;\nEND hv_buf_2\n"] hv_buf_2]
+    regexp -inline {area : \S+;} [char::cell_text hv_fill_2 [dict create area $area info {physical fill}]]
+} -result {{area : 16.9344;}}
+
+# PHYSICAL CELLS AND INPUT PINS
+test char-physical-1 {fill is dont_use, dont_touch and a filler; a tap is no filler} -body {
+    set fill [char::cell_text hv_fill_1 [dict create area 2.4192 info {physical fill}]]
+    set tap [char::cell_text hv_tap [dict create area 7.2576 info {physical tap}]]
+    list [regexp {dont_use : true;\s+dont_touch : true;\s+is_filler_cell : true;} $fill] \
+        [regexp {dont_use : true;\s+dont_touch : true;} $tap] [regexp {is_filler_cell} $tap]
+} -result {1 1 0}
+test char-input-1 {an input pin has the largest index slew as max_transition} -body {
+    set tables [dict create cell_rise {{1}} cell_fall {{1}} rise_transition {{1}} fall_transition {{1}} \
+        rise_power {{1}} fall_power {{1}} rise_capacitance 0.004 fall_capacitance 0.005]
+    set entry [dict create area 7.2576 info {function {Y !A} drive 1} leakage {{when !A value 1.0} {when A value 2.0}} \
+        arcs [list [dict create arc {input A sense negative_unate when ""} output Y tables $tables]]]
+    regexp {pin \(A\) \{[^\}]*max_transition : 1.2;} [char::cell_text hv_inv_1 $entry]
+} -result 1
+
+# RUN OPTIONS
+# char::main from a scratch folder, whose build/lib holds a Liberty that a
+# refused run must leave alone
+proc main_in_scratch {name args} {
+    set dir [makeDirectory main_$name]
+    file mkdir [file join $dir build lib]
+    set lib [file join $dir build lib hv_ss_3p00V_125C.lib]
+    set handle [open $lib w]
+    puts -nonewline $handle "whole library"
+    close $handle
+    set here [pwd]
+    cd $dir
+    set status [catch {char::main $args} message]
+    cd $here
+    set handle [open $lib]
+    set text [read $handle]
+    close $handle
+    list $status $message $text
+}
+test char-main-1 {a run of chosen cells on the default Liberty is refused and leaves it alone} -body {
+    main_in_scratch subset ss --cells hv_inv_1
+} -result {1 {char: a run of chosen cells must name its own --lib; build/lib/hv_ss_3p00V_125C.lib is the whole library's} {whole library}}
+test char-main-2 {the default Liberty named outright is refused as well} -body {
+    lrange [main_in_scratch named ss --cells hv_inv_1 --lib build/lib/hv_ss_3p00V_125C.lib --out elsewhere] 0 1
+} -result {1 {char: a run of chosen cells must name its own --lib; build/lib/hv_ss_3p00V_125C.lib is the whole library's}}
+test char-main-3 {a run of chosen cells into the default run folder is refused} -body {
+    lrange [main_in_scratch out ss --cells hv_inv_1 --lib elsewhere.lib] 0 1
+} -result {1 {char: a run of chosen cells must name its own --out; build/char/ss is the whole library's}}
+test char-main-4 {a cell named twice is refused} -body {
+    lrange [main_in_scratch twice tt --cells "hv_inv_1 hv_inv_1" --jobs 2 --lib x.lib --out x] 0 1
+} -result {1 {char: cell hv_inv_1 is named twice}}
+test char-main-5 {a Liberty named for the other corner is refused} -body {
+    lrange [main_in_scratch corner tt --lib build/lib/hv_ss_3p00V_125C.lib] 0 2
+} -result {1 {char: build/lib/hv_ss_3p00V_125C.lib is the ss Liberty's name, not the tt one's} {whole library}}
 
 # STAND-IN RUNS
 # The whole characteriser on a stand-in ngspice whose waveforms have known
@@ -288,6 +378,9 @@ set liberty {library (x) {
   /* comment */
   cell (hv_inv_1) {
     area : 1.0;
+    pin (A) {
+      direction : input;
+    }
     pin (Y) {
       direction : output;
       timing () {
@@ -338,5 +431,71 @@ test char-40 {a garbled value fails} -body {
 test char-41 {a table that the Liberty lacks fails} -body {
     char::find_table [char::liberty_parse $liberty] hv_inv_1 Y timing rise_transition
 } -returnCodes error -match glob -result "*no rise_transition under hv_inv_1 pin Y timing*"
+
+test char-42 {a timing group with no related_pin fails} -body {
+    char::specify_lines [char::liberty_parse [string map {{related_pin : "A";} {}} $liberty]] hv_inv_1 0 0
+} -returnCodes error -match glob -result "*hv_inv_1 pin Y has a timing group with no related_pin*"
+test char-43 {a related_pin that is no input of the cell fails} -body {
+    char::specify_lines [char::liberty_parse [string map {{related_pin : "A";} {related_pin : "B";}} $liberty]] hv_inv_1 0 0
+} -returnCodes error -match glob -result "*hv_inv_1 pin Y is timed from B, which is no input pin of the cell*"
+test char-44 {a middle entry of zero or below is no delay, just above zero passes} -body {
+    set result {}
+    foreach value {-0.001 0.0 0.001} {
+        set text [string map [list "0.4, 0.5, 0.6" "0.4, $value, 0.6"] $liberty]
+        lappend result [catch {char::specify_lines [char::liberty_parse $text] hv_inv_1 1 1} message] $message
+    }
+    set result
+} -result {1 {char: hv_inv_1 A to Y cell_rise: -0.001 is no delay} 1 {char: hv_inv_1 A to Y cell_rise: 0.0 is no delay} 0 {{(A => Y) = (0.001, 1.500);}}}
+test char-45 {a path through a port that the hand model lacks fails} -body {
+    set path [write_file noport.v "module hv_inv_1 (input B, output Y);\nendmodule\n"]
+    char::verilog_text $path x.lib [char::liberty_parse $liberty] hv_inv_1 0 0
+} -returnCodes error -match glob -result "*noport.v has no port A for the path '(A => Y) = (0.100, 1.100);'*"
+test char-46 {the hand model's ports pass} -body {
+    set path [write_file ports.v "// hv_inv_1: inverter.\nmodule hv_inv_1 (input A, output Y);\n  assign Y = ~A;\nendmodule\n"]
+    regexp -inline {\(A => Y\)[^\n]*} [char::verilog_text $path x.lib [char::liberty_parse $liberty] hv_inv_1 0 0]
+} -result {{(A => Y) = (0.100, 1.100);}}
+
+# LIBRARY CHECK
+# The written tt Liberty of this build, against the cell list
+set built [file join $root build lib hv_tt_3p30V_25C.lib]
+set library_cells [hv::library_cells [file join $root signoff hv.toml]]
+proc check_text {text {corner tt}} {
+    global library_cells
+    char::check_library [char::liberty_parse $text] $corner $library_cells
+}
+proc built_text {} {
+    global built
+    set handle [open $built]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+test char-check-1 {the built Liberty holds the whole cell list} -body {
+    check_text [built_text]
+} -result {}
+test char-check-2 {the other corner's Liberty fails} -body {
+    check_text [built_text] ss
+} -returnCodes error -result {char: the Liberty is library hv_tt_3p30V_25C, not hv_ss_3p00V_125C}
+test char-check-3 {a library of the right name at another voltage fails} -body {
+    check_text [string map {"nom_voltage : 3.3;" "nom_voltage : 3.0;"} [built_text]]
+} -returnCodes error -result {char: hv_tt_3p30V_25C has nom_voltage '3.0', not 3.3}
+test char-check-4 {a missing cell fails} -body {
+    check_text [regsub {  cell \(hv_tap\) \{.*?\n  \}\n} [built_text] ""]
+} -returnCodes error -result {char: hv_tt_3p30V_25C lacks cell hv_tap}
+test char-check-5 {a cell that the list lacks fails} -body {
+    check_text [string map {"cell (hv_tap)" "cell (hv_tap_2)"} [built_text]]
+} -returnCodes error -result {char: hv_tt_3p30V_25C holds cell hv_tap_2, which the cell list lacks}
+test char-check-6 {a cell written twice fails} -body {
+    set text [built_text]
+    regexp {  cell \(hv_tap\) \{.*?\n  \}\n} $text group
+    check_text [string map [list $group $group$group] $text]
+} -returnCodes error -result {char: hv_tt_3p30V_25C holds cell hv_tap twice}
+test char-check-7 {a logic cell without its input pin fails} -body {
+    check_text [regsub {    pin \(A\) \{.*?\n    \}\n} [built_text] ""]
+} -returnCodes error -result {char: hv_tt_3p30V_25C: cell hv_inv_1 lacks pin A}
+test char-check-8 {a garbled and a missing Liberty fail} -body {
+    list [catch {check_text [string range [built_text] 0 end-3]} message] [string match "*expected '\}'*" $message] \
+        [catch {char::read_liberty [file join [temporaryDirectory] nowhere.lib]} message] $message
+} -match glob -result {1 1 1 {char: no Liberty */nowhere.lib}}
 
 cleanupTests

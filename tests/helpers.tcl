@@ -32,3 +32,17 @@ proc run_make {copy variables args} {
     set status [catch {exec env {*}$variables make -C $copy --no-print-directory {*}$args 2>@1} output]
     return [list $status $output]
 }
+
+# Stdout of a command whose output is parsed. Its stderr goes to a file and
+# then to the test log, or into the error when the command fails.
+proc stdout_of {args} {
+    close [file tempfile errors]
+    set status [catch {exec {*}$args 2> $errors} output]
+    set warnings [read_file $errors]
+    file delete $errors
+    if {$status} {
+        error "$warnings$output"
+    }
+    puts -nonewline stderr $warnings
+    return $output
+}

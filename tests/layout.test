@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests helpers.tcl]
 source [file join $root layout cells.tcl]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
@@ -13,7 +14,7 @@ set cells [hv::library_cells [file join $root signoff hv.toml]]
 proc layers {gds psd_y} {
     global python root
     set figures [dict create]
-    foreach line [split [exec $python [file join $root tests gds_layers.py] $gds $psd_y] \n] {
+    foreach line [split [stdout_of $python [file join $root tests gds_layers.py] $gds $psd_y] \n] {
         if {![regexp {^(\w+) = ([-0-9.]+)$} $line -> key value]} {
             error "unparsed line '$line'"
         }
@@ -64,12 +65,12 @@ test helper-1 {a missing GDS fails} -body {
 } -returnCodes error -match glob -result "*can't read*"
 test helper-2 {a cell with no outline fails} -body {
     set gds [file join $scratch no_outline.gds]
-    exec $python -c "import klayout.db as db; l=db.Layout(); l.read('[file join $root build gds hv_inv_1.gds]'); l.clear_layer(l.layer(189,4)); l.write('$gds')"
+    exec $python -c "import klayout.db as db; l=db.Layout(); l.read('[file join $root build gds hv_inv_1.gds]'); l.clear_layer(l.layer(189,4)); l.write('$gds')" 2>@1
     layers $gds 2.42
 } -returnCodes error -match glob -result "*no prBoundary*"
 test helper-3 {a copy with its oxide removed shows the whole outline uncovered} -body {
     set gds [file join $scratch no_oxide.gds]
-    exec $python -c "import klayout.db as db; l=db.Layout(); l.read('[file join $root build gds hv_inv_1.gds]'); l.clear_layer(l.layer(44,0)); l.write('$gds')"
+    exec $python -c "import klayout.db as db; l=db.Layout(); l.read('[file join $root build gds hv_inv_1.gds]'); l.clear_layer(l.layer(44,0)); l.write('$gds')" 2>@1
     dict get [layers $gds 2.42] outline_without_thickgateox_um2
 } -result 7.2576
 
@@ -122,7 +123,7 @@ test build-14 {another technology stops the build} -body {
 # GDS AND LEF CHECK
 proc check_gds {gds lef name} {
     global python root
-    exec $python [file join $root layout check_gds.py] $gds $lef [file join $root tech hv_site.lef] $name 2>@1
+    stdout_of $python [file join $root layout check_gds.py] $gds $lef [file join $root tech hv_site.lef] $name
 }
 proc edited_lef {name from to} {
     global root scratch

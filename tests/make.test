@@ -91,4 +91,154 @@ test make-8 {a GDS that holds another cell fails the recipe's check} -body {
     list $status [string match "*holds no MACRO hv_fill_1*" $output] [built $copy]
 } -result {1 1 {}}
 
+# LIBERTY RECIPES
+# A copy whose char/char.tcl is tests/cases/char_standin.tcl; the extracted
+# netlists are taken as made (make -o), because the stand-in never reads them.
+set cells [exec -ignorestderr tclsh [file join $root layout cells.tcl] [file join $root signoff hv.toml]]
+set made [concat {*}[lmap cell $cells {list -o build/extracted/$cell.spice}]]
+set tt_lib build/lib/hv_tt_3p30V_25C.lib
+set ss_lib build/lib/hv_ss_3p00V_125C.lib
+
+proc lib_copy {name {items {Makefile char layout tech cells}}} {
+    global root scratch
+    set copy [project_copy $root $scratch $name $items]
+    file copy -force [file join $root tests cases char_standin.tcl] [file join $copy char char.tcl]
+    return $copy
+}
+
+proc lib_make {copy mode args} {
+    global root made
+    run_make $copy [list STANDIN_CHAR=$mode STANDIN_LIBS=[file join $root build lib]] {*}$made {*}$args
+}
+
+proc calls {copy} {
+    set path [file join $copy char_calls.txt]
+    expr {[file exists $path] ? [string trim [read_file $path]] : ""}
+}
+
+proc first_line {path} {
+    lindex [split [read_file $path] \n] 0
+}
+
+# stale Liberty files of an earlier run, newer than the copy's sources
+proc stale_libs {copy} {
+    global root tt_lib ss_lib
+    file mkdir [file join $copy build lib]
+    foreach lib [list $tt_lib $ss_lib] {
+        write_file [file join $copy $lib] [read_file [file join $root $lib]]
+    }
+}
+
+test make-9 {CORNER=tt on the command line still builds the ss Liberty at ss, and only a fresh one is committed} -body {
+    set copy [lib_copy corner]
+    stale_libs $copy
+    after 1000
+    file mtime [file join $copy char liberty.tcl] [clock seconds]
+    lassign [lib_make $copy good CORNER=tt committed-views] status output
+    list $status [calls $copy] [first_line [file join $copy lib hv_ss_3p00V_125C.lib]] \
+        [regexp {library \(hv_ss_3p00V_125C\)} [read_file [file join $copy lib hv_ss_3p00V_125C.lib]]]
+} -result [list 0 "tt --lib $tt_lib PDK_ROOT=$env(PDK_ROOT)\nss --lib $ss_lib PDK_ROOT=$env(PDK_ROOT)" {/* stand-in run */} 1]
+
+foreach {mode pattern} {
+    none  "*char: no Liberty build/lib/hv_ss_3p00V_125C.lib*"
+    other "*the Liberty is library hv_tt_3p30V_25C, not hv_ss_3p00V_125C*"
+    short "*hv_ss_3p00V_125C lacks cell hv_tap*"
+    fail  "*build/lib/hv_ss_3p00V_125C.lib*Error 1*"
+} {
+    test make-lib-$mode "a characteriser that writes $mode fails and leaves no Liberty, not even the stale one" -body {
+        set copy [lib_copy $mode]
+        stale_libs $copy
+        after 1000
+        file mtime [file join $copy char liberty.tcl] [clock seconds]
+        lassign [lib_make $copy $mode $ss_lib] status output
+        list $status [string match $pattern $output] [file exists [file join $copy $ss_lib]]
+    } -result {1 1 0}
+}
+
+test make-10 {PDK_ROOT unset reaches the characteriser as the Makefile's default} -body {
+    set copy [lib_copy unset]
+    lassign [run_make $copy [list -u PDK_ROOT STANDIN_CHAR=good STANDIN_LIBS=[file join $root build lib]] {*}$made $ss_lib] status output
+    list $status [calls $copy]
+} -result [list 0 "ss --lib $ss_lib PDK_ROOT=/opt/pdk"]
+
+# KIT FILES
+# A kit of links to the real one, with copies of the files that a test
+# changes, so that make sees their times.
+proc shadow_kit {real fake paths} {
+    file mkdir $fake
+    foreach entry [glob -nocomplain -tails -directory $real * .*] {
+        if {$entry in {. ..}} {
+            continue
+        }
+        set inner {}
+        set whole 0
+        foreach path $paths {
+            set parts [file split $path]
+            if {[lindex $parts 0] ne $entry} {
+                continue
+            }
+            if {[llength $parts] == 1} {
+                set whole 1
+            } else {
+                lappend inner [file join {*}[lrange $parts 1 end]]
+            }
+        }
+        set target [file join $real $entry]
+        if {$whole} {
+            file copy $target [file join $fake $entry]
+        } elseif {[llength $inner]} {
+            shadow_kit $target [file join $fake $entry] $inner
+        } else {
+            file link -symbolic [file join $fake $entry] $target
+        }
+    }
+}
+
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit [file join $scratch kit]
+file delete -force $kit
+shadow_kit [file join $pdk_root ihp-sg13g2] [file join $kit ihp-sg13g2] {
+    libs.tech/ngspice/models/cornerMOShv.lib libs.tech/ngspice/.spiceinit libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+}
+
+proc touch {path} {
+    file mtime $path [clock seconds]
+}
+
+test make-11 {a changed model library or .spiceinit makes the Liberty again} -body {
+    set copy [lib_copy models]
+    set variables [list PDK_ROOT=$kit STANDIN_CHAR=good STANDIN_LIBS=[file join $root build lib]]
+    set result [lindex [run_make $copy $variables {*}$made $tt_lib] 0]
+    lappend result [lindex [run_make $copy $variables -q {*}$made $tt_lib] 0]
+    foreach file {models/cornerMOShv.lib .spiceinit} {
+        after 1000
+        touch [file join $kit ihp-sg13g2 libs.tech ngspice $file]
+        lappend result [lindex [run_make $copy $variables -q {*}$made $tt_lib] 0]
+        lappend result [lindex [run_make $copy $variables {*}$made $tt_lib] 0]
+    }
+    lappend result [llength [split [calls $copy] \n]]
+} -result {0 0 1 0 1 0 3}
+
+test make-12 {a changed technology LEF places and routes the block again} -body {
+    set copy [project_copy $root $scratch block {Makefile block layout tech cells lef lib}]
+    file mkdir [file join $copy build block]
+    foreach file {hv_block.odb hv_block.def flow_report.txt} {
+        write_file [file join $copy build block $file] "made\n"
+    }
+    set before [lindex [run_make $copy [list PDK_ROOT=$kit] -q build/block/hv_block.def] 0]
+    after 1000
+    touch [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    list $before [lindex [run_make $copy [list PDK_ROOT=$kit] -q build/block/hv_block.def] 0]
+} -result {0 1}
+
+test make-13 {a kit without its model library fails loudly} -body {
+    set copy [lib_copy nomodels]
+    set bare [file join $scratch bare_kit]
+    file delete -force $bare
+    shadow_kit [file join $pdk_root ihp-sg13g2] [file join $bare ihp-sg13g2] {libs.tech/ngspice/models/cornerMOShv.lib}
+    file delete [file join $bare ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
+    lassign [run_make $copy [list PDK_ROOT=$bare STANDIN_CHAR=good STANDIN_LIBS=[file join $root build lib]] {*}$made $tt_lib] status output
+    list $status [string match "*hv: no $bare/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib; PDK_ROOT must hold ihp-sg13g2*" $output] [calls $copy]
+} -result {1 1 {}}
+
 cleanupTests

@@ -21,6 +21,17 @@ doc/characterisation.rst the Liberty at tt and ss.
 | hv_tap | NWell and substrate ties |
 | hv_fill_1, hv_fill_2 | filler, one and two sites |
 
+## Set-up
+
+On a machine with the tools below, as root, the first command installs the
+Debian packages that the project uses and builds every view, and the second
+runs the tests and `signoff`:
+
+    apt-get update -qq && apt-get install -y -qq tcl tcllib make time patch && make views
+    make check
+
+.ci/run uses the same install line.
+
 ## Commands
 
     make                  # GDS, .mag and LEF of every cell, under build/
@@ -45,5 +56,5 @@ doc/characterisation.rst the Liberty at tt and ss.
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
   is listed in signoff/pending.
 
-PDK_ROOT must hold ihp-sg13g2. The cell list is kept once, in the `[library]`
+PDK_ROOT must hold ihp-sg13g2; the Makefile takes /opt/pdk when it is unset. The cell list is kept once, in the `[library]`
 table of signoff/hv.toml; the Makefile and the tests read it from there.
