@@ -11,7 +11,9 @@ Measured steps
 
 Figures are from fresh clones run with an empty HOME under ``taskset -c 0,1``
 (two cores), timed with ``/usr/bin/time`` (user plus system CPU seconds, and
-wall seconds): commit 9a47847 and commit 0ed00fc, both on 2026-12-22. In each
+wall seconds): commits 9a47847, 0ed00fc and 8db468f, all on 2026-12-22. The
+run of 8db468f was made in the bare environment of .ci/run (``env -i`` with
+PATH, an empty HOME and PDK_ROOT only). In each
 clone the whole ``.ci/run`` was timed first, then steps again in the same
 clone. The Run column names the clone.
 
@@ -29,9 +31,11 @@ Own tests, ``tclsh tests/all.tcl``     30.2    32.2    0ed00fc  277 tests
 ``signoff run signoff/hv.toml``        57.5    29.7    0ed00fc  7 cells and the routed block
 of which ``--only routed``             19.3    13.3    0ed00fc  DRC and LVS of the block
 Whole ``.ci/run``                      303     214     0ed00fc
+Own tests, ``tclsh tests/all.tcl``     39.1    49.4    8db468f  327 tests
+Whole ``.ci/run``                      375     274     8db468f
 =====================================  ======  ======  =======  ==============================
 
-The whole run on two cores takes under 4 minutes of the 55. The signoff run
+The whole run on two cores takes under 5 minutes of the 55. The signoff run
 simulates logic and arcs at tt and ss, and runs the kit's DRC and Magic's
 LVS on the routed block; there is no fault yet.
 
