@@ -7,23 +7,8 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set"
 }
 
-# site from our LEF
-proc site_size {path} {
-    if {[catch {open $path} handle]} { fail "no $path" }
-    set text [read $handle]
-    close $handle
-    if {![regexp {(?:^|\n)SITE hv_site\s*\n(.*?)\nEND hv_site\M} $text -> body]} { fail "$path has no SITE hv_site" }
-    if {![regexp -line {^\s*SIZE\M.*$} $body line]} { fail "SITE hv_site in $path has no SIZE line" }
-    if {![regexp {^\s*SIZE ([0-9]+(?:\.[0-9]+)?) BY ([0-9]+(?:\.[0-9]+)?) ;\s*$} $line -> width height]
-        || $width <= 0 || $height <= 0} {
-        fail "garbled SIZE line in SITE hv_site of $path: '[string trim $line]'"
-    }
-    return [list $width $height]
-}
-
 set out build/block
 set kit $::env(PDK_ROOT)/ihp-sg13g2
-lassign [site_size tech/hv_site.lef] site_width row_height
 if {[catch {exec -ignorestderr tclsh layout/cells.tcl signoff/hv.toml} cells]} {
     fail "no cell list from layout/cells.tcl: $cells"
 }
@@ -32,11 +17,22 @@ if {[catch {exec -ignorestderr tclsh layout/cells.tcl signoff/hv.toml} cells]} {
 foreach file [list $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef tech/hv_site.lef \
                   {*}[lmap cell $cells {string cat lef/$cell.lef}]] {
     if {![file isfile $file]} { fail "no $file" }
-    read_lef $file
+    if {[catch {read_lef $file} message]} { fail "$file does not read as LEF ($message)" }
 }
 read_liberty lib/hv_tt_3p30V_25C.lib
 read_verilog block/hv_block.v
 link_design hv_block
+
+# site as read
+set site ""
+foreach lib [[ord::get_db] getLibs] {
+    set found [$lib findSite hv_site]
+    if {$found ne "NULL" && $found ne ""} { set site $found }
+}
+if {$site eq ""} { fail "tech/hv_site.lef has no SITE hv_site" }
+set microns [[[ord::get_db] getTech] getDbUnitsPerMicron]
+set site_width [expr {[$site getWidth] / double($microns)}]
+set row_height [expr {[$site getHeight] / double($microns)}]
 
 # core of 60 sites by 4 rows, 10 sites and one row of margin
 initialize_floorplan -site hv_site \

@@ -180,6 +180,7 @@ proc char::read_leakage {task corner} {
     set function [dict get $task info function]
     set states [states $inputs]
     set markers [lmap k [lsearch -all $states *] {format "char: state %d " $k}]
+    set bound [expr {$library(abstol) * $vdd * 1e12}]  ;# pW
     set text [run_log [dict get $task dir] $markers]
 
     set result {}
@@ -210,7 +211,6 @@ proc char::read_leakage {task corner} {
         # supply current only to abstol, and the tie cells' 1e-17 A comes out
         # with either sign; more than abstol into the supply is a fault.
         set value [expr {-$current * $vdd * 1e12}]
-        set bound [expr {$library(abstol) * $vdd * 1e12}]
         if {$value < -$bound} {
             error "char: [dict get $task cell] with [when $state]: leakage [format %.4g $value] pW, more than 1 pA times VDD into the supply"
         }

@@ -284,8 +284,17 @@ test block-24 {the flow refuses a garbled SIZE line in the site's LEF and writes
     exec patch -s -d $copy -p1 -i [file join $cases garbled_site.patch] 2>@1
     file mkdir [file join $copy build block]
     lassign [run_flow $copy] status output
-    list $status [string match "*hv: block: garbled SIZE line in SITE hv_site of tech/hv_site.lef: 'SIZE 0.48 5.04 ;'*" $output] \
+    list $status [string match "*hv: block: tech/hv_site.lef does not read as LEF*" $output] \
         [build_block_files $copy]
+} -result {1 1 {}}
+
+test block-26 {a site LEF that reads but holds no hv_site stops the flow and writes nothing} -body {
+    set copy [block_copy other_site]
+    set path [file join $copy tech hv_site.lef]
+    write_file $path [string map {hv_site hv_other} [read_file $path]]
+    file mkdir [file join $copy build block]
+    lassign [run_flow $copy] status output
+    list $status [string match "*hv: block: tech/hv_site.lef has no SITE hv_site*" $output] [build_block_files $copy]
 } -result {1 1 {}}
 
 test block-25 {the flow stops on a missing site LEF and writes nothing} -body {
