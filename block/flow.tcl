@@ -34,10 +34,10 @@ set microns [[[ord::get_db] getTech] getDbUnitsPerMicron]
 set site_width [expr {[$site getWidth] / double($microns)}]
 set row_height [expr {[$site getHeight] / double($microns)}]
 
-# core of 60 sites by 4 rows, 10 sites and one row of margin
+# core of 80 sites by 4 rows, 10 sites and one row of margin
 initialize_floorplan -site hv_site \
-    -die_area [list 0 0 [expr {80 * $site_width}] [expr {6 * $row_height}]] \
-    -core_area [list [expr {10 * $site_width}] $row_height [expr {70 * $site_width}] [expr {5 * $row_height}]]
+    -die_area [list 0 0 [expr {100 * $site_width}] [expr {6 * $row_height}]] \
+    -core_area [list [expr {10 * $site_width}] $row_height [expr {90 * $site_width}] [expr {5 * $row_height}]]
 
 # routing tracks
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
@@ -45,20 +45,23 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
         -y_offset 0 -y_pitch 0.42 ;# the template's Metal1 pitch
 }
 
-# Put a tap at each row end, as its end cap, and at most 15 um apart. LU.a and
-# LU.b allow 20 um from any point to a tie; without end caps OpenROAD put the
-# first tap 30 um into a row, and a narrow core got none.
-tapcell -distance 15 -tapcell_master hv_tap -endcap_master hv_tap
+# Put a tap at each row end, as its end cap, and taps 33 sites apart in every
+# other row. LU.a and LU.b allow 20 um from any point to a tie; without end
+# caps OpenROAD put the first tap 30 um into a row, and a narrow core got none.
+# At -distance 15 the taps were 30 sites apart, which leaves 12.96 um between
+# them, less than hv_fa_mirror_1's 13.92 um.
+tapcell -distance 16 -tapcell_master hv_tap -endcap_master hv_tap
 
 # power grid
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
-define_pdn_grid -name core -pins Metal2 ;# the Metal2 straps are the supply pins
+# Straps on Metal4, because the adder's Metal2 lies inside the cell.
+define_pdn_grid -name core -pins Metal4 ;# the Metal4 straps are the supply pins
 add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
-add_pdn_stripe -grid core -layer Metal2 -width 0.44 -pitch 9.6 -offset 2.4
-add_pdn_connect -grid core -layers {Metal1 Metal2}
+add_pdn_stripe -grid core -layer Metal4 -width 0.44 -pitch 9.6 -offset 2.4
+add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 
 # pins and placement

@@ -25,6 +25,8 @@ namespace eval char {
     variable cells {
         hv_inv_1  {function {Y !A} drive 1}
         hv_buf_2  {function {X A} drive 2}
+        hv_aoi21_1 {function {Y {!((A1&A2)|B1)}} drive 1}
+        hv_fa_mirror_1 {function {S {A^B^CI} CO {(A&B)|(CI&(A|B))}} drive 1}
         hv_tiehi  {function {HI 1}}
         hv_tielo  {function {LO 0}}
         hv_tap    {physical tap}

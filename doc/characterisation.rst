@@ -112,6 +112,20 @@ A unate arc with several side states holds, point by point, the slowest of
 them. An arc whose sense depends on the side state becomes one arc a side
 state, with its ``when``.
 
+==============  ==================================  =====  ======
+Cell            Arcs                                Decks  Points
+==============  ==================================  =====  ======
+hv_aoi21_1      A1 and A2 to Y one side state       5      125
+                each, B1 to Y three
+hv_fa_mirror_1  12 S arcs (3 inputs, 4 side         18     450
+                states, each with its ``when``);
+                3 CO arcs of two side states
+==============  ==================================  =====  ======
+
+Every deck holds one side state, so an adder corner takes 450 transients.
+The S and CO decks of one input and side state run the same stimulus; one
+transient for both is not built (signoff/pending, release1:budget_char).
+
 Verilog delays
 --------------
 

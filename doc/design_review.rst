@@ -69,7 +69,8 @@ yet. "Open" names the pending rows that hold the work.
        core 24.8 um wide got none; LU.a allows 20 um.
      - high
      - ``tapcell -distance 15 -tapcell_master hv_tap -endcap_master hv_tap``,
-       recorded in doc/template.rst.
+       recorded in doc/template.rst; ``-distance 16`` since hv_fa_mirror_1
+       (13.92 um) found no room between taps 30 sites apart.
      - block/flow.tcl; signoff routed (the kit's DRC with LU.a and LU.b, and
        LVS) on the routed block; doc/block.rst also has a probe with the old
        ``-distance 30`` and no end caps

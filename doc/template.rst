@@ -60,8 +60,8 @@ Template
      - row cells are tapless; hv_tap (1.44 um) holds a substrate tie (``hvpsd``, its own pSD) at y = 0.40 to 1.00 and an NWell tie (``hvnsd``, no nBuLay) at y = 3.80 to 4.40; its pSD hint leaves 0.18 um clear around the NWell tie, and its NWell runs 0.11 um past both sides
      - NW.f1 0.62, NW.e1 0.62, pSD.d 0.18; finding R7 of the design review
    * - Tap distance
-     - ``tapcell -distance 15 -tapcell_master hv_tap -endcap_master hv_tap``, a tap at both ends of every row
-     - LU.a and LU.b, 20 um to a tie
+     - ``tapcell -distance 16 -tapcell_master hv_tap -endcap_master hv_tap``, a tap at both ends of every row, and taps 15.84 um (33 sites) apart in every other row, leaving 14.40 um between them
+     - LU.a and LU.b, 20 um to a tie; hv_fa_mirror_1 (13.92 um) must fit between two taps, which the 12.96 um left at ``-distance 15`` did not allow
 
 The library's cells are listed once, in signoff/hv.toml, and each cell's width
 is in its LEF under lef/. The kit's 1.2 V cells are 3.78 um high, so hv_inv_1
@@ -82,7 +82,7 @@ Layout notes
   and then checks that the new GDS holds one top cell of the cell's name with
   the prBoundary that its LEF gives (layout/check_gds.py). layout/build.tcl
   refuses a technology other than ihp-sg13g2, a source that begins another
-  cell, an unknown layer and any HV_ variable but HV_CELL, so that the
+  cell, an unknown layer and any ``HV_`` variable but ``HV_CELL``, so that the
   template study's settings cannot reach the library.
 - The pSD hint of hv_tap is four rectangles around its NWell tie. Magic adds
   hints after it cuts pSD away from N-type ties, so a hint over the tie would
@@ -133,13 +133,14 @@ At 4.20 um probe_rows_3 also fails lvs, because its third input pin runs into
 the PMOS source strap and shorts A2 to VDD; signoff reports the short and the
 port order that follows from it. Every other cell that passed drc passed lvs.
 The smallest height that holds the inverter, the tap, the rails, two
-poly-contact rows and the pin tracks is therefore 4.62 um. We keep 5.04 um for
-Release 1. At 4.62 um the gap holds two contact rows and Wn + Wp is at most
-2.58 um a finger, and we expect the compound AOI of the mirror adder, with its
-three-high stacks and inputs that cross in the gap, to need the third row and
-the wider PMOS. That is a choice made ahead of the adder's layout, not a
-measured need, and it stays open in signoff/pending until hv_fa_mirror_1 is
-drawn.
+poly-contact rows and the pin tracks is therefore 4.62 um. At 4.62 um the gap
+holds two contact rows and Wn + Wp is at most 2.58 um a finger.
+
+We keep 5.04 um. hv_fa_mirror_1 (doc/cells.rst) runs A, B and CI across both
+of its strips on all three poly-contact rows, with Wn = 1.00 and Wp = 1.60 um
+(2.60 um) in the core. At 4.62 um one of the three inputs would have to move
+to Metal2, where the cell already carries five straps, and its core would
+lose width.
 
 DigiBnd
 -------

@@ -278,6 +278,33 @@ proc hv::gate_contact {device y} {
     return [poly_contact $x1 $y]
 }
 
+# Via1 centred at x y, long in y, for a diffusion column or a poly-contact pad
+proc hv::via1 {x y} {
+    variable rule
+    set x [on_grid $x "Via1 x"]
+    set y [on_grid $y "Via1 y"]
+    set half_x [expr {$rule(V1.a) / 2.0 + $rule(V1.c)}]
+    set half_y [expr {$rule(V1.a) / 2.0 + $rule(V1.c1)}]
+    return [draw m2contact [expr {$x - $half_x}] [expr {$y - $half_y}] \
+        [expr {$x + $half_x}] [expr {$y + $half_y}]]
+}
+
+# centre x of a diffusion column
+proc hv::column_x {device column} {
+    lassign [lindex [dict get $device columns] $column] x1 y1 x2 y2
+    return [format %.3f [expr {($x1 + $x2) / 2.0}]]
+}
+
+# Metal2 strap at y between columns at x1 and x2, a Via1 at each end
+proc hv::strap {y x1 x2} {
+    variable rule
+    via1 $x1 $y
+    via1 $x2 $y
+    set half_x [expr {$rule(V1.a) / 2.0 + $rule(V1.c)}]
+    set half_y [expr {$rule(M2.a) / 2.0}]
+    return [draw metal2 [expr {$x1 - $half_x}] [expr {$y - $half_y}] [expr {$x2 + $half_x}] [expr {$y + $half_y}]]
+}
+
 # The pSD hint as a list of rectangles, for the tap, whose NWell tie must stay
 # clear of pSD because Magic adds hints after it has cut pSD from N-type ties.
 proc hv::psd_hint {rectangles} {

@@ -44,6 +44,7 @@ namespace eval hv {
         V1.a  0.19
         V1.c  0.01
         V1.c1 0.05
+        M2.a  0.20
     }
 }
 

@@ -399,7 +399,7 @@ test block-17 {the flow report's cell area and utilisation agree with the DEF an
     list [expr {abs($cell_area - $area) <= 0.5}] [expr {abs(100.0 * $cell_area / $core - $percent) <= 0.5}]
 } -result {1 1}
 
-test block-18 {the flow report's wire length agrees with the DEF's routed segments within 5%} -body {
+test block-18 {the flow report's wire length agrees with the DEF's routed segments within 5%, on the same layers} -body {
     set report [read_file [file join $root build block flow_report.txt]]
     set ours [def_wire_length [read_file [file join $root build block hv_block.def]]]
     set theirs [dict create]
@@ -408,7 +408,8 @@ test block-18 {the flow report's wire length agrees with the DEF's routed segmen
     }
     set total_ours [tcl::mathop::+ {*}[dict values $ours]]
     set total_theirs [tcl::mathop::+ {*}[dict values $theirs]]
-    list [lsort [dict keys $theirs]] [expr {$total_theirs > 0 && abs($total_ours - $total_theirs) <= 0.05 * $total_theirs}]
-} -result {{Metal2 Metal3} 1}
+    list [expr {[lsort [dict keys $theirs]] eq [lsort [dict keys $ours]]}] [lsort [dict keys $theirs]] \
+        [expr {$total_theirs > 0 && abs($total_ours - $total_theirs) <= 0.05 * $total_theirs}]
+} -result {1 {Metal2 Metal3 Metal4} 1}
 
 cleanupTests

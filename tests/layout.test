@@ -120,6 +120,17 @@ test build-14 {another technology stops the build} -body {
     draw_case left_metal_edge /dev/null
 } -match glob -result "1 *the technology loaded is 'minimum', not ihp-sg13g2*"
 
+test build-15 {a Metal2 strap puts a centred Via1 cut on each end and joins them on Metal2} -body {
+    lassign [draw_case via_strap] status message
+    set gds [file join $scratch gds via_strap.gds]
+    list $status [stdout_of $python [file join $root tests gds_boxes.py] $gds 19 0] \
+        [stdout_of $python [file join $root tests gds_boxes.py] $gds 10 0]
+} -result {0 {0.310 2.005 0.500 2.195
+1.210 2.005 1.400 2.195} {0.300 1.955 1.410 2.245}}
+test build-16 {a Via1 off the grid stops the build} -body {
+    draw_case via_off_grid
+} -match glob -result "1 *Via1 x 0.4025 is off the 0.005 um grid*"
+
 # GDS AND LEF CHECK
 proc check_gds {gds lef name} {
     global python root

@@ -9,13 +9,16 @@ Monte Carlo runs.
 Cells are named `hv_<function>_<drive>`. Each has a hand-written SPICE
 schematic, a Magic Tcl layout procedure, a LEF written from the layout, and
 a Verilog model whose function is written by hand and whose specify delays
-come from the Liberty. doc/template.rst gives the cell template, and
-doc/characterisation.rst the Liberty at tt and ss.
+come from the Liberty. doc/template.rst gives the cell template,
+doc/cells.rst the compound cells, and doc/characterisation.rst the Liberty at
+tt and ss.
 
 | Cell | Function |
 | --- | --- |
 | hv_inv_1 | Y = !A |
 | hv_buf_2 | X = A, second stage twice the first |
+| hv_aoi21_1 | Y = !((A1 & A2) \| B1) |
+| hv_fa_mirror_1 | S = A ^ B ^ CI, CO = AB + CI(A + B); 28-transistor mirror adder |
 | hv_tiehi | HI = 1 |
 | hv_tielo | LO = 0 |
 | hv_tap | NWell and substrate ties |
