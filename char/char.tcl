@@ -68,22 +68,30 @@ proc char::plan {corner cells options} {
         }
         set inputs [lsearch -all -inline -not -regexp $ports "^([join [concat VDD VSS $outputs] |])\$"]
 
+        # One transient an input and side state serves every output that it
+        # switches, as both S and CO of an adder.
         set base [file join [dict get $options out] $cell]
+        set shared [dict create]
         set index 0
         foreach output $outputs {
-            set function [dict get $info function $output]
-            foreach arc [arcs $function $inputs] {
-                set side_index 0
+            foreach arc [arcs [dict get $info function $output] $inputs] {
                 foreach side [dict get $arc sides] {
-                    set points [points $slews [cell_loads $cell] $corner [dict get $info drive]]
-                    set dir [file join $base "arc$index.$side_index"]
-                    set deck [arc_deck $cell $corner $ports [dict get $arc input] $output $side $points $netlist]
-                    lappend tasks [dict create kind arc cell $cell dir $dir deck $deck output $output \
-                        arc $arc arc_index $index side $side points $points]
-                    incr side_index
+                    dict lappend shared [list [dict get $arc input] $side] \
+                        [dict create output $output arc $arc arc_index $index]
                 }
                 incr index
             }
+        }
+        set k 0
+        dict for {key entries} $shared {
+            lassign $key input side
+            set points [points $slews [cell_loads $cell] $corner [dict get $info drive]]
+            set dir [file join $base "arc$k"]
+            set deck [arc_deck $cell $corner $ports $input [lmap entry $entries {dict get $entry output}] \
+                $side $points $netlist]
+            lappend tasks [dict create kind arc cell $cell dir $dir deck $deck input $input \
+                side $side entries $entries points $points]
+            incr k
         }
         set dir [file join $base leakage]
         lappend tasks [dict create kind leakage cell $cell dir $dir output "" \
@@ -94,30 +102,34 @@ proc char::plan {corner cells options} {
 }
 
 # ARC TABLES
+# Tables of every output of a transient, by output and arc index. The
+# internal energy of a window is less the load of every output that rises in
+# it, and goes to each output's arc.
 proc char::read_arc {task corner} {
     variable library
     set vdd [dict get [corner_info $corner] vdd]
     set dir [dict get $task dir]
     set points [dict get $task points]
+    set entries [dict get $task entries]
     set markers [lmap k [lsearch -all $points *] {format "char: point %d done" $k}]
     run_log $dir $markers
 
-    set input [dict get $task arc input]
-    set output [dict get $task output]
+    set input [dict get $task input]
     set in [string tolower "v([node $input])"]
-    set out [string tolower "v([node $output])"]
-    set sense [dict get $task arc sense]
-    set first_out [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
-    set second_out [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
-    set what "[dict get $task cell] $input to $output"
+    set vectors [list $in]
+    foreach entry $entries {
+        lappend vectors [string tolower "v([node [dict get $entry output]])"]
+    }
+    set what "[dict get $task cell] $input to [join [lmap entry $entries {dict get $entry output}] {, }]"
     set width [llength [lsort -unique [lmap p $points {dict get $p load}]]]
     lassign [split $library(pin_cap)] cap_slew cap_load
     set cap_point [expr {$cap_slew * $width + $cap_load}]
 
     set rows [dict create]
+    set capacitance [dict create]
     set k 0
     foreach point $points {
-        set wave [read_waveforms [file join $dir "point_$k.dat"] [list $in $out i(vdd) i(vin)]]
+        set wave [read_waveforms [file join $dir "point_$k.dat"] [concat $vectors i(vdd) i(vin)]]
         set half [expr {[dict get $point half] * 1e-9}]
         set t1 [expr {[t1] * 1e-9}]
         set times [dict get $wave time]
@@ -128,47 +140,58 @@ proc char::read_arc {task corner} {
         set windows [list $t1 [expr {$t1 + $half}] [expr {$t1 + $half}] $end]
         set load [expr {[dict get $point load] * 1e-12}]
 
-        foreach {from to} $windows in_direction {rise fall} out_direction [list $first_out $second_out] {
-            if {[catch {edge $wave $in $out $in_direction $out_direction $vdd $from $to} edge]} {
-                error "char: $what point $k: [regsub {^char: } $edge {}]"
-            }
-            set target [expr {$out_direction eq "rise" ? $vdd : 0.0}]
-            settled $wave $out $target $vdd $to "$what point $k"
-
+        foreach {from to} $windows in_direction {rise fall} {
             set supply [expr {-$vdd * [integral $times [dict get $wave i(vdd)] $from $to]}]
             set static [expr {-$vdd * [tail_current $times [dict get $wave i(vdd)] $from $to] * ($to - $from)}]
             set energy [expr {$supply - $static}]
-            if {$out_direction eq "rise"} {
-                set energy [expr {$energy - $load * $vdd * $vdd}]
+            set edges {}
+            foreach entry $entries vector [lrange $vectors 1 end] {
+                set positive [expr {[dict get $entry arc sense] eq "positive_unate"}]
+                set out_direction [expr {($in_direction eq "rise") == $positive ? "rise" : "fall"}]
+                set label "$what point $k"
+                if {[catch {edge $wave $in $vector $in_direction $out_direction $vdd $from $to} edge]} {
+                    error "char: $label: [regsub {^char: } $edge {}]"
+                }
+                settled $wave $vector [expr {$out_direction eq "rise" ? $vdd : 0.0}] $vdd $to $label
+                if {$out_direction eq "rise"} {
+                    set energy [expr {$energy - $load * $vdd * $vdd}]
+                }
+                lappend edges $out_direction $edge
             }
-            dict lappend rows cell_$out_direction [expr {[dict get $edge delay] * 1e9}]
-            dict lappend rows ${out_direction}_transition [expr {[dict get $edge slew] * 1e9}]
-            dict lappend rows ${out_direction}_power [expr {$energy * 1e12}]
+            foreach entry $entries {out_direction edge} $edges {
+                set key [list [dict get $entry output] [dict get $entry arc_index]]
+                dict lappend rows $key,cell_$out_direction [expr {[dict get $edge delay] * 1e9}]
+                dict lappend rows $key,${out_direction}_transition [expr {[dict get $edge slew] * 1e9}]
+                dict lappend rows $key,${out_direction}_power [expr {$energy * 1e12}]
+            }
             if {$k == $cap_point} {
                 set charge [integral $times [dict get $wave i(vin)] $from $to]
-                set key [expr {$in_direction eq "rise" ? "rise_capacitance" : "fall_capacitance"}]
-                dict set rows $key [expr {abs($charge) / $vdd * 1e12}]
+                dict set capacitance ${in_direction}_capacitance [expr {abs($charge) / $vdd * 1e12}]
             }
         }
         incr k
     }
-
-    set tables [dict create]
-    foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        set values [dict get $rows $key]
-        set table {}
-        for {set i 0} {$i < [llength $values]} {incr i $width} {
-            lappend table [lrange $values $i [expr {$i + $width - 1}]]
-        }
-        dict set tables $key $table
-    }
-    foreach key {rise_capacitance fall_capacitance} {
-        if {![dict exists $rows $key]} {
+    foreach name {rise_capacitance fall_capacitance} {
+        if {![dict exists $capacitance $name]} {
             error "char: $what: no point for the pin capacitance"
         }
-        dict set tables $key [dict get $rows $key]
     }
-    return $tables
+
+    set result [dict create]
+    foreach entry $entries {
+        set key [list [dict get $entry output] [dict get $entry arc_index]]
+        set tables $capacitance
+        foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set values [dict get $rows $key,$name]
+            set table {}
+            for {set i 0} {$i < [llength $values]} {incr i $width} {
+                lappend table [lrange $values $i [expr {$i + $width - 1}]]
+            }
+            dict set tables $name $table
+        }
+        dict set result $key $tables
+    }
+    return $result
 }
 
 # LEAKAGE
@@ -249,9 +272,12 @@ proc char::characterise {corner cells options} {
             dict set data $cell,states [llength [states [dict get $task inputs]]]
             continue
         }
-        set key [list [dict get $task output] [dict get $task arc_index]]
-        dict set data $cell arcs $key arc [dict get $task arc]
-        dict lappend data $cell,tables,$key [read_arc $task $corner]
+        set found [read_arc $task $corner]
+        foreach entry [dict get $task entries] {
+            set key [list [dict get $entry output] [dict get $entry arc_index]]
+            dict set data $cell arcs $key arc [dict get $entry arc]
+            dict lappend data $cell,tables,$key [dict get $found $key]
+        }
         dict incr data $cell,points [llength [dict get $task points]]
     }
 
@@ -268,7 +294,9 @@ proc char::characterise {corner cells options} {
             dict set entry cpu_leakage [dict get $cpu $cell,leakage]
             set arcs {}
             if {[dict exists $data $cell arcs]} {
-                dict for {key value} [dict get $data $cell arcs] {
+                set found [dict get $data $cell arcs]
+                foreach key [lsort -integer -index 1 [dict keys $found]] {
+                    set value [dict get $found $key]
                     lappend arcs [dict merge $value [dict create output [lindex $key 0] \
                         tables [merge_sides [dict get $data $cell,tables,$key]]]]
                 }

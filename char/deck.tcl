@@ -93,7 +93,8 @@ proc char::stop {half} {
     return [format %.4f [expr {[t1] + 2.0 * $half + 0.0005}]]
 }
 
-proc char::arc_deck {cell corner ports input output side points netlist} {
+# every output loaded alike
+proc char::arc_deck {cell corner ports input outputs side points netlist} {
     variable library
     set info [corner_info $corner]
     set vdd [dict get $info vdd]
@@ -103,9 +104,8 @@ proc char::arc_deck {cell corner ports input output side points netlist} {
     }
     set first [lindex $points 0]
     set in [node $input]
-    set out [node $output]
 
-    set deck "* $cell $input to $output, $corner\n"
+    set deck "* $cell $input to [join $outputs {, }], $corner\n"
     append deck ".param vdd=$vdd slew=[dict get $first slew]n load=[dict get $first load]p half=[dict get $first half]n\n"
     append deck ".param full={slew/0.6} t1=[t1]n\n"
     append deck ".temp [dict get $info temp]\n"
@@ -114,7 +114,9 @@ proc char::arc_deck {cell corner ports input output side points netlist} {
     append deck "VDD vdd 0 {vdd}\nVSS vss 0 0\n"
     append deck "VIN $in 0 pwl(0 0 {t1} 0 {t1+full} {vdd} {t1+half} {vdd} {t1+half+full} 0)\n"
     append deck "[instance $cell $ports $levels]\n"
-    append deck "CLOAD $out 0 {load}\n"
+    foreach output $outputs {
+        append deck "CLOAD_$output [node $output] 0 {load}\n"
+    }
 
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
     foreach {vector key unit} {slews slew n loads load p halves half n} {
@@ -129,7 +131,7 @@ proc char::arc_deck {cell corner ports input output side points netlist} {
     append deck "  reset\n"
     append deck "  let value = stops\[k\]\n"
     append deck "  tran 1p \$&value 0 $library(max_step)\n"
-    append deck "  wrdata point_{\$&k}.dat v($in) v($out) i(vdd) i(vin)\n"
+    append deck "  wrdata point_{\$&k}.dat v($in) [join [lmap output $outputs {string cat v( [node $output] )}]] i(vdd) i(vin)\n"
     append deck "  echo \"char: point \$&k done\"\n"
     append deck "  let k = k + 1\nend\n.endc\n.end\n"
     return $deck

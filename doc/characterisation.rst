@@ -39,8 +39,8 @@ netlist whose ports differ from the pins of the cell's description
 Runs
 ----
 
-- One deck for each arc table and side state, and one for the leakage states
-  of a cell. Every point of a table runs in one ngspice process, with
+- One deck for each input and side state, shared by the outputs that it
+  switches, and one for the leakage states of a cell. Every point of a table runs in one ngspice process, with
   ``alterparam`` and ``reset`` in a control loop, so the models load once a
   table.
 - Each deck runs in its own folder under build/char/CORNER/CELL, with the
@@ -112,19 +112,23 @@ A unate arc with several side states holds, point by point, the slowest of
 them. An arc whose sense depends on the side state becomes one arc a side
 state, with its ``when``.
 
-==============  ==================================  =====  ======
-Cell            Arcs                                Decks  Points
-==============  ==================================  =====  ======
+==============  ==================================  =====  ==========
+Cell            Arcs                                Decks  Transients
+==============  ==================================  =====  ==========
 hv_aoi21_1      A1 and A2 to Y one side state       5      125
                 each, B1 to Y three
-hv_fa_mirror_1  12 S arcs (3 inputs, 4 side         18     450
+hv_fa_mirror_1  12 S arcs (3 inputs, 4 side         12     300
                 states, each with its ``when``);
                 3 CO arcs of two side states
-==============  ==================================  =====  ======
+==============  ==================================  =====  ==========
 
-Every deck holds one side state, so an adder corner takes 450 transients.
-The S and CO decks of one input and side state run the same stimulus; one
-transient for both is not built (signoff/pending, release1:budget_char).
+One deck serves an input and a side state, and every output that the input
+switches under it carries the same load and is read from the same
+waveforms. An adder's CO switches under two of the four side states of each
+input, so those six decks give S and CO together, and an adder corner takes
+300 transients instead of 450. The internal energy of a window, less the
+load of every output that rises in it, goes to each output's arc, so the
+energy of a shared transient stands in both S's and CO's tables.
 
 Verilog delays
 --------------

@@ -305,7 +305,7 @@ puts $handle "#!/bin/sh\nexec tclsh [file join $cases ngspice_standin.tcl] \"\$@
 close $handle
 file attributes [file join $bin ngspice] -permissions 0755
 
-proc standin {mode} {
+proc standin {mode {cell hv_inv_1}} {
     global bin cases env
     set out [makeDirectory standin_$mode]
     set lib [file join $out hv_test.lib]
@@ -315,7 +315,7 @@ proc standin {mode} {
     set saved $env(PATH)
     set env(PATH) "$bin:$env(PATH)"
     set env(STANDIN_MODE) $mode
-    set status [catch {char::main [list tt --cells hv_inv_1 --jobs 2 --extracted [file join $cases char] \
+    set status [catch {char::main [list tt --cells $cell --jobs 2 --extracted [file join $cases char] \
         --lef [file join $cases char] --out $out --lib $lib]} message]
     set env(PATH) $saved
     unset env(STANDIN_MODE)
@@ -351,7 +351,7 @@ test char-30 {known waveforms give known tables} -body {
     lappend result $capacitance $leakage
 } -result {0.005 0.33}
 test char-31 {the run folder holds one thread and the kit's name} -body {
-    set dir [file join [temporaryDirectory] standin_normal hv_inv_1 arc0.0]
+    set dir [file join [temporaryDirectory] standin_normal hv_inv_1 arc0]
     set handle [open [file join $dir .spiceinit]]
     set init [string trim [read $handle]]
     close $handle
@@ -372,6 +372,54 @@ foreach {mode pattern} {
         list $status [string match $pattern $message] $exists
     } -result {1 1 0}
 }
+
+# SHARED TRANSIENTS
+proc with_cell {name description body} {
+    set saved $char::cells
+    dict set char::cells $name $description
+    set status [catch {uplevel 1 $body} result options]
+    set char::cells $saved
+    return -options $options $result
+}
+set adder {function {S {A^B^CI} CO {(A&B)|(CI&(A|B))}} drive 1}
+
+test char-share-1 {an adder plans one transient an input and side state, S and CO together where both switch} -body {
+    with_cell hv_fa_1 $adder {
+        set tasks [char::plan tt hv_fa_1 [dict create extracted [file join $cases char_share] out [makeDirectory share_1]]]
+    }
+    set arcs [lmap task $tasks {expr {[dict get $task kind] eq "arc" ? $task : [continue]}}]
+    set shapes [lmap task $arcs {join [lmap entry [dict get $task entries] {dict get $entry output}] +}]
+    list [llength $arcs] [llength [lsearch -all $shapes S+CO]] [llength [lsearch -all $shapes S]] \
+        [lsort -unique [lmap task $arcs {llength [dict get $task points]}]]
+} -result {12 6 6 25}
+test char-share-2 {a shared deck loads and writes every output it serves} -body {
+    with_cell hv_fa_1 $adder {
+        set tasks [char::plan tt hv_fa_1 [dict create extracted [file join $cases char_share] out [makeDirectory share_2]]]
+    }
+    foreach task $tasks {
+        if {[dict get $task kind] eq "arc" && [dict get $task input] eq "A" && [dict get $task side] eq {B 0 CI 1}} {
+            break
+        }
+    }
+    set deck [dict get $task deck]
+    list [dict get $task input] [regexp -all -line -inline {^CLOAD\S* .*$} $deck] [regexp -inline {wrdata \S+ [^\n]+} $deck]
+} -result {A {{CLOAD_S pin_s 0 {load}} {CLOAD_CO pin_co 0 {load}}} {{wrdata point_{$&k}.dat v(pin_a) v(pin_s) v(pin_co) i(vdd) i(vin)}}}
+test char-share-3 {the energy of a shared window is less the load of every rising output} -body {
+    with_cell hv_two_1 {function {Y !A Z !A} drive 1} {
+        lassign [standin normal hv_two_1] status message exists lib
+    }
+    if {$status} {
+        error $message
+    }
+    set result {}
+    foreach pin {Y Z} {
+        foreach {i j} {0 0 4 4} {
+            lappend result [format %.4f [lib_value $lib hv_two_1 $pin internal_power rise_power $i $j]] \
+                [format %.4f [lib_value $lib hv_two_1 $pin timing cell_fall $i $j]]
+        }
+    }
+    set result
+} -result {0.0660 0.1500 0.0660 0.1500 0.0660 0.1500 0.0660 0.1500}
 
 # LIBERTY READER AND SPECIFY
 set liberty {library (x) {

@@ -1,6 +1,6 @@
 # Stand-in for ngspice in the characteriser tests. It reads a deck that
-# char/deck.tcl wrote and writes what ngspice would for an ideal inverter:
-# output 50% crossing 150 ps after the input's, 120 ps output slew (20% to
+# char/deck.tcl wrote and writes what ngspice would for an ideal inverter on
+# each output: 50% crossing 150 ps after the input's, 120 ps output slew (20% to
 # 80%), 10 fC drawn from VDD beyond the load on each rising output edge, and
 # 5 fF on the input. Currents are triangles, so that a trapezoidal integral
 # over the samples is exact. STANDIN_MODE spoils point 3: missing, truncated, stuck,
@@ -23,8 +23,12 @@ if {[regexp {leakage} [lindex [split $text \n] 0]]} {
     set level 0.0
     foreach line [split $text \n] {
         regexp {^alterparam level_\S+ = (\S+)} $line -> level
-        if {[regexp {^echo "char: state (\d+) current \S+ (\S+) } $line -> index output]} {
-            puts "char: state $index current -1e-13 $output [expr {$vdd - $level}]"
+        if {[regexp {^echo "char: state (\d+) current \S+ (.*)"$} $line -> index rest]} {
+            set text "char: state $index current -1e-13"
+            foreach {output value} $rest {
+                append text " $output [expr {$vdd - $level}]"
+            }
+            puts $text
         }
     }
     exit 0
@@ -35,7 +39,8 @@ foreach vector {slews loads halves stops} {
     regexp "compose $vector values (\[^\n\]+)" $text -> values
     set $vector [regexp -all -inline {\S+} $values]
 }
-regexp {v\((pin_\w+)\) v\((pin_\w+)\) i\(vdd\) i\(vin\)} $text -> in out
+regexp {wrdata \S+ ((?:v\(pin_\w+\) )+)i\(vdd\) i\(vin\)} $text -> nodes
+set outs [lassign [regexp -all -inline {pin_\w+} $nodes] in]
 
 # Piecewise-linear value at t
 proc pwl {points t} {
@@ -69,7 +74,7 @@ foreach slew $slews load $loads half $halves stop $stops k [lsearch -all $slews 
     if {$mode eq "stuck" && $k == 3} {
         set output [list 0 $vdd]
     }
-    set peak [expr {-2.0 * ($load * $vdd + $charge) / $out_full}]
+    set peak [expr {-2.0 * [llength $outs] * ($load * $vdd + $charge) / $out_full}]
     set supply [list 0 0 $rise_at 0 [expr {$rise_at + $out_full / 2}] $peak [expr {$rise_at + $out_full}] 0]
     set drive [expr {2.0 * $input_cap * $vdd / $full}]
     set source [list 0 0 $t1 0 [expr {$t1 + $full / 2}] [expr {-$drive}] [expr {$t1 + $full}] 0 \
@@ -91,9 +96,18 @@ foreach slew $slews load $loads half $halves stop $stops k [lsearch -all $slews 
     }
 
     set handle [open point_$k.dat w]
-    puts $handle [format "%-15s %-15s %-15s %-15s %-15s" time v($in) v($out) i(vdd) i(vin)]
+    set header [list time v($in)]
+    foreach out $outs {
+        lappend header v($out)
+    }
+    puts $handle [join [lmap name [concat $header i(vdd) i(vin)] {format %-15s $name}]]
     foreach t $times {
-        puts $handle [format " %.8e  %.8e  %.8e  %.8e  %.8e " $t [pwl $rise_in $t] [pwl $output $t] [pwl $supply $t] [pwl $source $t]]
+        set row [list [pwl $rise_in $t]]
+        foreach out $outs {
+            lappend row [pwl $output $t]
+        }
+        lappend row [pwl $supply $t] [pwl $source $t]
+        puts $handle " [join [lmap value [concat $t $row] {format %.8e $value}] {  }] "
     }
     close $handle
     if {$mode eq "error" && $k == 3} {
