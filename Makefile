@@ -42,11 +42,12 @@ $(CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(MAGIC
 	@{ test -s $@ || { echo "hv: $*: Magic wrote no $@"; false; }; } && \
 	    $(PYTHON_EXE) layout/check_gds.py $@ build/lef/$*.lef tech/hv_site.lef $* || { rm -f build/lef/$*.lef; exit 1; }
 
+# The kit's files are never made; make -B runs these recipes on files that exist.
 $(MAGICRC):
-	@echo "hv: no ihp-sg13g2 technology at $@; PDK_ROOT must hold ihp-sg13g2"; exit 1
+	@test -f $@ || { echo "hv: no ihp-sg13g2 technology at $@; PDK_ROOT must hold ihp-sg13g2"; exit 1; }
 
 $(TECH_LEF) $(NGSPICE_KIT)/.spiceinit $(NGSPICE_KIT)/models/cornerMOShv.lib:
-	@echo "hv: no $@; PDK_ROOT must hold ihp-sg13g2"; exit 1
+	@test -f $@ || { echo "hv: no $@; PDK_ROOT must hold ihp-sg13g2"; exit 1; }
 
 # CHARACTERISATION
 # The characteriser reads only signoff's own extraction, which the arcs check

@@ -66,8 +66,8 @@ Figures
 -------
 
 From build/block/flow_report.txt and the signoff report of a work-tree run of
-``make check`` on 2026-12-22, on the sources of the commit that added
-hv_aoi21_1 and hv_fa_mirror_1:
+``make check`` on 2026-12-22, on the sources of commit 5002446. The
+clean-clone run of 262a899 (doc/budget.rst) gave the same figures.
 
 ==============================  =====================================
 Figure                          Value

@@ -11,11 +11,13 @@ Measured steps
 
 Figures are from fresh clones run with an empty HOME under ``taskset -c 0,1``
 (two cores), timed with ``/usr/bin/time`` (user plus system CPU seconds, and
-wall seconds): commits 9a47847, 0ed00fc and 8db468f, all on 2026-12-22. The
-run of 8db468f was made in the bare environment of .ci/run (``env -i`` with
-PATH, an empty HOME and PDK_ROOT only). In each
-clone the whole ``.ci/run`` was timed first, then steps again in the same
-clone. The Run column names the clone.
+wall seconds), all on 2026-12-22. The runs of 8db468f, 5002446 and 262a899
+were made in the bare environment of .ci/run (``env -i`` with PATH, an empty
+HOME and PDK_ROOT only). In each clone the whole ``.ci/run`` was timed
+first, then steps again in the same clone. The Run column names the clone.
+5002446 added hv_aoi21_1 and hv_fa_mirror_1, and 262a899 lets S and CO share
+their transients. The run of 5002446 shared the machine with other jobs on
+its six other cores; the run of 262a899 had it to itself.
 
 =====================================  ======  ======  =======  ==============================
 Step                                   CPU s   Wall s  Run      Unit
@@ -33,72 +35,72 @@ of which ``--only routed``             19.3    13.3    0ed00fc  DRC and LVS of t
 Whole ``.ci/run``                      303     214     0ed00fc
 Own tests, ``tclsh tests/all.tcl``     39.1    49.4    8db468f  327 tests
 Whole ``.ci/run``                      375     274     8db468f
+Whole ``.ci/run``                      2,177   1,273   5002446  S and CO in decks of their own
+Block, ``make block``                  11.1    11.2    262a899  106 instances, flow, GDS, PNG
+Own tests, ``tclsh tests/all.tcl``     78.1    89.4    262a899  339 tests
+``signoff run signoff/hv.toml``        196     104     262a899  9 cells, the routed block, one fault
+of which ``--only routed``             33.5    22.5    262a899  DRC and LVS of the block
+Whole ``.ci/run``                      1,538   944     262a899
 =====================================  ======  ======  =======  ==============================
 
-The whole run on two cores takes under 5 minutes of the 55. The signoff run
-simulates logic and arcs at tt and ss, and runs the kit's DRC and Magic's
-LVS on the routed block; there is no fault yet.
+The whole run on two cores takes 16 minutes of the 55. ``make lib`` was not
+timed apart in the last two clones; its ngspice time is in the next section.
 
 Characterisation
 ----------------
 
 The characteriser writes the CPU time of every ngspice run to
-build/char/CORNER/budget.txt. From the run above:
+build/char/CORNER/budget.txt. From the run of 262a899:
 
-=========  ======  ============  ===========================  ================
-Cell       Corner  Table points  ngspice CPU s a table point  Cell total CPU s
-=========  ======  ============  ===========================  ================
-hv_inv_1   tt      25            0.081                        2.09
-hv_buf_2   tt      25            0.197                        5.02
-hv_tiehi   tt      0             (one leakage state)          0.05
-hv_tielo   tt      0             (one leakage state)          0.06
-hv_inv_1   ss      25            0.100                        2.59
-hv_buf_2   ss      25            0.248                        6.28
-hv_tiehi   ss      0             (one leakage state)          0.06
-hv_tielo   ss      0             (one leakage state)          0.05
-=========  ======  ============  ===========================  ================
+==============  ======  ==========  ================================  ================
+Cell            Corner  Transients  ngspice CPU s a transient         Cell total CPU s
+==============  ======  ==========  ================================  ================
+hv_inv_1        tt      25          0.115                             2.95
+hv_buf_2        tt      25          0.232                             5.88
+hv_aoi21_1      tt      125         0.256                             32.2
+hv_fa_mirror_1  tt      300         1.094                             329
+hv_tiehi        tt      0           (one leakage state)               0.06
+hv_tielo        tt      0           (one leakage state)               0.09
+hv_inv_1        ss      25          0.118                             3.05
+hv_buf_2        ss      25          0.313                             7.91
+hv_aoi21_1      ss      125         0.376                             47.2
+hv_fa_mirror_1  ss      300         1.489                             448
+hv_tiehi        ss      0           (one leakage state)               0.12
+hv_tielo        ss      0           (one leakage state)               0.11
+==============  ======  ==========  ================================  ================
 
-``make lib`` took 24.9 CPU s in all, of which 16.2 s were ngspice. The other
-8.7 s are the Tcl that reads the waveforms and finds the crossings, about
-0.09 CPU s a point, so a point costs 0.17 to 0.34 CPU s in all.
+ngspice took 876 CPU s for both corners, 777 of them on the adder. In the
+run of 5002446, before S and CO shared their transients, the adder took 450
+transients a corner, 641 CPU s at tt (1.42 a transient) and 728 at ss
+(1.61). Sharing cut the adder's transients by a third; the cost of a
+transient also differs between the two runs with the load on the machine.
+The Tcl that reads the waveforms adds about 0.09 CPU s a transient
+(measured on the small cells of 9a47847).
 
 HV adder bake-off: architecture (Budgets) gives characterisation at tt and
 ss 18 minutes on two cores, with unit budgets of 0.3 CPU s a small-cell
-point and 0.66 CPU s an adder transient. Our small-cell points cost 0.17 to
-0.34 CPU s, so hv_buf_2 at ss is just over its unit budget. Three things make
-a point dearer than the architecture's early probe (0.03 CPU s):
+point and 0.66 CPU s an adder transient.
 
-- The maximum step is 5 ps, not 10 ps. At 10 ps the fastest hv_buf_2 slews
-  (about 28 ps) came out 6% long against a 2 ps run, and at 5 ps within 1%.
-  The step costs a factor of 1.8 on hv_buf_2 (3.42 against 6.18 CPU s for
-  its tt table, in work-tree runs of the same netlist before the window was
-  scaled by drive).
-- Each point carries both input edges, and its window grows with the ramp and
-  the load per unit of drive, so that every output settles within 1% of its
-  rail before the next edge.
-- The crossings are found in Tcl from ``wrdata`` output, 0.09 CPU s a point,
-  where the probe used ngspice's own measures.
+- With the Tcl time, hv_inv_1 stays within 0.3 CPU s a point, and
+  hv_buf_2 and hv_aoi21_1 come to 0.32 to 0.47.
+- The adder transient costs 1.09 CPU s at tt and 1.49 at ss, 1.7 and 2.3
+  times its budget, on the extracted netlist (28 devices and 117 wiring
+  capacitors). The architecture's 0.59 CPU s at tt came from a schematic
+  netlist.
+- The maximum step stays at 5 ps (finding R31): at 10 ps the fastest
+  hv_buf_2 slews came out 6% long against a 2 ps run.
 
 Release 2 estimate
 ~~~~~~~~~~~~~~~~~~
 
-No adder is built, so the adder figures below are estimates. The adder cost
-is the architecture's probe (0.35 CPU s a transient at 10 ps) scaled by 1.8
-for the 5 ps step, plus 0.09 s of Tcl, about 0.72 CPU s a transient.
-
-================================================  ===========  ======================
-Count                                             CPU s        Minutes on two cores
-================================================  ===========  ======================
-2,000 points at the small-cell cost (0.34 s)      680          5.7
-2,000 points at the adder cost (0.72 s)           1,440        12
-2,400 adder transients and 1,000 small points     2,070        17
-================================================  ===========  ======================
-
-The last row is the architecture's own count, against its 18 minutes. It
-assumes one transient for both S and CO of an adder. The characteriser runs
-one deck for each output's arc, so that sharing is not built yet, and without
-it the adder count doubles. Both stay open in signoff/pending
-(release1:budget_char) until an adder is characterised and measured.
+At the measured cost, each adder costs 777 CPU s for both corners. Four
+adder cells come to 3,110 CPU s, and about 1,000 small-cell points at
+0.35 CPU s with the Tcl to 350 more: 3,460 CPU s, 29 minutes on two cores
+against the 18 budgeted. Adder tables of 4 slews by 5 loads, the
+architecture's next remedy, bring the adders to 2,490 CPU s and the total to
+24 minutes, still over. Crossings read by ngspice's own measures save only
+the Tcl time. The overrun stays open in signoff/pending
+(release1:budget_char).
 
 Against the budget
 ------------------
@@ -108,18 +110,21 @@ Against the budget
   minute. It stays in CI, because tests/template_study.test holds
   doc/template.rst to it; the architecture's remedy is a study of only the
   chosen height and the next one down.
-- Characterisation of the Release 1 small cells costs 25 CPU s for both
-  corners. The Release 2 estimate above is 5.7 to 17 minutes against 18.
-- Block place and route and GDS: 1.5 CPU s for 107 instances (13 logic
-  cells, 11 taps, 83 fill) against 1 minute. Its DRC and LVS in signoff's
-  ``routed`` check cost 19.3 CPU s more. The OpenROAD flow alone took 0.73 s
-  wall and 0.73 CPU s (build/block/flow_time.txt). doc/block.rst has the
+- Characterisation of Release 1 costs 876 CPU s of ngspice for both
+  corners, 7.3 minutes on two cores. The Release 2 estimate above is 29
+  minutes against 18.
+- Block place and route and GDS: 11.1 CPU s for 106 instances (17 logic
+  cells, 14 taps, 75 fill) against 1 minute. Its DRC and LVS in signoff's
+  ``routed`` check cost 33.5 CPU s more. The OpenROAD flow alone took 9.9 s
+  wall and 9.9 CPU s (build/block/flow_time.txt). doc/block.rst has the
   block's area, utilisation and wire length.
-- The study benches and the Monte Carlo, and the fault copies in ``signoff
-  run``, are not built, so nothing is measured for them yet. They are open in
-  signoff/pending (release2:budget_study).
+- ``signoff run`` with its one fault copy costs 196 CPU s, 1.6 minutes on
+  two cores, against 8.
+- The study benches and the Monte Carlo are not built, so nothing is
+  measured for them yet. They are open in signoff/pending
+  (release2:budget_study).
 
 The 55 minute budget holds for what is built. Whether it holds for Release 2
-depends on the unmeasured steps: characterisation, the study benches, the
-searches and the Monte Carlo hold 40 of the 55 budgeted minutes, and the
-whole signoff run with its fault copies another 8.
+depends on the adder characterisation, now estimated at 11 minutes over its
+line, and on the unmeasured steps: the study benches, the searches and the
+Monte Carlo hold 22 of the 55 budgeted minutes.

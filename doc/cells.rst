@@ -135,8 +135,9 @@ Core N / P (um)           S inverter N / P  CO inverter N / P  Rise (ps)  Fall (
 
 The extracted cell holds the balance. We read the table entries at an input
 slew of 0.06 ns and a load of 0.018 pF (four hv_inv_1 inputs of 4.47 fF) of
-every S and CO arc in the Liberty that ``make committed-views`` wrote for this
-commit. The worst rising output delay is 450 ps and the worst falling one
+every S and CO arc in lib/hv_tt_3p30V_25C.lib and lib/hv_ss_3p00V_125C.lib
+of commit 262a899, which ``make committed-views`` wrote and signoff's rebuilt
+check held to the clean-clone build of that commit. The worst rising output delay is 450 ps and the worst falling one
 471 ps, 4.7% apart, both on B to S with ``!A&CI``. At ss they are 698 and
 717 ps.
 

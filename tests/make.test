@@ -240,5 +240,20 @@ test make-13 {a kit without its model library fails loudly} -body {
     lassign [run_make $copy [list PDK_ROOT=$bare STANDIN_CHAR=good STANDIN_LIBS=[file join $root build lib]] {*}$made $tt_lib] status output
     list $status [string match "*hv: no $bare/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib; PDK_ROOT must hold ihp-sg13g2*" $output] [calls $copy]
 } -result {1 1 {}}
+test make-14 {make -B on the kit's files that exist passes, and on a missing one fails} -body {
+    set copy [lib_copy kit_b]
+    set kit_files [lmap path {libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef libs.tech/ngspice/.spiceinit
+        libs.tech/ngspice/models/cornerMOShv.lib libs.tech/magic/ihp-sg13g2.magicrc} {
+        file join $pdk_root ihp-sg13g2 $path
+    }]
+    lassign [run_make $copy [list PDK_ROOT=$pdk_root] -B {*}$kit_files] present
+    set bare [file join $scratch bare_kit_b]
+    file delete -force $bare
+    shadow_kit [file join $pdk_root ihp-sg13g2] [file join $bare ihp-sg13g2] {libs.tech/ngspice/.spiceinit}
+    file delete [file join $bare ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set missing [file join $bare ihp-sg13g2 libs.tech ngspice .spiceinit]
+    lassign [run_make $copy [list PDK_ROOT=$bare] -B $missing] status output
+    list $present $status [string match "*hv: no $missing; PDK_ROOT must hold ihp-sg13g2*" $output]
+} -result {0 1 1}
 
 cleanupTests

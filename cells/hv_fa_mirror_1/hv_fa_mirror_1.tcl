@@ -4,7 +4,7 @@ hv::nwell
 
 # Left to right: CO inverter, carry strip, sum strip, S inverter. Both strips
 # are one diffusion each, gates at 0.83 um; NMOS and PMOS L = 0.45 so that the
-# pitches agree. Gap tracks: A at 1.68, B at 2.10, C at 2.52.
+# pitches agree. Gap tracks: A at 1.68, B at 2.10, CI at 2.52.
 #   carry PMOS  VDD -A- w -B- con -CI- x -A- VDD -B- x
 #   sum PMOS    sn -CI- v -B- u -A- VDD -A- z -B- VDD -CI- z -con- sn
 # NMOS mirror these with VSS.
@@ -56,7 +56,7 @@ proc pad {device track {shift 0}} {
 foreach {pin track pads} [list \
         A  1.68 [list [gate $carry 0] 0 [gate $carry 3] 0 [gate $sum 2] 0 [gate $sum 3] 0] \
         B  2.10 [list [gate $carry 1] 0 [gate $carry 4] 0 [gate $sum 1] 0 [gate $sum 4] 0] \
-        CI 2.52 [list [gate $carry 2] 0.15 [gate $sum 0] 0 [gate $sum 5] 0]] {
+        CI 2.52 [list [gate $carry 2] 0.15 [gate $sum 0] 0 [gate $sum 5] 0]] {  ;# first CI pad clear of con
     set boxes {}
     foreach {device shift} $pads {
         lappend boxes [pad $device $track $shift]
@@ -64,7 +64,7 @@ foreach {pin track pads} [list \
     lassign [lindex $boxes 0] fx1 fy1 fx2 fy2
     lassign [lindex $boxes end] lx1 ly1 lx2 ly2
     hv::draw metal1 $fx1 [expr {$track - 0.08}] $lx2 [expr {$track + 0.08}]
-    set access [dict get {A {0 0.125} B {-0.135 0} CI {0 0.235}} $pin]
+    set access [dict get {A {0 0.125} B {-0.135 0} CI {0 0.235}} $pin]  ;# Via1 on Metal2 tracks 2.16, 2.64, 4.08
     set x1 [expr {$fx1 + [lindex $access 0]}]
     set x2 [expr {$fx2 + [lindex $access 1]}]
     hv::draw metal1 $x1 $fy1 $x2 $fy2
