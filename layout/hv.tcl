@@ -261,6 +261,19 @@ proc hv::chain {x count wn wp {ln 0.45} {lp 0.40}} {
     return $pairs
 }
 
+# diffusion k of a chain from the left, side 0 NMOS and 1 PMOS, as the device
+# and its column
+proc hv::chain_column {pairs k side} {
+    set last [expr {[llength $pairs] - 1}]
+    if {![string is integer -strict $k] || $k < 0 || $k > $last + 1} {
+        error "hv: a chain of [llength $pairs] pairs has no diffusion '$k'"
+    }
+    if {$k > $last} {
+        return [list [lindex $pairs $last $side] 1]
+    }
+    return [list [lindex $pairs $k $side] 0]
+}
+
 # column to rail
 proc hv::to_rail {device column} {
     variable template

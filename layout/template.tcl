@@ -184,6 +184,33 @@ proc hv::pin_access {box} {
     error "hv: pin box '$box' holds no Via1 landing on a Metal1 and Metal2 crossing"
 }
 
+# A pad box stretched left or right to the nearest Metal2 track where a Via1
+# lands with V1.c at its sides; an error when no landing follows.
+proc hv::reach_track {box side} {
+    variable rule
+    lassign [bbox_union [list $box]] x1 y1 x2 y2
+    set half [expr {$rule(V1.a) / 2.0 + $rule(V1.c)}]
+    switch -- $side {
+        right {
+            for {set k 0} {[m2_x $k] - $half < $x1 - 1e-9} {incr k} {}
+            set x2 [expr {max($x2, [m2_x $k] + $half)}]
+        }
+        left {
+            if {[m2_x 0] + $half > $x2 + 1e-9} {
+                error "hv: pad box '$box' has no Metal2 track to its left"
+            }
+            for {set k 0} {[m2_x [expr {$k + 1}]] + $half <= $x2 + 1e-9} {incr k} {}
+            set x1 [expr {min($x1, [m2_x $k] - $half)}]
+        }
+        default {
+            error "hv: side '$side' is not left or right"
+        }
+    }
+    set result [lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]
+    pin_access $result
+    return $result
+}
+
 # Parameters of a request given as a key-value list; every key in required must be
 # present and numeric, and no unknown key is taken.
 proc hv::params {what required optional arguments} {

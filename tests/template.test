@@ -23,6 +23,20 @@ test access-4 {a strip just too narrow for the via has no landing} -body {hv::pi
 test access-5 {a garbled pin box fails} -body {hv::pin_access {1.0 2.0 1.3}} -returnCodes error -match glob -result "*four numbers*"
 
 # DEVICES
+test reach-1 {a pad stretches right to the next Metal2 track} -body {hv::reach_track {1.84 1.53 2.14 1.83} right} -result {1.840 1.530 2.265 1.830}
+test reach-2 {a pad stretches left to the track before it} -body {hv::reach_track {2.67 1.95 2.97 2.25} left} -result {2.535 1.950 2.970 2.250}
+test reach-3 {a pad that already holds a landing stays as it is} -body {hv::reach_track {0.13 1.95 0.45 2.25} right} -result {0.130 1.950 0.450 2.250}
+test reach-4 {a pad left of the first track has none to its left} -body {hv::reach_track {0.09 1.95 0.30 2.25} left} -returnCodes error -match glob -result "*no Metal2 track to its left*"
+test reach-5 {a pad too low for the via fails} -body {hv::reach_track {1.84 1.60 2.14 1.76} right} -returnCodes error -match glob -result "*no Via1 landing*"
+test reach-6 {a garbled side fails} -body {hv::reach_track {1.84 1.53 2.14 1.83} up} -returnCodes error -match glob -result "*not left or right*"
+
+source [file join [file dirname [file normalize [info script]]] .. layout hv.tcl]
+set pairs {{n0 p0} {n1 p1}}
+test chain-1 {diffusions of a chain: left columns, then the last pair's right one} -body {
+    lmap k {0 1 2} {hv::chain_column $pairs $k 1}
+} -result {{p0 0} {p1 0} {p1 1}}
+test chain-2 {a diffusion past the chain's end fails} -body {hv::chain_column $pairs 3 0} -returnCodes error -match glob -result "*2 pairs has no diffusion '3'*"
+
 test device-1 {the kit's minimum NMOS passes} -body {hv::check_device sg13_hv_nmos 0.15 0.45} -result {0.150 0.450}
 test device-2 {an NMOS just below the minimum length fails} -body {hv::check_device sg13_hv_nmos 0.8 0.445} -returnCodes error -match glob -result "*length 0.445 um is below the kit's minimum 0.45*"
 test device-3 {a PMOS just below the minimum length fails} -body {hv::check_device sg13_hv_pmos 1.6 0.395} -returnCodes error -match glob -result "*length 0.395 um is below the kit's minimum 0.4*"

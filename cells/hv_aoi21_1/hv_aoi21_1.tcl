@@ -15,14 +15,12 @@ hv::to_rail $p0 1
 # Pads on the middle track, each stretched to a Metal2 track; pins in port
 # order, each on its gate.
 set gates [list $n0 $n1 $n2]
-set stretches {{0 0.035} {0 0.16} {-0.10 0}}
+set sides {right right left}
 foreach pin {A1 A2 B1} gate {0 1 2} {
-    lassign [hv::gate_contact [lindex $gates $gate] 1.95] cx1 cy1 cx2 cy2
-    lassign [lindex $stretches $gate] left right
-    set x1 [expr {$cx1 + $left}]
-    set x2 [expr {$cx2 + $right}]
-    hv::draw metal1 $x1 $cy1 $x2 $cy2
-    hv::pin $pin metal1 $x1 $cy1 $x2 $cy2 input signal
+    set pad [hv::gate_contact [lindex $gates $gate] 1.95]
+    set box [hv::reach_track $pad [lindex $sides $gate]]
+    hv::draw_box metal1 $box
+    hv::pin $pin metal1 {*}$box input signal
 }
 
 # Y

@@ -15,20 +15,12 @@ set carry [hv::chain 1.50 5 1.00 1.60 0.45 0.45]
 set sum [hv::chain 6.20 7 1.00 1.60 0.45 0.45]
 lassign [hv::pair 12.55 0.60 1.60] s_n s_p
 
-# diffusion k of a strip, side 0 NMOS and 1 PMOS
-proc column {strip k side} {
-    set last [expr {[llength $strip] - 1}]
-    if {$k > $last} {
-        return [list [lindex $strip $last $side] 1]
-    }
-    return [list [lindex $strip $k $side] 0]
-}
 proc column_box {strip k side} {
-    lassign [column $strip $k $side] device index
+    lassign [hv::chain_column $strip $k $side] device index
     return [lindex [dict get $device columns] $index]
 }
 proc column_x {strip k} {
-    lassign [column $strip $k 0] device index
+    lassign [hv::chain_column $strip $k 0] device index
     return [hv::column_x $device $index]
 }
 proc gate {strip k} {
@@ -42,7 +34,7 @@ hv::to_rail $s_n 0
 hv::to_rail $s_p 0
 foreach {strip k} [list $carry 0 $carry 4 $sum 3 $sum 5] {
     foreach side {0 1} {
-        hv::to_rail {*}[column $strip $k $side]
+        hv::to_rail {*}[hv::chain_column $strip $k $side]
     }
 }
 
@@ -61,27 +53,27 @@ foreach {pin track pads} [list \
     foreach {device shift} $pads {
         lappend boxes [pad $device $track $shift]
     }
-    lassign [lindex $boxes 0] fx1 fy1 fx2 fy2
-    lassign [lindex $boxes end] lx1 ly1 lx2 ly2
+    lassign [lindex $boxes 0] fx1
+    lassign [lindex $boxes end] lx1 ly1 lx2
     hv::draw metal1 $fx1 [expr {$track - 0.08}] $lx2 [expr {$track + 0.08}]
-    set access [dict get {A {0 0.125} B {-0.135 0} CI {0 0.235}} $pin]  ;# Via1 on Metal2 tracks 2.16, 2.64, 4.08
-    set x1 [expr {$fx1 + [lindex $access 0]}]
-    set x2 [expr {$fx2 + [lindex $access 1]}]
-    hv::draw metal1 $x1 $fy1 $x2 $fy2
-    hv::pin $pin metal1 $x1 $fy1 $x2 $fy2 input signal
+    set box [hv::reach_track [lindex $boxes 0] [dict get {A right B left CI right} $pin]]
+    hv::draw_box metal1 $box
+    hv::pin $pin metal1 {*}$box input signal
 }
 
 # S
 lassign [lindex [dict get $s_n columns] 1] nx1 ny1 nx2 ny2
 lassign [lindex [dict get $s_p columns] 1] px1 py1 px2 py2
-hv::draw metal1 $nx1 $ny1 [expr {$nx2 + 0.125}] $py2
-hv::pin S metal1 $nx1 $ny1 [expr {$nx2 + 0.125}] $py2 output signal
+set box [hv::reach_track [list $nx1 $ny1 $nx2 $py2] right]
+hv::draw_box metal1 $box
+hv::pin S metal1 {*}$box output signal
 
 # CO
 lassign [lindex [dict get $co_n columns] 0] nx1 ny1 nx2 ny2
 lassign [lindex [dict get $co_p columns] 0] px1 py1 px2 py2
-hv::draw metal1 [expr {$nx1 - 0.04}] $ny1 $nx2 $py2
-hv::pin CO metal1 [expr {$nx1 - 0.04}] $ny1 $nx2 $py2 output signal
+set box [hv::reach_track [list $nx1 $ny1 $nx2 $py2] left]
+hv::draw_box metal1 $box
+hv::pin CO metal1 {*}$box output signal
 
 # CON
 # PMOS column 2 of the carry reaches the CO inverter's gate over the CI track;
