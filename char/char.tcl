@@ -4,42 +4,6 @@ foreach file {measure library deck pool liberty} {
 }
 source [file join $here .. layout cells.tcl]
 
-# AREA
-# Width times height as decimal strings, so that the Liberty area equals the
-# LEF's to the last digit.
-proc char::decimal_product {a b} {
-    set digits 1
-    set places 0
-    foreach value [list $a $b] {
-        if {![regexp {^([0-9]+)(?:\.([0-9]+))?$} $value -> whole fraction]} {
-            error "char: '$value' is no plain decimal"
-        }
-        set number [string trimleft $whole$fraction 0]
-        set digits [expr {$digits * ($number eq "" ? 0 : $number)}]
-        incr places [string length $fraction]
-    }
-    set text [string repeat 0 [expr {max(0, $places + 1 - [string length $digits])}]]$digits
-    set split [expr {[string length $text] - $places}]
-    set fraction [string trimright [string range $text $split end] 0]
-    if {$fraction eq ""} {
-        set fraction 0
-    }
-    return "[string range $text 0 [expr {$split - 1}]].$fraction"
-}
-
-proc char::lef_area {path cell} {
-    if {![file readable $path]} {
-        error "char: no LEF $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
-        error "char: $path gives no SIZE for $cell"
-    }
-    return [decimal_product $width $height]
-}
-
 # PLAN
 proc char::plan {corner cells options} {
     variable slews

@@ -10,8 +10,9 @@ reading it. R15 to R17 come from one reviewer of the changed architecture, who
 ran two short ngspice probes. R18 to R22 come from one reviewer of the Release
 2 additions, who ran ngspice probes and enumerated networks with ideal
 switches. Their figures are the reviewers' own, and we have not run those
-probes or enumerations yet. None of the parts that R12 to R22 concern is built
-yet. "Open" names the pending rows that hold the work.
+probes or enumerations. Of the parts that R12 to R22 concern, the study
+bench and its figures are built (R14, R17); the rest is not. "Open" names
+the pending rows that hold the work.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +47,10 @@ yet. "Open" names the pending rows that hold the work.
        Static power per vector reported apart. Levels read at the end of each
        period, with the DC operating point beside them. R17 later moved the
        subtracted current to the end of the window.
-     - Release 2, open: release2:study_energy (C V^2 hand check, two-period
-       check)
+     - tests/study_hand.test: ``study-hand-energy`` (an hv_inv_1 chain on
+       100 fF against C V^2 / 2 by hand), ``study-hand-period-adder`` and
+       ``study-hand-period-pmos`` (10 ns against 20 ns, within 5%);
+       tests/study.test ``study-energy-*``; doc/study.rst
    * - R3
      - At ss a degraded pass level may never cross 50% of the restoring
        inverter, so a delay measure fails, and the architecture did not say
@@ -56,7 +59,12 @@ yet. "Open" names the pending rows that hold the work.
      - Raw cells are timed at their restoring inverter's output. A transition
        that does not cross within its period is a functional miss, never
        dropped. One deck per topology and sample.
-     - Release 2, open: release2:study_delay, release2:monte_carlo
+     - tests/study.test (``study-miss-*``, ``study-raw-*``: a crossing past
+       its period and an output that never crosses are misses, listed with
+       their vector pairs); tests/study_hand.test ``study-hand-never`` (an
+       NMOS-passed 1 under 50% in a real run). Raw cells and their
+       restoring inverters, and one deck a Monte Carlo sample, are open:
+       release2:fa_mux10_raw, release2:monte_carlo
    * - R4
      - ngspice 45 starts two OpenMP threads whatever OMP_NUM_THREADS says; two
        workers on two cores ran 90 times slower per arc point.
@@ -80,7 +88,8 @@ yet. "Open" names the pending rows that hold the work.
      - Budgets in CPU seconds per unit of work, one deck per topology, a short
        sequence in CI and the full one in ``make mc-full``, a stated maximum
        step checked once against a fine step.
-     - doc/budget.rst for the steps built so far; Release 2, open:
+     - doc/budget.rst for the steps built so far; the study bench's 20 ps
+       step against 2 ps runs in doc/study.rst; Release 2, open:
        release2:budget_study, release2:monte_carlo
    * - R7
      - A pSD hint over the whole P half turns hv_tap's NWell tie P+, because
@@ -161,7 +170,10 @@ yet. "Open" names the pending rows that hold the work.
      - medium
      - Delay runs from the common 50% point of the ideal ramps ahead of
        hv_buf_2 to the last 50% crossing of each output that must change.
-     - Release 2, open: release2:study_delay
+     - tests/study_hand.test: ``study-hand-delay`` (one transition of the
+       mirror adder against a hand-written deck's crossings) and
+       ``study-hand-slow-edge`` (a 1 ns ramp raises the delay figure);
+       tests/study.test ``study-worst-*``; the fault ``worst_delay_min``
    * - R15
      - The characterisation budget assumed about 2,000 table points. An adder
        has 15 to 18 non-unate arcs, one for each side state, so counted as
@@ -201,8 +213,10 @@ yet. "Open" names the pending rows that hold the work.
      - The subtracted current is read at the end of the 5 ns window itself.
        Both terms then come from the same window, and the period drops out.
        The creep left at the end of the window is reported apart.
-     - Release 2, open: release2:study_energy (two-period check within 5% on
-       a pass-transistor cell)
+     - tests/study_hand.test ``study-hand-period-pmos``: a PMOS passing a 0
+       into hv_inv_1 gives the same switching energy at 10 ns and 20 ns
+       within 5%, while adding its creep moves the figure by more than 5%;
+       tests/study.test ``study-energy-2``
    * - R18
      - The restored multiplexer cell of R12, hv_fa_mux10s_1 (an inverter on C
        and two-transistor multiplexers), fails the logic check. With the carry

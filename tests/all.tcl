@@ -1,7 +1,16 @@
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
-foreach file [lsort [glob -directory $here *.test]] {
+set files [lsort [glob -directory $here *.test]]
+if {[llength $argv]} {
+    set files [lmap name $argv {file join $here $name}]
+}
+foreach file $files {
+    if {![file readable $file]} {
+        puts "[file tail $file]: no such test file"
+        incr failed
+        continue
+    }
     set name [file tail $file]
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
     puts $output

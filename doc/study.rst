@@ -1,0 +1,200 @@
+Adder study
+===========
+
+The study measures every full-adder topology on its extracted netlist in one
+bench, under the same conditions, so that the topologies of Release 2 and the
+gates of Release 3 are judged by the same code as the static cells of Release
+1. This note gives the bench and the figures as built, and the first table:
+hv_fa_mirror_1 and hv_aoi21_1 at tt and ss.
+
+Bench
+-----
+
+study/bench.tcl writes one ngspice deck for one cell and corner.
+
+=================  ==========================================================
+Part               As built
+=================  ==========================================================
+Sequence           tests/cases/study/sequence.txt, written by
+                   tests/cases/study/sequence.tcl: 57 vectors from 000, every
+                   vector entered once from each of the other seven (56
+                   transitions); first input first in port order (A B CI,
+                   A1 A2 B1)
+Drivers            one extracted hv_buf_2 on each input, fed from an ideal
+                   ramp of 0 to 100% in 0.1 ns
+Loads              four extracted hv_inv_1 on each output
+Supplies           VDRV for the drivers, VCELL for the cell, VLOAD for the
+                   loads
+Period             10 ns at every corner; edge k starts at k x 10 ns + 0.4 ps,
+                   and the run stops 0.1 ns after the last period
+Maximum step       20 ps, in ``tran 1p STOP 0 20p``
+Netlists           build/extracted, written by ``signoff extract
+                   signoff/hv.toml``; under ``signoff run`` the cell comes from
+                   signoff's own extraction ($SIGNOFF_NETLIST)
+Run folder         one a deck, with the kit's .spiceinit ending in
+                   ``set num_threads=1``, and ``PDK=ihp-sg13g2`` set for
+                   ngspice
+=================  ==========================================================
+
+Every input edge and the stop time lie 0.4 ps off the 1 ps grid. A first
+form of the deck printed edge times with six significant digits, which put
+every edge from 100 ns on back onto the grid; its 1 ps and 2 ps reference runs
+stopped with 'Timestep too small' at 260 ns, and ``study-deck-2`` now checks
+every ramp corner and the stop time. With the offset kept, the 1 ps run of the
+mirror adder at tt still stopped at the input edge at 290.0004 ns, so the step
+was chosen against 2 ps runs.
+
+We chose 20 ps with one-off runs of ``tclsh study/run.tcl CELL CORNER
+--max-step 2p`` and ``--max-step 20p`` on the work tree of this change (not
+in CI, and not committed):
+
+==============  ======  ======================  ===================  ======================
+Cell            Corner  Largest edge error      Worst delay (ps)     Mean switching energy
+                        against 2 ps            2 ps / 20 ps         (fJ) 2 ps / 20 ps
+==============  ======  ======================  ===================  ======================
+hv_fa_mirror_1  tt      2.14 ps (0.39%)         603.09 / 604.72      577.6 / 578.8
+hv_fa_mirror_1  ss      1.30 ps (0.28%)         907.86 / 908.79      460.3 / 461.2
+hv_aoi21_1      tt      1.45 ps (0.84%)         342.06 / 343.20      262.8 / 266.0
+hv_aoi21_1      ss      1.05 ps (0.47%)         506.86 / 507.31      208.4 / 209.5
+==============  ======  ======================  ===================  ======================
+
+Every level at the end of a period agreed to the 0.1 mV that the CSV
+prints. At tt the mirror adder's largest edge error against 2 ps was
+0.44 ps at a 10 ps step and 3.0 ps at 25 ps. The Monte Carlo will choose its
+own step against a 1 ps run, and the abort above bears on it.
+
+Figures
+-------
+
+study/measure.tcl reads the run's own output: ngspice's measures and
+operating points in its log, and the outputs' waveform, which it reads once
+and deletes. A run that stopped early, a missing or failed measure, a garbled
+value or a waveform that ends before the last period fails with a message and
+writes no figure. Supply currents are read as their mean over the last 0.5 ns
+before the time named, because the trapezoidal rule leaves them ringing by
+step: read as single points, the static power of hv_aoi21_1 came out
+negative.
+
+=====================  =====================================================
+Figure                 As built
+=====================  =====================================================
+High and low level     each output at the end of every period (the next
+                       edge's start); the lowest high and the highest low,
+                       with the period that set them; beside them each
+                       vector's DC operating point, from ``op`` with the
+                       ramps' DC values set to the vector
+Right                  an output within 10% of its rail at the end of the
+                       period
+Functional miss        a transition in which an output is not right at the
+                       end of its period, or an output that must change has
+                       no last 50% crossing in its own direction within the
+                       period; listed with its vector pair and reasons, never
+                       dropped
+Delay                  from the common 50% point of the ramps (edge start +
+                       0.05 ns) to the last 50% crossing of each output that
+                       must change; the figure is the largest over all
+                       transitions and outputs, with the transition and
+                       output that set it
+Switching energy       for each edge, VDD times the charge that VCELL and VDRV
+                       deliver in the 5 ns after the edge's start, less their
+                       current at the window's end times 5 ns; the mean over
+                       the 56 transitions. VLOAD's is reported apart
+Creep                  what subtracting the current at the period's end in
+                       place of the window's would add; its mean and largest
+Static power           VDD times the current of VCELL and VDRV at the end of
+                       every period; each vector's mean over its periods, and
+                       the mean of the eight
+Average power          switching energy times the transition rate (one
+                       transition a 10 ns period, 100 MHz) plus the mean
+                       static power
+Power-delay product    average power times the delay figure
+Area                   width times height from lef/NAME.lef, beside the
+                       device count of cells/NAME/NAME.spice
+=====================  =====================================================
+
+``make study`` runs every study cell at tt and ss in a pool of ``nproc``
+workers and writes build/study/NAME_CORNER.csv (one figure a row: every
+level, operating point, delay, miss, energy and static power, and the
+summary) and build/study/report.txt.
+
+Sign-off
+--------
+
+``signoff run signoff/hv.toml`` runs each cell's bench at tt and ss as a
+``[[bench]]`` command, ``tclsh study/run.tcl NAME --signoff``, on its own
+extraction of the cell. signoff/study.limits.toml holds the binding rows
+for each cell: no miss over the 56 transitions, and the lowest high and
+highest low within 10% of the rails, printed in percent of VDD so that one
+bound serves both corners. Delay, switching energy, load energy, static
+power, average power and power-delay product are recorded as stretch rows
+with no bound and as ``[[goal]]`` figures. The fault ``worst_delay_min``
+(tests/faults/worst_delay_min.patch) makes the delay reduction take the
+least delay; tests/study.test fails on it.
+
+Tests
+-----
+
+tests/study.test checks the sequence, the deck and the measurement on
+made-up runs: a crossing 1 ps past the end of its period (a miss) and 1 ps
+inside (a delay), levels 1 mV past and inside 10% of each rail, unequal
+delays in both orders over transitions and over outputs, an output that
+never crosses, ngspice output that is missing, stops early, holds a failed
+measure or a garbled value, and whole study runs on a stand-in ngspice with
+known delays and charges. tests/study_hand.test holds the hand checks, each
+a real run at tt in CI:
+
+======================  =================================================  ========================
+Test                    Check                                              Run of the work tree
+======================  =================================================  ========================
+study-hand-energy       two hv_inv_1 on 100 fF, less the same chain        545.7 fJ against
+                        without it, against C V^2 / 2 by hand, within 3%   544.5 fJ
+study-hand-period-      the mirror adder on the first 12 transitions at    533.3 and 533.3 fJ
+adder                   10 ns and 20 ns, within 5%
+study-hand-period-      tests/cases/study/pmos_pass.spice (a PMOS passes   257.2 and 256.7 fJ;
+pmos                    a 0 into hv_inv_1) at 10 ns and 20 ns, within 5%;  creep 44.8 and 74.6 fJ
+                        with its creep added, more than 5% apart
+study-hand-delay        001 to 011 (S falls) against the crossings of      601.8 and 600.3 ps
+                        tests/cases/study/hand_delay_tt.sp (``.meas``,
+                        5 ps step), within 3 ps
+study-hand-slow-edge    the same transition with a 1 ns ramp in place      601.8 ps, then 679.0 ps
+                        of 0.1 ns, more than 20 ps slower
+study-hand-never        tests/cases/study/nmos_pass.spice (a 1 passed by   four misses, no delay
+                        an NMOS whose gate sits at 1.8 V): every
+                        transition a miss, none dropped
+======================  =================================================  ========================
+
+The hand deck starts from the DC point of 001, as the study's two-vector run
+of 001 and 011 does; on the 57-vector sequence the same transition reads
+604.7 ps, because the mirror adder's inner nodes keep charge from the
+vectors before.
+
+First table
+-----------
+
+From build/study/report.txt of ``make check`` on the work tree of this
+change (eight cores, 2026-12-23), before commit; the clean-clone run of the
+commit is named in doc/budget.rst. Energies are a transition, averaged over
+the 56; power is at 100 MHz of transitions; the delay includes the hv_buf_2
+driver.
+
+==============  ======  ======  ========  =======  ==========  =========  ===========  ==========  ===========  ==========  ========  ==========  =======
+Cell            Corner  Misses  High (V)  Low (V)  Delay (ps)  Set by     Energy (fJ)  Loads (fJ)  Static (uW)  Power (uW)  PDP (fJ)  Area (um2)  Devices
+==============  ======  ======  ========  =======  ==========  =========  ===========  ==========  ===========  ==========  ========  ==========  =======
+hv_fa_mirror_1  tt      0       3.300     0.000    604.7       001-011 S  578.8        133.5       0.0153       57.90       35.01     70.1568     28
+hv_fa_mirror_1  ss      0       3.000     0.000    908.8       001-011 S  461.2        96.6        0.0217       46.14       41.93     70.1568     28
+hv_aoi21_1      tt      0       3.300     0.000    343.2       110-100 Y  266.0        64.3        0.0051       26.61       9.13      16.9344     6
+hv_aoi21_1      ss      0       3.000     0.000    507.3       110-100 Y  209.5        47.3        0.0060       20.96       10.63     16.9344     6
+==============  ======  ======  ========  =======  ==========  =========  ===========  ==========  ===========  ==========  ========  ==========  =======
+
+- Both cells are right on all 56 transitions at both corners, with every
+  level at the end of a period within 1 mV of its rail and equal to its DC
+  operating point to the millivolt.
+- The mirror adder's worst transition is 001 to 011 at both corners: B
+  rises under A=0 and CI=1, and S falls through the carry stage and the S
+  stage in series. Its creep is 0.11 fJ at tt and 0.15 fJ at ss, so its
+  switching energy does not depend on where the current is read.
+- Static power is leakage only, 15 to 22 nW for the adder and its drivers.
+  Switching energy at 100 MHz is nearly all of the average power of both
+  cells.
+- The Monte Carlo, the raw and restored rival adders, and the 1.2 V
+  reference cells are not built yet (signoff/pending).

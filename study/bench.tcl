@@ -1,0 +1,310 @@
+set here [file dirname [file normalize [info script]]]
+foreach file {measure library deck pool} {
+    source [file join $here .. char $file.tcl]
+}
+
+namespace eval study {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable bench
+    array set bench {
+        period 10.0
+        window 5.0
+        ramp 0.1
+        offset 0.0004
+        tail 0.1
+        average 0.5
+        max_step 20p
+        loads 4
+        driver hv_buf_2
+        load hv_inv_1
+        band 0.1
+    }
+    # Times in ns. The offset keeps every edge and the stop time off the step
+    # grid, because an edge on the grid stopped a 1 ps run with 'Timestep too
+    # small'. Supply currents are read as a mean over the last 0.5 ns, because
+    # the trapezoidal rule leaves them ringing by step.
+}
+
+proc study::fail {message} {
+    error "study: $message"
+}
+
+# SEQUENCE
+# one vector a line, first input first; every vector entered once from each
+# of the others
+proc study::read_sequence {path width} {
+    if {![file readable $path]} {
+        fail "no sequence file $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set vectors {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp "^\[01\]{$width}\$" $line]} {
+            fail "$path line $number: '$line' is not a vector of $width bits"
+        }
+        lappend vectors $line
+    }
+    if {[llength $vectors] < 2} {
+        fail "$path holds [llength $vectors] vectors, too few for a transition"
+    }
+    set seen [dict create]
+    foreach from [lrange $vectors 0 end-1] to [lrange $vectors 1 end] {
+        if {$from eq $to} {
+            fail "$path repeats vector $from, which is no transition"
+        }
+        if {[dict exists $seen $from,$to]} {
+            fail "$path enters $to from $from twice"
+        }
+        dict set seen $from,$to 1
+    }
+    return $vectors
+}
+
+# every ordered pair of distinct vectors
+proc study::check_full {vectors width} {
+    set count [expr {1 << $width}]
+    set expected [expr {$count * ($count - 1)}]
+    set found [expr {[llength $vectors] - 1}]
+    if {$found != $expected} {
+        fail "the sequence has $found transitions, not the $expected of every vector entered from every other"
+    }
+}
+
+# TOPOLOGY
+# A library cell takes its function from the characteriser's table and its
+# netlist from signoff's extraction.
+proc study::library_topology {cell extracted} {
+    set info [char::cell_info $cell]
+    if {![dict exists $info function]} {
+        fail "$cell has no logic function"
+    }
+    return [dict create cell $cell function [dict get $info function] \
+        netlist [file join $extracted $cell.spice] band restored]
+}
+
+# inputs in port order
+proc study::plan {topology vectors} {
+    variable bench
+    set cell [dict get $topology cell]
+    set ports [char::subckt_ports [dict get $topology netlist] $cell]
+    set function [dict get $topology function]
+    set outputs [dict keys $function]
+    set names [char::cell_inputs [dict create function $function]]
+    set inputs {}
+    foreach port $ports {
+        if {$port in $names} {
+            lappend inputs $port
+        }
+    }
+    foreach pin [concat $names $outputs VDD VSS] {
+        if {$pin ni $ports} {
+            fail "$cell has no port $pin"
+        }
+    }
+    set width [llength $inputs]
+    foreach vector $vectors {
+        if {[string length $vector] != $width} {
+            fail "vector '$vector' does not give $width inputs ([join $inputs { }])"
+        }
+    }
+
+    set period $bench(period)
+    if {$bench(window) + $bench(ramp) > $period} {
+        fail "the $bench(window) ns energy window does not fit a period of $period ns"
+    }
+    set values [dict create]
+    foreach vector $vectors {
+        if {[dict exists $values $vector]} {
+            continue
+        }
+        set state [dict create]
+        foreach input $inputs bit [split $vector ""] {
+            dict set state $input $bit
+        }
+        dict for {output expression} $function {
+            dict set values $vector $output [char::evaluate $expression $state]
+        }
+    }
+
+    # period k runs from its edge to the next; vector 0 holds from time 0
+    set edges {}
+    set ends {}
+    set count [llength $vectors]
+    for {set k 1} {$k < $count} {incr k} {
+        set t [expr {$k * $period + $bench(offset)}]
+        set from [lindex $vectors [expr {$k - 1}]]
+        set to [lindex $vectors $k]
+        set changing {}
+        foreach output $outputs {
+            if {[dict get $values $from $output] != [dict get $values $to $output]} {
+                lappend changing $output
+            }
+        }
+        lappend edges [dict create index $k time $t start [expr {$t + 0.5 * $bench(ramp)}] \
+            from $from to $to changing $changing]
+        lappend ends $t
+    }
+    lappend ends [expr {$count * $period + $bench(offset)}]
+
+    return [dict create cell $cell ports $ports inputs $inputs outputs $outputs \
+        vectors $vectors values $values edges $edges ends $ends \
+        band [dict get $topology band] period $period ramp $bench(ramp) \
+        window $bench(window) stop [expr {[lindex $ends end] + $bench(tail)}]]
+}
+
+# DECK
+proc study::node {prefix pin} {
+    return "${prefix}_[string tolower $pin]"
+}
+
+proc study::ns {value} {
+    return "[format %.4f $value]n"
+}
+
+# ramp source of one input: it moves only where its bit changes
+proc study::ramp {plan input index vdd} {
+    variable bench
+    set vectors [dict get $plan vectors]
+    set level [string index [lindex $vectors 0] $index]
+    set points [list 0 [expr {$level * $vdd}]]
+    foreach edge [dict get $plan edges] {
+        set next [string index [dict get $edge to] $index]
+        if {$next == $level} {
+            continue
+        }
+        set t [dict get $edge time]
+        lappend points [ns $t] [expr {$level * $vdd}] \
+            [ns [expr {$t + [dict get $plan ramp]}]] [expr {$next * $vdd}]
+        set level $next
+    }
+    return "V[string toupper [node ramp $input]] [node ramp $input] 0 dc 0 pwl([join $points { }])"
+}
+
+# measure names, lower case as ngspice prints them
+proc study::measures {plan} {
+    set names {}
+    set count [llength [dict get $plan ends]]
+    for {set k 0} {$k < $count} {incr k} {
+        foreach output [dict get $plan outputs] {
+            lappend names [string tolower "end_${k}_$output"]
+        }
+        lappend names ic_$k id_$k il_$k
+    }
+    foreach edge [dict get $plan edges] {
+        set k [dict get $edge index]
+        lappend names qc_$k qd_$k ql_$k wc_$k wd_$k wl_$k
+    }
+    return $names
+}
+
+# options: vdd, temp, corner, header (signoff's, or empty for the kit's
+# models), netlists (driver, load and cell), max_step
+proc study::deck {plan options} {
+    variable bench
+    set cell [dict get $plan cell]
+    set vdd [dict get $options vdd]
+    set inputs [dict get $plan inputs]
+    set outputs [dict get $plan outputs]
+    set step [dict get $options max_step]
+
+    set deck "* study bench: $cell, [dict get $options corner], [llength [dict get $plan vectors]] vectors,"
+    append deck " period [dict get $plan period] ns, max step $step\n"
+    if {[dict get $options header] ne ""} {
+        append deck ".include \"[dict get $options header]\"\n"
+    } else {
+        append deck ".param vdd=$vdd\n.temp [dict get $options temp]\n"
+        append deck "[char::models [dict get $options corner]]\n"
+    }
+    foreach netlist [lsort -unique [dict get $options netlists]] {
+        append deck ".include \"$netlist\"\n"
+    }
+
+    append deck "\n* SUPPLIES\n"
+    append deck "VDRV vdd_drv 0 $vdd\nVCELL vdd_cell 0 $vdd\nVLOAD vdd_load 0 $vdd\nVGND vss 0 0\n"
+
+    append deck "\n* DRIVERS\n"
+    set index 0
+    foreach input $inputs {
+        append deck "[ramp $plan $input $index $vdd]\n"
+        append deck "XDRV_$input [node ramp $input] [node in $input] vdd_drv vss $bench(driver)\n"
+        incr index
+    }
+
+    append deck "\n* CELL\nXDUT"
+    foreach port [dict get $plan ports] {
+        switch -- $port {
+            VDD {append deck " vdd_cell"}
+            VSS {append deck " vss"}
+            default {
+                append deck " [node [expr {$port in $inputs ? "in" : "out"}] $port]"
+            }
+        }
+    }
+    append deck " $cell\n"
+
+    append deck "\n* LOADS\n"
+    foreach output $outputs {
+        for {set i 1} {$i <= $bench(loads)} {incr i} {
+            append deck "XLOAD_${output}_$i [node out $output] [node load $output]_$i vdd_load vss $bench(load)\n"
+        }
+    }
+
+    append deck "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck [operating_points $plan $vdd]
+    append deck "tran 1p [ns [dict get $plan stop]] 0 $step\n"
+
+    set ends [dict get $plan ends]
+    set k 0
+    foreach t $ends {
+        foreach output $outputs {
+            append deck "meas tran [string tolower end_${k}_$output] find v([node out $output]) at=[ns $t]\n"
+        }
+        foreach supply {c d l} source {vcell vdrv vload} {
+            append deck "meas tran i${supply}_$k avg i($source) from=[ns [expr {$t - $bench(average)}]] to=[ns $t]\n"
+        }
+        incr k
+    }
+    foreach edge [dict get $plan edges] {
+        set k [dict get $edge index]
+        set from [dict get $edge time]
+        set to [expr {$from + [dict get $plan window]}]
+        foreach supply {c d l} source {vcell vdrv vload} {
+            append deck "meas tran q${supply}_$k integ i($source) from=[ns $from] to=[ns $to]\n"
+            append deck "meas tran w${supply}_$k avg i($source) from=[ns [expr {$to - $bench(average)}]] to=[ns $to]\n"
+        }
+    }
+    append deck "wrdata outputs.dat [join [lmap output $outputs {string cat v( [node out $output] )}]]\n"
+    append deck "echo \"study: done\"\n.endc\n.end\n"
+    return $deck
+}
+
+# one operating point a vector, from the ramps' DC values
+proc study::operating_points {plan vdd} {
+    set text ""
+    set inputs [dict get $plan inputs]
+    foreach vector [lsort -unique [dict get $plan vectors]] {
+        foreach input $inputs bit [split $vector ""] {
+            append text "alter V[string toupper [node ramp $input]] dc = [expr {$bit * $vdd}]\n"
+        }
+        append text "op\n"
+        set line "study: op $vector"
+        foreach output [dict get $plan outputs] {
+            set name [string tolower op_$output]
+            append text "let $name = v([node out $output])\n"
+            append line " $output \$&$name"
+        }
+        append text "echo \"$line\"\n"
+    }
+    foreach input $inputs {
+        append text "alter V[string toupper [node ramp $input]] dc = 0\n"
+    }
+    return $text
+}

@@ -1,0 +1,249 @@
+namespace eval study {}
+
+# LOG
+# The log must hold each measure of the plan once, as a number, and the
+# operating point of each vector. A failed measure or a run that stopped
+# early voids the run.
+proc study::read_log {dir plan} {
+    set text [char::run_log $dir {"study: done"}]
+    set wanted [dict create]
+    foreach name [measures $plan] {
+        dict set wanted $name 1
+    }
+    set found [dict create]
+    set ops [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*study: op (\S+)(.*)$} $line -> vector rest]} {
+            set words [regexp -all -inline {\S+} $rest]
+            if {[llength $words] != 2 * [llength [dict get $plan outputs]]} {
+                fail "$dir: garbled operating point '[string trim $line]'"
+            }
+            foreach {output value} $words {
+                if {$output ni [dict get $plan outputs] || ![char::is_number $value]} {
+                    fail "$dir: garbled operating point '[string trim $line]'"
+                }
+                dict set ops $vector $output [expr {double($value)}]
+            }
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+=\s*(\S*)} $line -> name value] || ![dict exists $wanted $name]} {
+            continue
+        }
+        if {![char::is_number $value]} {
+            fail "$dir: measure $name reads '$value', not a number"
+        }
+        if {[dict exists $found $name]} {
+            fail "$dir: measure $name is printed twice"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    foreach name [dict keys $wanted] {
+        if {![dict exists $found $name]} {
+            fail "$dir: ngspice.log lacks measure $name"
+        }
+    }
+    foreach vector [lsort -unique [dict get $plan vectors]] {
+        if {![dict exists $ops $vector]} {
+            fail "$dir: ngspice.log lacks the operating point of $vector"
+        }
+    }
+    return [dict create measures $found ops $ops]
+}
+
+# WAVEFORM
+# The outputs' waveform is read once and deleted, so that no run keeps one.
+proc study::read_outputs {dir plan} {
+    set path [file join $dir outputs.dat]
+    set names [lmap output [dict get $plan outputs] {string cat v( [node out $output] )}]
+    set wave [char::read_waveforms $path $names]
+    file delete $path
+    set end [lindex [dict get $wave time] end]
+    if {$end < 1e-9 * [lindex [dict get $plan ends] end]} {
+        fail "$dir: the waveform ends at [format %.4g $end] s, before the last period ends"
+    }
+    return $wave
+}
+
+# CROSSINGS
+# The last crossing of LEVEL in each period, as {time rise|fall}, or {} where
+# it has none. One pass over the samples; bounds are the periods' edges in s.
+proc study::last_crossings {times values level bounds} {
+    set count [expr {[llength $bounds] - 1}]
+    set result [lrepeat $count {}]
+    set period 0
+    set t0 [lindex $times 0]
+    set v0 [expr {[lindex $values 0] - $level}]
+    foreach t1 [lrange $times 1 end] value [lrange $values 1 end] {
+        set v1 [expr {$value - $level}]
+        if {$v0 < 0 && $v1 >= 0} {
+            set direction rise
+        } elseif {$v0 > 0 && $v1 <= 0} {
+            set direction fall
+        } else {
+            set direction ""
+        }
+        if {$direction ne ""} {
+            set t [expr {$t0 + ($t1 - $t0) * (-$v0) / ($v1 - $v0)}]
+            while {$period < $count && $t >= [lindex $bounds [expr {$period + 1}]]} {
+                incr period
+            }
+            if {$period < $count && $t >= [lindex $bounds $period]} {
+                lset result $period [list $t $direction]
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# FIGURES
+# Right: within the band of the output's rail at the end of the period.
+proc study::right {level value vdd band} {
+    if {$value} {
+        return [expr {$level >= (1.0 - $band) * $vdd}]
+    }
+    return [expr {$level <= $band * $vdd}]
+}
+
+proc study::band_fraction {band} {
+    variable bench
+    if {$band ne "restored"} {
+        fail "output band '$band' is not known"
+    }
+    return $bench(band)
+}
+
+proc study::figures {plan log wave vdd} {
+    set measures [dict get $log measures]
+    set outputs [dict get $plan outputs]
+    set vectors [dict get $plan vectors]
+    set values [dict get $plan values]
+    set band [band_fraction [dict get $plan band]]
+    set half [expr {0.5 * $vdd}]
+    set window [expr {1e-9 * [dict get $plan window]}]
+
+    # levels at the end of every period
+    set levels {}
+    set high [dict create]
+    set low [dict create]
+    set k 0
+    foreach vector $vectors {
+        foreach output $outputs {
+            set level [dict get $measures [string tolower end_${k}_$output]]
+            set value [dict get $values $vector $output]
+            lappend levels [dict create period $k vector $vector output $output level $level value $value]
+            set side [expr {$value ? "high" : "low"}]
+            if {![dict exists [set $side] $output] ||
+                    ($value && $level < [dict get $high $output level]) ||
+                    (!$value && $level > [dict get $low $output level])} {
+                dict set $side $output [dict create level $level period $k vector $vector]
+            }
+        }
+        incr k
+    }
+
+    # crossings and misses
+    set bounds [concat 0.0 [lmap t [dict get $plan ends] {expr {1e-9 * $t}}]]
+    set crossings [dict create]
+    foreach output $outputs {
+        dict set crossings $output [last_crossings [dict get $wave time] \
+            [dict get $wave [string tolower "v([node out $output])"]] $half $bounds]
+    }
+    set delays {}
+    set misses {}
+    foreach edge [dict get $plan edges] {
+        set k [dict get $edge index]
+        set to [dict get $edge to]
+        set reasons {}
+        foreach output $outputs {
+            set value [dict get $values $to $output]
+            set level [dict get $measures [string tolower end_${k}_$output]]
+            if {![right $level $value $vdd $band]} {
+                lappend reasons "$output ends at [format %.3f $level] V"
+                continue
+            }
+            if {$output ni [dict get $edge changing]} {
+                continue
+            }
+            set crossing [lindex [dict get $crossings $output] $k]
+            set direction [expr {$value ? "rise" : "fall"}]
+            if {$crossing eq "" || [lindex $crossing 1] ne $direction} {
+                lappend reasons "$output does not $direction through 50% within its period"
+                continue
+            }
+            set delay [expr {[lindex $crossing 0] - 1e-9 * [dict get $edge start]}]
+            lappend delays [dict create index $k from [dict get $edge from] to $to output $output \
+                direction $direction delay $delay]
+        }
+        if {[llength $reasons]} {
+            lappend misses [dict create index $k from [dict get $edge from] to $to reasons $reasons]
+        }
+    }
+    set worst ""
+    foreach delay $delays {
+        if {$worst eq "" || [dict get $delay delay] > [dict get $worst delay]} {
+            set worst $delay
+        }
+    }
+
+    # energy in the window after each edge, less the window's end current;
+    # creep is what subtracting the period's end current would add
+    set energies {}
+    foreach edge [dict get $plan edges] {
+        set k [dict get $edge index]
+        set row [dict create index $k from [dict get $edge from] to [dict get $edge to]]
+        foreach {name supplies} {energy {c d} load_energy {l}} {
+            set total 0.0
+            foreach supply $supplies {
+                set charge [dict get $measures q${supply}_$k]
+                set current [dict get $measures w${supply}_$k]
+                set total [expr {$total - $vdd * ($charge - $current * $window)}]
+            }
+            dict set row $name $total
+        }
+        set creep 0.0
+        foreach supply {c d} {
+            set creep [expr {$creep + $vdd * $window * ([dict get $measures i${supply}_$k] - [dict get $measures w${supply}_$k])}]
+        }
+        dict set row creep $creep
+        lappend energies $row
+    }
+
+    # static power at the end of every period, cell and drivers
+    set statics {}
+    set by_vector [dict create]
+    set k 0
+    foreach vector $vectors {
+        set power [expr {-$vdd * ([dict get $measures ic_$k] + [dict get $measures id_$k])}]
+        lappend statics [dict create period $k vector $vector power $power]
+        dict lappend by_vector $vector $power
+        incr k
+    }
+    set static_vectors [dict create]
+    dict for {vector powers} $by_vector {
+        dict set static_vectors $vector [mean $powers]
+    }
+
+    set switching [mean [lmap row $energies {dict get $row energy}]]
+    set rate [expr {1.0 / (1e-9 * [dict get $plan period])}]
+    set static [mean [dict values $static_vectors]]
+    set average [expr {$switching * $rate + $static}]
+    set result [dict create levels $levels high $high low $low ops [dict get $log ops] \
+        delays $delays worst $worst misses $misses energies $energies \
+        switching $switching load_energy [mean [lmap row $energies {dict get $row load_energy}]] \
+        creep [mean [lmap row $energies {dict get $row creep}]] \
+        creep_max [tcl::mathfunc::max {*}[lmap row $energies {dict get $row creep}]] \
+        statics $statics static_vectors $static_vectors static $static rate $rate average $average]
+    if {$worst ne ""} {
+        dict set result pdp [expr {$average * [dict get $worst delay]}]
+    }
+    return $result
+}
+
+proc study::mean {values} {
+    if {[llength $values] == 0} {
+        fail "no value to average"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}

@@ -10,8 +10,8 @@ Cells are named `hv_<function>_<drive>`. Each has a hand-written SPICE
 schematic, a Magic Tcl layout procedure, a LEF written from the layout, and
 a Verilog model whose function is written by hand and whose specify delays
 come from the Liberty. doc/template.rst gives the cell template,
-doc/cells.rst the compound cells, and doc/characterisation.rst the Liberty at
-tt and ss.
+doc/cells.rst the compound cells, doc/characterisation.rst the Liberty at
+tt and ss, and doc/study.rst the adder study's bench and figures.
 
 | Cell | Function |
 | --- | --- |
@@ -40,6 +40,7 @@ runs the tests and `signoff`:
     make                  # GDS, .mag and LEF of every cell, under build/
     make views            # also the extracted netlists, Liberty and Verilog
     make block            # places and routes block/hv_block.v (doc/block.rst)
+    make study            # the study bench on each study cell at tt and ss (doc/study.rst)
     make lef              # copies the built LEF to lef/
     make committed-views  # copies the built Liberty and Verilog to lib/ and verilog/
     make check            # builds, runs the tests and `signoff run signoff/hv.toml`
@@ -48,7 +49,7 @@ runs the tests and `signoff`:
 
 - Magic 8.3 with the kit's technology and device generators
 - netgen and KLayout (used by `signoff`)
-- ngspice 45, timed by GNU time (/usr/bin/time)
+- ngspice 45, timed by GNU time (/usr/bin/time), for the Liberty and the study
 - OpenROAD, for the routed block
 - Tcl 8.6 with tcllib
 - Python with KLayout's `klayout` module, named by PYTHON_EXE (default
