@@ -11,13 +11,15 @@ Measured steps
 
 Figures are from fresh clones run with an empty HOME under ``taskset -c 0,1``
 (two cores), timed with ``/usr/bin/time`` (user plus system CPU seconds, and
-wall seconds), all on 2026-12-22. The runs of 8db468f, 5002446 and 262a899
-were made in the bare environment of .ci/run (``env -i`` with PATH, an empty
-HOME and PDK_ROOT only). In each clone the whole ``.ci/run`` was timed
-first, then steps again in the same clone. The Run column names the clone.
-5002446 added hv_aoi21_1 and hv_fa_mirror_1, and 262a899 lets S and CO share
-their transients. The run of 5002446 shared the machine with other jobs on
-its six other cores; the run of 262a899 had it to itself.
+wall seconds), on 2026-12-22 and, for c63d04d, 2026-12-23. The runs of
+8db468f, 5002446, 262a899 and c63d04d were made in the bare environment of
+.ci/run (``env -i`` with PATH, an empty HOME and PDK_ROOT only). In each
+clone the whole ``.ci/run`` was timed first, then steps again in the same
+clone. The Run column names the clone. 5002446 added hv_aoi21_1 and
+hv_fa_mirror_1, 262a899 lets S and CO share their transients, and c63d04d
+adds the study bench. The run of 5002446 shared the machine with other jobs
+on its six other cores; the runs of 262a899 and c63d04d had it to
+themselves.
 
 =====================================  ======  ======  =======  ==============================
 Step                                   CPU s   Wall s  Run      Unit
@@ -41,9 +43,13 @@ Own tests, ``tclsh tests/all.tcl``     78.1    89.4    262a899  339 tests
 ``signoff run signoff/hv.toml``        196     104     262a899  9 cells, the routed block, one fault
 of which ``--only routed``             33.5    22.5    262a899  DRC and LVS of the block
 Whole ``.ci/run``                      1,538   944     262a899
+Study, ``make study``                  149     75.8    c63d04d  2 cells at tt and ss
+Own tests of the study                 50.4    49.7    c63d04d  54 tests, 6 of them real runs
+``signoff run --only spec``            110     56.1    c63d04d  the 4 study benches again
+Whole ``.ci/run``                      1,775   1,068   c63d04d
 =====================================  ======  ======  =======  ==============================
 
-The whole run on two cores takes 16 minutes of the 55. ``make lib`` was not
+The whole run on two cores takes 18 minutes of the 55. ``make lib`` was not
 timed apart in the last two clones; its ngspice time is in the next section.
 
 Characterisation
@@ -102,6 +108,43 @@ architecture's next remedy, bring the adders to 2,490 CPU s and the total to
 the Tcl time. The overrun stays open in signoff/pending
 (release1:budget_char).
 
+Study bench
+-----------
+
+Every study deck writes the CPU time of its ngspice run to its CSV
+(build/study/NAME_CORNER.csv, figure ``cpu``). A deck covers 57 periods of
+10 ns at a 20 ps step, about 29,000 time points.
+
+==============  ======  ===================  ==================
+Cell            Corner  ngspice CPU s,       ngspice CPU s,
+                        whole run c63d04d    ``make study`` again
+==============  ======  ===================  ==================
+hv_fa_mirror_1  tt      37.1                 45.9
+hv_fa_mirror_1  ss      35.8                 46.5
+hv_aoi21_1      tt      17.1                 27.6
+hv_aoi21_1      ss      16.5                 26.8
+==============  ======  ===================  ==================
+
+The two runs were made one after the other in the same clone, on the same
+two cores, and differ by a quarter; we have no cause for it beyond the
+machine. Reading the log and the waveform takes about 0.35 CPU s a deck (one
+run of the mirror adder at tt, timed in the work tree).
+
+HV adder bake-off: architecture (Budgets) gives the study benches 28 CPU s a
+topology and corner, 4 minutes on two cores for 16.
+
+- hv_aoi21_1 keeps within 28 CPU s. hv_fa_mirror_1 takes 36 to 46, 1.3 to
+  1.6 times its budget, on the extracted netlist. The architecture's 28 CPU s
+  came from a schematic deck at a 10 ps step (finding R30).
+- CI runs each deck twice: once in ``make study`` and once in signoff's
+  ``spec`` check, which simulates its own extraction. The study's share of a
+  whole run of c63d04d is about 310 CPU s, 2.6 minutes on two cores: 149 for
+  ``make study``, 110 for the spec check and 50 for the tests.
+- At the mirror adder's cost, 16 topologies and corners come to 580 to 740
+  CPU s a pass, and 1,160 to 1,480 CPU s with the second pass, 10 to 12
+  minutes on two cores against 4. The overrun stays open in signoff/pending
+  (release2:budget_study).
+
 Against the budget
 ------------------
 
@@ -120,11 +163,13 @@ Against the budget
   block's area, utilisation and wire length.
 - ``signoff run`` with its one fault copy costs 196 CPU s, 1.6 minutes on
   two cores, against 8.
-- The study benches and the Monte Carlo are not built, so nothing is
-  measured for them yet. They are open in signoff/pending
+- The study benches cost 17 to 46 CPU s a topology and corner, with the
+  mirror adder over its 28; see the section above. The Monte Carlo is not
+  built, so nothing is measured for it yet. Both are open in signoff/pending
   (release2:budget_study).
 
 The 55 minute budget holds for what is built. Whether it holds for Release 2
 depends on the adder characterisation, now estimated at 11 minutes over its
-line, and on the unmeasured steps: the study benches, the searches and the
-Monte Carlo hold 22 of the 55 budgeted minutes.
+line, on the study benches, estimated at 6 to 8 minutes over theirs, and on
+the unmeasured steps: the searches and the Monte Carlo hold 18 of the 55
+budgeted minutes.

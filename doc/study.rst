@@ -39,8 +39,8 @@ Run folder         one a deck, with the kit's .spiceinit ending in
 Every input edge and the stop time lie 0.4 ps off the 1 ps grid. A first
 form of the deck printed edge times with six significant digits, which put
 every edge from 100 ns on back onto the grid; its 1 ps and 2 ps reference runs
-stopped with 'Timestep too small' at 260 ns, and ``study-deck-2`` now checks
-every ramp corner and the stop time. With the offset kept, the 1 ps run of the
+stopped with 'Timestep too small' at edges on the grid (260 ns and 560 ns),
+and ``study-deck-2`` now checks every ramp corner and the stop time. With the offset kept, the 1 ps run of the
 mirror adder at tt still stopped at the input edge at 290.0004 ns, so the step
 was chosen against 2 ps runs.
 
@@ -127,7 +127,8 @@ for each cell: no miss over the 56 transitions, and the lowest high and
 highest low within 10% of the rails, printed in percent of VDD so that one
 bound serves both corners. Delay, switching energy, load energy, static
 power, average power and power-delay product are recorded as stretch rows
-with no bound and as ``[[goal]]`` figures. The fault ``worst_delay_min``
+with no bound and as ``[[goal]]`` figures; signoff records the tt value of
+each. The fault ``worst_delay_min``
 (tests/faults/worst_delay_min.patch) makes the delay reduction take the
 least delay; tests/study.test fails on it.
 
@@ -137,14 +138,15 @@ Tests
 tests/study.test checks the sequence, the deck and the measurement on
 made-up runs: a crossing 1 ps past the end of its period (a miss) and 1 ps
 inside (a delay), levels 1 mV past and inside 10% of each rail, unequal
-delays in both orders over transitions and over outputs, an output that
-never crosses, ngspice output that is missing, stops early, holds a failed
+values in both orders wherever a largest or least is taken (delays over
+transitions and over outputs, levels over periods and outputs, creep), an
+output that never crosses, ngspice output that is missing, stops early, holds a failed
 measure or a garbled value, and whole study runs on a stand-in ngspice with
 known delays and charges. tests/study_hand.test holds the hand checks, each
-a real run at tt in CI:
+a real run at tt in CI, and prints its figures:
 
 ======================  =================================================  ========================
-Test                    Check                                              Run of the work tree
+Test                    Check                                              Run of c63d04d
 ======================  =================================================  ========================
 study-hand-energy       two hv_inv_1 on 100 fF, less the same chain        545.7 fJ against
                         without it, against C V^2 / 2 by hand, within 3%   544.5 fJ
@@ -171,9 +173,9 @@ vectors before.
 First table
 -----------
 
-From build/study/report.txt of ``make check`` on the work tree of this
-change (eight cores, 2026-12-23), before commit; the clean-clone run of the
-commit is named in doc/budget.rst. Energies are a transition, averaged over
+From build/study/report.txt of the clean-clone run of c63d04d (``.ci/run``
+in the bare environment on two cores, 2026-12-23); ``make check`` in the work
+tree before that commit gave the same figures. Energies are a transition, averaged over
 the 56; power is at 100 MHz of transitions; the delay includes the hv_buf_2
 driver.
 

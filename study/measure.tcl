@@ -1,9 +1,7 @@
 namespace eval study {}
 
 # LOG
-# The log must hold each measure of the plan once, as a number, and the
-# operating point of each vector. A failed measure or a run that stopped
-# early voids the run.
+# A failed measure or a run that stopped early voids the run.
 proc study::read_log {dir plan} {
     set text [char::run_log $dir {"study: done"}]
     set wanted [dict create]

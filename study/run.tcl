@@ -25,7 +25,7 @@ proc study::with_settings {options script} {
     return $result
 }
 
-# Run folder and deck, giving the plan
+# Run folder and deck
 proc study::prepare_run {topology vectors options} {
     with_settings $options {
         variable bench
