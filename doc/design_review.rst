@@ -49,7 +49,8 @@ the pending rows that hold the work.
        subtracted current to the end of the window.
      - tests/study_hand.test: ``study-hand-energy`` (an hv_inv_1 chain on
        100 fF against C V^2 / 2 by hand), ``study-hand-period-adder`` and
-       ``study-hand-period-pmos`` (10 ns against 20 ns, within 5%);
+       ``study-hand-period-pmos`` (10 ns against 20 ns, within 5%) and
+       ``study-hand-static`` (static power against the Liberty's leakage);
        tests/study.test ``study-energy-*``; doc/study.rst
    * - R3
      - At ss a degraded pass level may never cross 50% of the restoring

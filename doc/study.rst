@@ -160,6 +160,10 @@ study-hand-delay        001 to 011 (S falls) against the crossings of      601.8
                         5 ps step), within 3 ps
 study-hand-slow-edge    the same transition with a 1 ns ramp in place      601.8 ps, then 679.0 ps
                         of 0.1 ns, more than 20 ps slower
+study-hand-static       static power at the end of period 0, which         7.745 and 7.733 pW
+                        starts at the DC point of 000, against the         (work tree, before
+                        Liberty's leakage of the adder and three           commit)
+                        hv_buf_2, within 5%
 study-hand-never        tests/cases/study/nmos_pass.spice (a 1 passed by   four misses, no delay
                         an NMOS whose gate sits at 1.8 V): every
                         transition a miss, none dropped
@@ -195,8 +199,14 @@ hv_aoi21_1      ss      0       3.000     0.000    507.3       110-100 Y  209.5 
   rises under A=0 and CI=1, and S falls through the carry stage and the S
   stage in series. Its creep is 0.11 fJ at tt and 0.15 fJ at ss, so its
   switching energy does not depend on where the current is read.
-- Static power is leakage only, 15 to 22 nW for the adder and its drivers.
-  Switching energy at 100 MHz is nearly all of the average power of both
-  cells.
+- Static power, read at the end of each 10 ns period, is not leakage. The
+  mirror adder and its drivers draw 15 nW on average at tt (-5 to 37 nW by
+  period) while inner nodes still settle. In a probe on the first eight
+  transitions at tt (not in CI), the current at the period's end halved each
+  time the period doubled (10, 20 and 40 ns). The DC point of 000 draws
+  7.7 pW, the Liberty's leakage of the cell and its three drivers
+  (``study-hand-static``).
+- Static power is under 0.1% of the average power of either cell, which is
+  switching energy at 100 MHz.
 - The Monte Carlo, the raw and restored rival adders, and the 1.2 V
   reference cells are not built yet (signoff/pending).

@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 source [file join $root study study.tcl]
+source [file join $root char liberty.tcl]
 source [file join $root tests helpers.tcl]
 set cases [file join $root tests cases study]
 set extracted [file join $root build extracted]
@@ -68,6 +69,30 @@ test study-hand-period-pmos {a PMOS passing a 0 into hv_inv_1 gives the same swi
     list [expr {abs($ratio - 1.0) < 0.05}] [expr {abs($with_creep - 1.0) > 0.05}] \
         [expr {[fj $short static] > 10.0}] [format %.3f $ratio] [format %.3f $with_creep]
 } -match glob -result {1 1 1 *}
+
+# Period 0 starts from the DC point of 000, so its static power is the
+# leakage of the cell and its three drivers, which the characteriser found
+# with operating points of its own.
+proc leakage {library cell when} {
+    set group [lsearch -inline -index 2 [char::groups [lindex $library 3] cell] [list $cell]]
+    foreach item [char::groups [lindex $group 3] leakage_power] {
+        if {[char::attribute [lindex $item 3] when] eq $when} {
+            return [char::attribute [lindex $item 3] value]
+        }
+    }
+    error "no leakage of $cell when $when"
+}
+
+test study-hand-static {the static power of a period that starts at the DC point equals the Liberty's leakage} -body {
+    global root
+    set adder [study::library_topology hv_fa_mirror_1 $extracted]
+    set figures [tt_run static_000 $adder {000 001}]
+    set study [expr {1e12 * [dict get [lindex [dict get $figures statics] 0] power]}]
+    set library [char::read_liberty [file join $root lib hv_tt_3p30V_25C.lib]]
+    set liberty [expr {[leakage $library hv_fa_mirror_1 !A&!B&!CI] + 3 * [leakage $library hv_buf_2 !A]}]
+    puts "study-hand-static: [format %.3f $study] pW at the end of period 0, [format %.3f $liberty] pW in the Liberty"
+    list [expr {abs($study - $liberty) / $liberty < 0.05}] [format %.2f $study] [format %.2f $liberty]
+} -match glob -result {1 * *}
 
 # The hand deck starts from the DC point of 001 as the two-vector study run
 # does, and reads its crossings with .meas at a 5 ps step.
