@@ -2,12 +2,7 @@ namespace eval char {}
 
 # NETLIST
 proc char::subckt_ports {path cell} {
-    if {![file readable $path]} {
-        error "char: no extracted netlist $path; run signoff extract signoff/hv.toml first"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "char: no extracted netlist $path; run signoff extract signoff/hv.toml first"]
     set text [regsub -all {\n\+} $text " "]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]

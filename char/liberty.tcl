@@ -318,13 +318,7 @@ proc char::find_table {library cell pin group table} {
 }
 
 proc char::read_liberty {path} {
-    if {![file readable $path]} {
-        error "char: no Liberty $path"
-    }
-    set handle [open $path]
-    set library [liberty_parse [read $handle]]
-    close $handle
-    return $library
+    return [liberty_parse [read_text $path "char: no Liberty $path"]]
 }
 
 proc char::table_entry {group i j what} {

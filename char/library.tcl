@@ -35,6 +35,18 @@ namespace eval char {
     }
 }
 
+# FILES
+# A file's whole text; MISSING is the error for a file that can't be read.
+proc char::read_text {path missing} {
+    if {![file readable $path]} {
+        error $missing
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc char::cell_info {cell} {
     variable cells
     if {![dict exists $cells $cell]} {
@@ -172,12 +184,7 @@ proc char::decimal_product {a b} {
 
 # width and height as written
 proc char::lef_size {path cell} {
-    if {![file readable $path]} {
-        error "char: no LEF $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "char: no LEF $path"]
     if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
         error "char: $path gives no SIZE for $cell"
     }

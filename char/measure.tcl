@@ -9,12 +9,7 @@ proc char::is_number {value} {
 # wrdata with wr_singlescale and wr_vecnames: a header of vector names, then
 # one row a time step
 proc char::read_waveforms {path expected} {
-    if {![file readable $path]} {
-        error "char: no waveform file $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [read_text $path "char: no waveform file $path"]] \n]
     if {[llength $lines] < 3} {
         error "char: $path holds [llength $lines] lines, too few for a transient"
     }

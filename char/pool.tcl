@@ -106,12 +106,7 @@ proc char::finished {channel dir} {
 # that its deck echoes.
 proc char::run_log {dir markers} {
     set path [file join $dir ngspice.log]
-    if {![file readable $path]} {
-        error "char: $dir: no ngspice.log"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "char: $dir: no ngspice.log"]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {measure.*fail|failed} $line]} {
             error "char: $dir: ngspice reports '[string trim $line]'"

@@ -33,12 +33,7 @@ proc study::fail {message} {
 # one vector a line, first input first; every vector entered once from each
 # of the others
 proc study::read_sequence {path width} {
-    if {![file readable $path]} {
-        fail "no sequence file $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [char::read_text $path "study: no sequence file $path"] \n]
     set vectors {}
     set number 0
     foreach line $lines {
@@ -90,9 +85,24 @@ proc study::library_topology {cell extracted} {
         netlist [file join $extracted $cell.spice] band restored]
 }
 
-# inputs in port order
-proc study::plan {topology vectors} {
+# the bench's settings with OPTIONS over them
+proc study::settings {options} {
     variable bench
+    set settings [array get bench]
+    foreach key [array names bench] {
+        if {[dict exists $options $key]} {
+            dict set settings $key [dict get $options $key]
+        }
+    }
+    return $settings
+}
+
+# inputs in port order
+proc study::plan {topology vectors {settings ""}} {
+    if {$settings eq ""} {
+        set settings [settings {}]
+    }
+    dict with settings {}
     set cell [dict get $topology cell]
     set ports [char::subckt_ports [dict get $topology netlist] $cell]
     set function [dict get $topology function]
@@ -116,9 +126,8 @@ proc study::plan {topology vectors} {
         }
     }
 
-    set period $bench(period)
-    if {$bench(window) + $bench(ramp) > $period} {
-        fail "the $bench(window) ns energy window does not fit a period of $period ns"
+    if {$window + $ramp > $period} {
+        fail "the $window ns energy window does not fit a period of $period ns"
     }
     set values [dict create]
     foreach vector $vectors {
@@ -139,7 +148,7 @@ proc study::plan {topology vectors} {
     set ends {}
     set count [llength $vectors]
     for {set k 1} {$k < $count} {incr k} {
-        set t [expr {$k * $period + $bench(offset)}]
+        set t [expr {$k * $period + $offset}]
         set from [lindex $vectors [expr {$k - 1}]]
         set to [lindex $vectors $k]
         set changing {}
@@ -148,16 +157,16 @@ proc study::plan {topology vectors} {
                 lappend changing $output
             }
         }
-        lappend edges [dict create index $k time $t start [expr {$t + 0.5 * $bench(ramp)}] \
+        lappend edges [dict create index $k time $t start [expr {$t + 0.5 * $ramp}] \
             from $from to $to changing $changing]
         lappend ends $t
     }
-    lappend ends [expr {$count * $period + $bench(offset)}]
+    lappend ends [expr {$count * $period + $offset}]
 
     return [dict create cell $cell ports $ports inputs $inputs outputs $outputs \
         vectors $vectors values $values edges $edges ends $ends \
-        band [dict get $topology band] period $period ramp $bench(ramp) \
-        window $bench(window) stop [expr {[lindex $ends end] + $bench(tail)}]]
+        band [dict get $topology band] period $period ramp $ramp window $window \
+        stop [expr {[lindex $ends end] + $tail}] settings $settings]
 }
 
 # DECK
@@ -171,7 +180,6 @@ proc study::ns {value} {
 
 # ramp source of one input: it moves only where its bit changes
 proc study::ramp {plan input index vdd} {
-    variable bench
     set vectors [dict get $plan vectors]
     set level [string index [lindex $vectors 0] $index]
     set points [list 0 [expr {$level * $vdd}]]
@@ -206,14 +214,15 @@ proc study::measures {plan} {
 }
 
 # options: vdd, temp, corner, header (signoff's, or empty for the kit's
-# models), netlists (driver, load and cell), max_step
+# models), netlists (driver, load and cell)
 proc study::deck {plan options} {
-    variable bench
+    set settings [dict get $plan settings]
     set cell [dict get $plan cell]
     set vdd [dict get $options vdd]
     set inputs [dict get $plan inputs]
     set outputs [dict get $plan outputs]
-    set step [dict get $options max_step]
+    set step [dict get $settings max_step]
+    set average [dict get $settings average]
 
     set deck "* study bench: $cell, [dict get $options corner], [llength [dict get $plan vectors]] vectors,"
     append deck " period [dict get $plan period] ns, max step $step\n"
@@ -234,7 +243,7 @@ proc study::deck {plan options} {
     set index 0
     foreach input $inputs {
         append deck "[ramp $plan $input $index $vdd]\n"
-        append deck "XDRV_$input [node ramp $input] [node in $input] vdd_drv vss $bench(driver)\n"
+        append deck "XDRV_$input [node ramp $input] [node in $input] vdd_drv vss [dict get $settings driver]\n"
         incr index
     }
 
@@ -252,8 +261,8 @@ proc study::deck {plan options} {
 
     append deck "\n* LOADS\n"
     foreach output $outputs {
-        for {set i 1} {$i <= $bench(loads)} {incr i} {
-            append deck "XLOAD_${output}_$i [node out $output] [node load $output]_$i vdd_load vss $bench(load)\n"
+        for {set i 1} {$i <= [dict get $settings loads]} {incr i} {
+            append deck "XLOAD_${output}_$i [node out $output] [node load $output]_$i vdd_load vss [dict get $settings load]\n"
         }
     }
 
@@ -268,7 +277,7 @@ proc study::deck {plan options} {
             append deck "meas tran [string tolower end_${k}_$output] find v([node out $output]) at=[ns $t]\n"
         }
         foreach supply {c d l} source {vcell vdrv vload} {
-            append deck "meas tran i${supply}_$k avg i($source) from=[ns [expr {$t - $bench(average)}]] to=[ns $t]\n"
+            append deck "meas tran i${supply}_$k avg i($source) from=[ns [expr {$t - $average}]] to=[ns $t]\n"
         }
         incr k
     }
@@ -278,7 +287,7 @@ proc study::deck {plan options} {
         set to [expr {$from + [dict get $plan window]}]
         foreach supply {c d l} source {vcell vdrv vload} {
             append deck "meas tran q${supply}_$k integ i($source) from=[ns $from] to=[ns $to]\n"
-            append deck "meas tran w${supply}_$k avg i($source) from=[ns [expr {$to - $bench(average)}]] to=[ns $to]\n"
+            append deck "meas tran w${supply}_$k avg i($source) from=[ns [expr {$to - $average}]] to=[ns $to]\n"
         }
     }
     append deck "wrdata outputs.dat [join [lmap output $outputs {string cat v( [node out $output] )}]]\n"

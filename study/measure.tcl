@@ -64,33 +64,25 @@ proc study::read_outputs {dir plan} {
 
 # CROSSINGS
 # The last crossing of LEVEL in each period, as {time rise|fall}, or {} where
-# it has none. One pass over the samples; bounds are the periods' edges in s.
+# it has none; bounds are the periods' edges in s.
 proc study::last_crossings {times values level bounds} {
+    set events {}
+    foreach direction {rise fall} {
+        foreach t [char::crossings $times $values $level $direction [lindex $times 0] [lindex $times end]] {
+            lappend events [list $t $direction]
+        }
+    }
     set count [expr {[llength $bounds] - 1}]
     set result [lrepeat $count {}]
     set period 0
-    set t0 [lindex $times 0]
-    set v0 [expr {[lindex $values 0] - $level}]
-    foreach t1 [lrange $times 1 end] value [lrange $values 1 end] {
-        set v1 [expr {$value - $level}]
-        if {$v0 < 0 && $v1 >= 0} {
-            set direction rise
-        } elseif {$v0 > 0 && $v1 <= 0} {
-            set direction fall
-        } else {
-            set direction ""
+    foreach event [lsort -real -index 0 $events] {
+        set t [lindex $event 0]
+        while {$period < $count && $t >= [lindex $bounds [expr {$period + 1}]]} {
+            incr period
         }
-        if {$direction ne ""} {
-            set t [expr {$t0 + ($t1 - $t0) * (-$v0) / ($v1 - $v0)}]
-            while {$period < $count && $t >= [lindex $bounds [expr {$period + 1}]]} {
-                incr period
-            }
-            if {$period < $count && $t >= [lindex $bounds $period]} {
-                lset result $period [list $t $direction]
-            }
+        if {$period < $count && $t >= [lindex $bounds $period]} {
+            lset result $period $event
         }
-        set t0 $t1
-        set v0 $v1
     }
     return $result
 }
@@ -104,12 +96,11 @@ proc study::right {level value vdd band} {
     return [expr {$level <= $band * $vdd}]
 }
 
-proc study::band_fraction {band} {
-    variable bench
-    if {$band ne "restored"} {
-        fail "output band '$band' is not known"
+proc study::band_fraction {plan} {
+    if {[dict get $plan band] ne "restored"} {
+        fail "output band '[dict get $plan band]' is not known"
     }
-    return $bench(band)
+    return [dict get $plan settings band]
 }
 
 proc study::figures {plan log wave vdd} {
@@ -117,7 +108,7 @@ proc study::figures {plan log wave vdd} {
     set outputs [dict get $plan outputs]
     set vectors [dict get $plan vectors]
     set values [dict get $plan values]
-    set band [band_fraction [dict get $plan band]]
+    set band [band_fraction $plan]
     set half [expr {0.5 * $vdd}]
     set window [expr {1e-9 * [dict get $plan window]}]
 

@@ -9,43 +9,22 @@ namespace eval study {
 # RUN
 # options: corner, vdd, temp, header, extracted, folder, and any bench
 # setting (period, ramp, max_step) for this run only
-proc study::with_settings {options script} {
-    variable bench
-    set saved [array get bench]
-    foreach key [array names bench] {
-        if {[dict exists $options $key]} {
-            set bench($key) [dict get $options $key]
-        }
-    }
-    set status [catch {uplevel 1 $script} result]
-    array set bench $saved
-    if {$status} {
-        return -code error $result
-    }
-    return $result
-}
-
-# Run folder and deck
 proc study::prepare_run {topology vectors options} {
-    with_settings $options {
-        variable bench
-        set plan [plan $topology $vectors]
-        set extracted [dict get $options extracted]
-        set netlists {}
-        foreach cell [list $bench(driver) $bench(load)] {
-            lappend netlists [file normalize [file join $extracted $cell.spice]]
-        }
-        lappend netlists [file normalize [dict get $topology netlist]]
-        foreach netlist $netlists {
-            if {![file readable $netlist]} {
-                fail "no netlist $netlist; run signoff extract signoff/hv.toml first"
-            }
-        }
-        dict set plan max_step $bench(max_step)
-        set deck [deck $plan [dict merge $options [dict create netlists $netlists max_step $bench(max_step)]]]
-        char::prepare [file normalize [dict get $options folder]] $deck
-        set plan
+    set plan [plan $topology $vectors [settings $options]]
+    set extracted [dict get $options extracted]
+    set netlists {}
+    foreach role {driver load} {
+        lappend netlists [file normalize [file join $extracted [dict get $plan settings $role].spice]]
     }
+    lappend netlists [file normalize [dict get $topology netlist]]
+    foreach netlist $netlists {
+        if {![file readable $netlist]} {
+            fail "no netlist $netlist; run signoff extract signoff/hv.toml first"
+        }
+    }
+    set deck [deck $plan [dict merge $options [dict create netlists $netlists]]]
+    char::prepare [file normalize [dict get $options folder]] $deck
+    return $plan
 }
 
 proc study::collect {folder plan vdd result} {
@@ -58,7 +37,7 @@ proc study::collect {folder plan vdd result} {
     set figures [figures $plan $log $wave $vdd]
     dict set figures cpu $cpu
     dict set figures plan $plan
-    dict set figures max_step [dict get $plan max_step]
+    dict set figures max_step [dict get $plan settings max_step]
     return $figures
 }
 
@@ -85,12 +64,7 @@ proc study::run {topology vectors options} {
 
 # AREA
 proc study::transistors {path} {
-    if {![file readable $path]} {
-        fail "no schematic $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [char::read_text $path "study: no schematic $path"]
     return [regexp -all -line {^\s*X\S*\s.*\msg13_hv_[np]mos\M} $text]
 }
 
