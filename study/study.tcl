@@ -10,7 +10,6 @@ namespace eval study {
 # ALL CELLS AND CORNERS
 # One deck a cell and corner, in a pool of nproc workers.
 proc study::study {out jobs extracted} {
-    variable root
     variable cells
     variable corners
     variable sequence
