@@ -213,6 +213,9 @@ proc canonical {text} {
         set cells [lsort [lmap cell [split $list ,] {string trim $cell}]]
     }
     set text [string trim $text]
+    if {$text eq ""} {
+        error "an empty verdict"
+    }
     if {[string match "not run*" $text]} {
         return [list "not run" {} $cells]
     }
@@ -224,7 +227,7 @@ proc canonical {text} {
         set rules [lrange $rules 1 end]
     }
     foreach rule $rules {
-        if {![regexp {^[A-Za-z][A-Za-z0-9_.]*$} $rule]} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_.]*$} $rule] || $rule in {pass fail}} {
             error "garbled verdict '$text'"
         }
     }
@@ -247,6 +250,9 @@ proc doc_entries {text} {
                 error "garbled check '$check'"
             }
             set variant [variant_name [string cat $value [string map {" DigiBnd" :digibnd} $digibnd]]]
+            if {[dict exists $entries [list $variant [lindex $header 2] $check]]} {
+                error "the $check row of $height is given twice"
+            }
             foreach cell [lrange $header 2 5] text [lrange $row 2 5] {
                 dict set entries [list $variant $cell $check] [canonical $text]
             }
@@ -269,6 +275,9 @@ proc report_entries {text} {
     foreach line [split [string trim $text] \n] {
         if {![regexp {^(\S+)\s+(\S+)\s+(drc|lvs|abutment)\s+(.+)$} $line -> variant cell check verdict]} {
             error "unparsed report line '$line'"
+        }
+        if {[dict exists $entries [list $variant $cell $check]]} {
+            error "the report gives $variant $cell $check twice"
         }
         dict set entries [list $variant $cell $check] [canonical $verdict]
     }
@@ -293,15 +302,54 @@ test canonical-3 {a different abutment cell set is another verdict} -body {
 test canonical-4 {a garbled verdict fails} -body {
     canonical "Cnt.e; M1.b?"
 } -returnCodes error -match glob -result "*garbled verdict*"
+test canonical-5 {an empty verdict fails} -body {
+    canonical "  "
+} -returnCodes error -match glob -result "*empty verdict*"
+test canonical-6 {a pass followed by a rule fails} -body {
+    canonical "pass M1.b"
+} -returnCodes error -match glob -result "*garbled verdict*"
 test entries-1 {an unparsed report line fails} -body {
     report_entries "template_504 probe_inv"
 } -returnCodes error -match glob -result "*unparsed report line*"
 test entries-2 {a document with no study table fails} -body {
     doc_entries "Cell template\n=============\n"
 } -returnCodes error -match glob -result "*no table of the height study*"
+test entries-3 {a report line given twice fails} -body {
+    report_entries "template_504 probe_inv drc pass\ntemplate_504 probe_inv drc fail M1.b"
+} -returnCodes error -match glob -result "*gives template_504 probe_inv drc twice*"
+test entries-4 {a document row given twice fails} -body {
+    set text [read_file [file join $root doc template.rst]]
+    set row [lsearch -inline -regexp [split $text \n] {^4\.62 +lvs }]
+    doc_entries [string map [list $row "$row\n$row"] $text]
+} -returnCodes error -match glob -result "*lvs row of 4.62 is given twice*"
+test entries-5 {an empty cell in a document row fails} -body {
+    set text [read_file [file join $root doc template.rst]]
+    set row [lsearch -inline -regexp [split $text \n] {^4\.62 +lvs }]
+    doc_entries [string map [list $row [string replace $row 22 25 "    "]] $text]
+} -returnCodes error -match glob -result "*empty verdict*"
 
 # THE STUDY'S RESULT, as doc/template.rst states it
-set documented [doc_entries [read_file [file join $root doc template.rst]]]
+# The document keeps the rows of every variant of the height decision, but
+# make template runs only ci_variants, so only their rows are held to the
+# report. The other rows are still parsed, to keep a garbled table from passing.
+set doc_text [read_file [file join $root doc template.rst]]
+set documented [doc_entries $doc_text]
+
+proc ci_entries {entries variants} {
+    set names [lmap variant $variants {variant_name $variant}]
+    dict filter $entries script {key verdict} {expr {[lindex $key 0] in $names}}
+}
+
+# variants with no row in the document
+proc missing_variants {entries variants} {
+    set names [lmap key [dict keys $entries] {lindex $key 0}]
+    lmap variant $variants {
+        if {[variant_name $variant] in $names} {
+            continue
+        }
+        set variant
+    }
+}
 
 # keys of reported that documented lacks
 proc extra_keys {documented reported} {
@@ -323,19 +371,69 @@ proc differences {documented reported} {
     }
     return [lsort -unique $keys]
 }
-test edited-1 {a report with another rule, a pass, another abutment set and no 4.62 DigiBnd rows differs at each} -body {
-    set edited [report_entries [read_file [file join $root tests cases template_report_edited.txt]]]
-    set keys [differences $documented $edited]
-    list [llength $keys] [lsearch -all -inline -not $keys template_462_digibnd*]
-} -result {12 {{template_420 probe_rows_2 drc} {template_462 probe_rows_3 drc} {template_504 - abutment}}}
-set reported [report_entries [read_file [file join $root build template report.txt]]]
-dict for {key verdict} $documented {
+
+set ci_documented [ci_entries $documented $ci_variants]
+
+test ci-1 {make template runs the chosen height and the next one down, with no DigiBnd} -body {
+    set ci_variants
+} -result {5.04 4.62}
+test ci-2 {the CI rows are the 5.04 and 4.62 rows, nine entries each} -body {
+    set names [lmap key [dict keys $ci_documented] {lindex $key 0}]
+    list [lsort -unique $names] [llength [lsearch -all $names template_504]] [llength [lsearch -all $names template_462]]
+} -result {{template_462 template_504} 9 9}
+test edited-1 {a report with another rule, a fail for a pass, another abutment set and no 4.62 hv_tap lvs line differs at each} -body {
+    differences $ci_documented [report_entries [read_file [file join $root tests cases template_report_edited.txt]]]
+} -result {{template_462 hv_tap lvs} {template_462 probe_rows_2 lvs} {template_462 probe_rows_3 drc} {template_504 - abutment}}
+test dropped-1 {a document without the 4.62 rows lacks a variant that is run} -body {
+    set dropped [doc_entries [regsub -all -line {^4\.62 +(drc|lvs) .*\n} $doc_text ""]]
+    set keys [differences [ci_entries $dropped $ci_variants] $ci_documented]
+    list [missing_variants $dropped $ci_variants] [llength $keys] [lsearch -all -inline -not $keys template_462*] \
+        [dict exists $dropped {template_462_digibnd probe_inv drc}]
+} -result {4.62 9 {} 1}
+test dropped-2 {a document without the 5.04 lvs row differs at its four cells} -body {
+    set dropped [doc_entries [regsub -line {^5\.04 +lvs .*\n} $doc_text ""]]
+    list [missing_variants $dropped $ci_variants] [differences [ci_entries $dropped $ci_variants] $ci_documented]
+} -result {{} {{template_504 hv_tap lvs} {template_504 probe_inv lvs} {template_504 probe_rows_2 lvs} {template_504 probe_rows_3 lvs}}}
+test dropped-3 {a report with no 4.62 line differs at every 4.62 entry} -body {
+    set keys [differences $ci_documented [dict filter $ci_documented key template_504*]]
+    list [llength $keys] [lsearch -all -inline -not $keys template_462*]
+} -result {9 {}}
+test extra-1 {a 4.20 line in the report is one that the CI rows lack, though the record holds it} -body {
+    set line "template_420           probe_inv     drc       fail NW.d1 pSD.j1"
+    set reported [dict merge $ci_documented [report_entries $line]]
+    list [differences $ci_documented $reported] \
+        [expr {[dict get $reported {template_420 probe_inv drc}] eq [dict get $documented {template_420 probe_inv drc}]}]
+} -result {{{template_420 probe_inv drc}} 1}
+test extra-2 {a 4.62 DigiBnd line in the report is one that the CI rows lack} -body {
+    set reported [dict merge $ci_documented [report_entries "template_462_digibnd   hv_tap        lvs       pass"]]
+    differences $ci_documented $reported
+} -result {{template_462_digibnd hv_tap lvs}}
+test history-1 {rows of variants that CI no longer runs are not compared with the report} -body {
+    set edited [string map {"drc    NW.d1, pSD.j1  " "drc    pass           "} $doc_text]
+    set edited [regsub -line {^(4\.20 DigiBnd +lvs .*)port_order} $edited {\1pass      }]
+    set entries [doc_entries $edited]
+    list [dict get $entries {template_420 probe_inv drc}] [dict get $entries {template_420_digibnd probe_rows_3 lvs}] \
+        [differences [ci_entries $entries $ci_variants] $ci_documented]
+} -result {{pass {} {}} {pass {} {}} {}}
+test history-2 {a garbled verdict in a row that CI no longer runs still fails} -body {
+    doc_entries [string map {"drc    NW.d1, pSD.j1  " "drc    NW.d1; pSD.j1? "} $doc_text]
+} -returnCodes error -match glob -result "*garbled verdict*"
+
+set reported {}
+test study-report {the report of this run is read} -body {
+    set reported [report_entries [read_file [file join $root build template report.txt]]]
+    dict size $reported
+} -match regexp -result {^[1-9][0-9]*$}
+test study-rows {the document holds rows of every variant that CI runs} -body {
+    missing_variants $documented $ci_variants
+} -result {}
+dict for {key verdict} $ci_documented {
     test "study-[join $key -]" "[join $key] is as documented" -body {
         expr {[dict exists $reported $key] ? [dict get $reported $key] : "no such line in the report"}
     } -result $verdict
 }
-test study-extra {the report holds no line that the tables lack} -body {
-    extra_keys $documented $reported
+test study-extra {the report holds no line that the CI rows lack} -body {
+    extra_keys $ci_documented $reported
 } -result {}
 
 cleanupTests

@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set here [file join $root study template]
 set site [file join $root tech hv_site.lef]
 set cells {probe_inv probe_rows_2 probe_rows_3 hv_tap}
+set ci_variants {5.04 4.62}  ;# chosen height and the next one down
 set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
 proc fail {message} {
@@ -271,7 +272,7 @@ proc main {variants} {
 # variants are HEIGHT or HEIGHT:digibnd
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     cd $root
-    set variants [expr {[llength $argv] ? $argv : {5.04 4.62 4.20 4.62:digibnd 4.20:digibnd}}]
+    set variants [expr {[llength $argv] ? $argv : $ci_variants}]
     if {[catch {main $variants} message]} {
         puts stderr $message
         exit 1
