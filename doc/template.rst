@@ -106,15 +106,26 @@ Height study
 ------------
 
 ``make template`` (study/template/template_study.tcl) draws three probe cells
-and hv_tap at each candidate height and has ``signoff run --only drc,lvs``
-judge them, then ``--only abutment`` on the cells that passed drc. The probes
-are inverters with Wn = 0.80 um and Wp = 1.60 um: probe_inv, and probe_rows_2
-and probe_rows_3, which put their input contacts on two and three adjacent
-tracks of the gap. A cell entry is pass, or the rules that failed. The table is
-the ``make template`` step of a clean-clone ``.ci/run`` of commit 7371512 on
-2026-12-22. tests/template_study.test compares every entry of it, rule names
-and abutment cell sets included, with the report of each CI run, and fails on a
-row that either side lacks.
+and hv_tap at a given height and has ``signoff run --only drc,lvs`` judge
+them, then ``--only abutment`` on the cells that passed drc. The probes are
+inverters with Wn = 0.80 um and Wp = 1.60 um: probe_inv, and probe_rows_2 and
+probe_rows_3, which put their input contacts on two and three adjacent tracks
+of the gap. A cell entry is pass, or the rules that failed.
+
+Now that the height is fixed, ``make template``, and so CI, runs only the
+chosen height and the next one down (5.04 and 4.62 um, no DigiBnd).
+tests/template_study.test compares every entry of the 5.04 and 4.62 rows,
+rule names and abutment cell sets included, with the report of each run. It
+fails on an entry that either side lacks, and on a reported height that these
+rows do not hold. Other heights can still be asked for on the command line
+(``tclsh study/template/template_study.tcl 4.20 4.20:digibnd``).
+
+The tables below are the record of the height decision. They are the
+``make template`` step of a clean-clone ``.ci/run`` of commit 7371512 on
+2026-12-22, which ran all five variants. The 4.20 um rows and the DigiBnd
+table are no longer re-run. The 5.04 and 4.62 rows are also what
+``make template`` of commit bdbcedf gave on a machine with 8 cores (Intel Xeon
+Processor @ 2.60GHz).
 
 =============  =====  =============  ==============  ===================  ======  ======================================
 Height         Check  probe_inv      probe_rows_2    probe_rows_3         hv_tap  Abutment
@@ -148,7 +159,8 @@ DigiBnd
 Inside DigiBnd the kit relaxes NW.c1 and NW.d1 to 0.31 um. We drew the same
 probes with DigiBnd over the outline and the PMOS generator's well surround set
 to 0.31 um (``sub_surround``); the NWell edge then moves down and the pSD edge
-follows the 0.40 um of pSD that Magic grows around the PMOS. Same run as above.
+follows the 0.40 um of pSD that Magic grows around the PMOS. The table is
+from the same run of commit 7371512, and CI no longer runs it.
 
 =============  =====  =============  ==============  ===================  ======  ======================================
 Height         Check  probe_inv      probe_rows_2    probe_rows_3         hv_tap  Abutment
