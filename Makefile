@@ -25,7 +25,7 @@ BLOCK_DB := build/block/hv_block.odb build/block/hv_block.def build/block/flow_r
 # corner of a Liberty, from its own file name
 lib_corner = $(word 2,$(subst _, ,$(notdir $(1))))
 
-.PHONY: all lef template check signoff test extract lib verilog views committed-views block study
+.PHONY: all lef template check signoff test extract lib verilog views committed-views block study char-reference
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -64,6 +64,23 @@ $(LIBS): $(EXTRACTED) $(CHAR) $(MODELS)
 	@rm -f $@
 	tclsh char/char.tcl $(call lib_corner,$@) --lib $@
 	@tclsh char/check_lib.tcl $(call lib_corner,$@) $@ || { rm -f $@; exit 1; }
+
+# 1 ps REFERENCE
+# Outside CI: every table of the library at a 1 ps step, compared entry by
+# entry with the Liberty of the per-point step. A failed comparison is left
+# as its .part file.
+REFERENCE := build/char_reference
+REFERENCE_TEXTS := $(LIBS:build/lib/%.lib=$(REFERENCE)/%.txt)
+
+$(REFERENCE_TEXTS): $(REFERENCE)/%.txt: build/lib/%.lib $(EXTRACTED) $(CHAR) $(MODELS)
+	@mkdir -p $(REFERENCE)
+	@rm -f $@ $@.part $(REFERENCE)/$*.lib
+	tclsh char/char.tcl $(call lib_corner,$@) --step 1 --lib $(REFERENCE)/$*.lib --out $(REFERENCE)/$(call lib_corner,$@)
+	@tclsh char/check_lib.tcl $(call lib_corner,$@) $(REFERENCE)/$*.lib || { rm -f $(REFERENCE)/$*.lib; exit 1; }
+	@status=0; tclsh char/compare.tcl $< $(REFERENCE)/$*.lib > $@.part || status=1; cat $@.part; \
+	    test $$status -eq 0 && grep -q '^# ' $@.part && mv $@.part $@
+
+char-reference: $(REFERENCE_TEXTS)
 
 $(VERILOG) &: build/lib/hv_tt_3p30V_25C.lib $(CHAR) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 	@rm -f $(VERILOG)

@@ -49,12 +49,13 @@ proc char::plan {corner cells options} {
         set k 0
         dict for {key entries} $shared {
             lassign $key input side
-            set points [points $slews [cell_loads $cell] $corner [dict get $info drive]]
+            set step [expr {[dict exists $options step] ? [dict get $options step] : ""}]
+            set points [points $slews [cell_loads $cell] $corner $info $step]
             set dir [file join $base "arc$k"]
             set deck [arc_deck $cell $corner $ports $input [lmap entry $entries {dict get $entry output}] \
                 $side $points $netlist]
             lappend tasks [dict create kind arc cell $cell dir $dir deck $deck input $input \
-                side $side entries $entries points $points]
+                side $side entries $entries points $points netlist $netlist ports $ports]
             incr k
         }
         set dir [file join $base leakage]
@@ -65,12 +66,13 @@ proc char::plan {corner cells options} {
     return $tasks
 }
 
-# ARC TABLES
-# Tables of every output of a transient, by output and arc index. The
-# internal energy of a window is less the load of every output that rises in
-# it, and goes to each output's arc.
-proc char::read_arc {task corner} {
-    variable library
+# ARC POINTS
+# Figures of every point of a transient: a dict by output and arc index of
+# cell_rise, cell_fall, the transitions and the internal energies, in ns and
+# pJ. The internal energy of a window is less the load of every output that
+# rises in it, and goes to each output's arc. The input's charge is kept for
+# the pin capacitance.
+proc char::read_points {task corner} {
     set vdd [dict get [corner_info $corner] vdd]
     set dir [dict get $task dir]
     set points [dict get $task points]
@@ -85,12 +87,8 @@ proc char::read_arc {task corner} {
         lappend vectors [string tolower "v([node [dict get $entry output]])"]
     }
     set what "[dict get $task cell] $input to [join [lmap entry $entries {dict get $entry output}] {, }]"
-    set width [llength [lsort -unique [lmap p $points {dict get $p load}]]]
-    lassign [split $library(pin_cap)] cap_slew cap_load
-    set cap_point [expr {$cap_slew * $width + $cap_load}]
 
-    set rows [dict create]
-    set capacitance [dict create]
+    set result {}
     set k 0
     foreach point $points {
         set wave [read_waveforms [file join $dir "point_$k.dat"] [concat $vectors i(vdd) i(vin)]]
@@ -104,6 +102,7 @@ proc char::read_arc {task corner} {
         set windows [list $t1 [expr {$t1 + $half}] [expr {$t1 + $half}] $end]
         set load [expr {[dict get $point load] * 1e-12}]
 
+        set figures [dict create]
         foreach {from to} $windows in_direction {rise fall} {
             set supply [expr {-$vdd * [integral $times [dict get $wave i(vdd)] $from $to]}]
             set static [expr {-$vdd * [tail_current $times [dict get $wave i(vdd)] $from $to] * ($to - $from)}]
@@ -124,29 +123,39 @@ proc char::read_arc {task corner} {
             }
             foreach entry $entries {out_direction edge} $edges {
                 set key [list [dict get $entry output] [dict get $entry arc_index]]
-                dict lappend rows $key,cell_$out_direction [expr {[dict get $edge delay] * 1e9}]
-                dict lappend rows $key,${out_direction}_transition [expr {[dict get $edge slew] * 1e9}]
-                dict lappend rows $key,${out_direction}_power [expr {$energy * 1e12}]
+                dict set figures $key cell_$out_direction [expr {[dict get $edge delay] * 1e9}]
+                dict set figures $key ${out_direction}_transition [expr {[dict get $edge slew] * 1e9}]
+                dict set figures $key ${out_direction}_power [expr {$energy * 1e12}]
             }
-            if {$k == $cap_point} {
-                set charge [integral $times [dict get $wave i(vin)] $from $to]
-                dict set capacitance ${in_direction}_capacitance [expr {abs($charge) / $vdd * 1e12}]
-            }
+            set charge [integral $times [dict get $wave i(vin)] $from $to]
+            dict set figures input ${in_direction}_capacitance [expr {abs($charge) / $vdd * 1e12}]
         }
+        lappend result $figures
         incr k
     }
-    foreach name {rise_capacitance fall_capacitance} {
-        if {![dict exists $capacitance $name]} {
-            error "char: $what: no point for the pin capacitance"
-        }
+    return $result
+}
+
+# ARC TABLES
+# Tables of every output of a transient, by output and arc index, from the
+# figures of its points
+proc char::arc_tables {task found} {
+    variable library
+    set points [dict get $task points]
+    set width [llength [lsort -unique [lmap p $points {dict get $p load}]]]
+    lassign [split $library(pin_cap)] cap_slew cap_load
+    set cap_point [expr {$cap_slew * $width + $cap_load}]
+    if {$cap_point >= [llength $found]} {
+        error "char: [dict get $task cell] [dict get $task input]: no point for the pin capacitance"
     }
+    set capacitance [dict get [lindex $found $cap_point] input]
 
     set result [dict create]
-    foreach entry $entries {
+    foreach entry [dict get $task entries] {
         set key [list [dict get $entry output] [dict get $entry arc_index]]
         set tables $capacitance
         foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            set values [dict get $rows $key,$name]
+            set values [lmap figures $found {dict get $figures $key $name}]
             set table {}
             for {set i 0} {$i < [llength $values]} {incr i $width} {
                 lappend table [lrange $values $i [expr {$i + $width - 1}]]
@@ -156,6 +165,93 @@ proc char::read_arc {task corner} {
         dict set result $key $tables
     }
     return $result
+}
+
+proc char::read_arc {task corner} {
+    return [arc_tables $task [read_points $task $corner]]
+}
+
+# GUARD
+# One point a cell runs again at the guard step: the one whose step is
+# largest against the least output transition that it times.
+proc char::guard_candidates {task found} {
+    set candidates {}
+    set k 0
+    foreach point [dict get $task points] figures $found {
+        set least ""
+        dict for {key values} $figures {
+            if {$key eq "input"} {
+                continue
+            }
+            foreach name {rise_transition fall_transition} {
+                set value [dict get $values $name]
+                if {$value <= 0} {
+                    error "char: [dict get $task cell] point $k: a $name of $value ns"
+                }
+                if {$least eq "" || $value < $least} {
+                    set least $value
+                }
+            }
+        }
+        if {$least eq ""} {
+            error "char: [dict get $task cell] point $k times no output"
+        }
+        lappend candidates [dict create task $task index $k point $point figures $figures \
+            ratio [expr {1e-3 * [dict get $point step] / $least}]]
+        incr k
+    }
+    return $candidates
+}
+
+proc char::guard_pick {candidates} {
+    if {![llength $candidates]} {
+        error "char: no point for the guard"
+    }
+    set best [lindex $candidates 0]
+    foreach candidate [lrange $candidates 1 end] {
+        if {[dict get $candidate ratio] > [dict get $best ratio]} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# Every delay and transition of the point within 1% or 1 ps of the guard
+# run; the worst difference as {difference bound name output}, in ns.
+proc char::guard_compare {what main reference} {
+    variable library
+    set worst {}
+    set keys [lsearch -all -inline -not [dict keys $reference] input]
+    if {[lsort $keys] ne [lsort [lsearch -all -inline -not [dict keys $main] input]]} {
+        error "char: guard: $what: the guard run times [join $keys {, }], the table run [join [dict keys $main] {, }]"
+    }
+    foreach key $keys {
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            set value [dict get $main $key $name]
+            set against [dict get $reference $key $name]
+            set difference [expr {abs($value - $against)}]
+            set bound [expr {max($library(guard_share) * abs($against), $library(guard_floor))}]
+            if {$difference > $bound} {
+                error "char: guard: $what: [lindex $key 0] $name [format %.5f $value] ns at the point's step,\
+                    [format %.5f $against] ns at $library(guard_step) ps, more than 1% and 1 ps apart"
+            }
+            if {![llength $worst] || $difference / $bound > [lindex $worst 0] / [lindex $worst 1]} {
+                set worst [list $difference $bound $name [lindex $key 0]]
+            }
+        }
+    }
+    return $worst
+}
+
+proc char::guard_task {candidate corner} {
+    variable library
+    set task [dict get $candidate task]
+    set point [dict merge [dict get $candidate point] [dict create step $library(guard_step)]]
+    set dir [file join [file dirname [dict get $task dir]] guard]
+    set outputs [lmap entry [dict get $task entries] {dict get $entry output}]
+    set deck [arc_deck [dict get $task cell] $corner [dict get $task ports] [dict get $task input] $outputs \
+        [dict get $task side] [list $point] [dict get $task netlist]]
+    return [dict merge $task [dict create kind guard dir $dir deck $deck points [list $point]]]
 }
 
 # LEAKAGE
@@ -207,17 +303,13 @@ proc char::read_leakage {task corner} {
     return $result
 }
 
-# CHARACTERISE
-proc char::characterise {corner cells options} {
-    corner_info $corner
-    kit_root
-    set tasks [plan $corner $cells $options]
+# RUN
+# Runs TASKS in the pool; CPU seconds by folder.
+proc char::run_tasks {tasks jobs} {
     foreach task $tasks {
         prepare [dict get $task dir] [dict get $task deck]
     }
-    set results [run_all [lmap task $tasks {dict get $task dir}] [dict get $options jobs]]
-
-    set data [dict create]
+    set results [run_all [lmap task $tasks {dict get $task dir}] $jobs]
     set cpu [dict create]
     foreach task $tasks {
         set dir [dict get $task dir]
@@ -228,15 +320,37 @@ proc char::characterise {corner cells options} {
         if {$seconds eq ""} {
             error "char: $dir: no CPU time recorded"
         }
+        dict set cpu $dir $seconds
+    }
+    return $cpu
+}
+
+# CHARACTERISE
+# A fixed step (option step) makes a reference run, which has no guard.
+proc char::characterise {corner cells options} {
+    corner_info $corner
+    kit_root
+    set tasks [plan $corner $cells $options]
+    set seconds [run_tasks $tasks [dict get $options jobs]]
+
+    set data [dict create]
+    set cpu [dict create]
+    set candidates [dict create]
+    foreach task $tasks {
         set cell [dict get $task cell]
         set kind [dict get $task kind]
-        dict set cpu $cell,$kind [expr {[dict exists $cpu $cell,$kind] ? [dict get $cpu $cell,$kind] + $seconds : $seconds}]
+        if {![dict exists $cpu $cell,$kind]} {
+            dict set cpu $cell,$kind 0.0
+        }
+        dict set cpu $cell,$kind [expr {[dict get $cpu $cell,$kind] + [dict get $seconds [dict get $task dir]]}]
         if {$kind eq "leakage"} {
             dict set data $cell leakage [read_leakage $task $corner]
             dict set data $cell,states [llength [states [dict get $task inputs]]]
             continue
         }
-        set found [read_arc $task $corner]
+        set points [read_points $task $corner]
+        set found [arc_tables $task $points]
+        dict lappend candidates $cell {*}[guard_candidates $task $points]
         foreach entry [dict get $task entries] {
             set key [list [dict get $entry output] [dict get $entry arc_index]]
             dict set data $cell arcs $key arc [dict get $entry arc]
@@ -245,6 +359,10 @@ proc char::characterise {corner cells options} {
         dict incr data $cell,points [llength [dict get $task points]]
     }
 
+    set guards {}
+    if {[dict get $options step] eq ""} {
+        set guards [guard $corner $candidates [dict get $options jobs]]
+    }
     set library [dict create]
     foreach cell $cells {
         set info [cell_info $cell]
@@ -269,7 +387,32 @@ proc char::characterise {corner cells options} {
         }
         dict set library $cell $entry
     }
-    return $library
+    return [list $library $guards]
+}
+
+# The guard point of each cell at the guard step; a row a cell of cell,
+# input, side, slew, load, step, ratio, worst difference and its bound.
+proc char::guard {corner candidates jobs} {
+    set picks [dict create]
+    set tasks {}
+    dict for {cell list} $candidates {
+        set pick [guard_pick $list]
+        set task [guard_task $pick $corner]
+        dict set picks $cell [list $pick $task]
+        lappend tasks $task
+    }
+    run_tasks $tasks $jobs
+    set rows {}
+    dict for {cell pair} $picks {
+        lassign $pair pick task
+        set point [dict get $pick point]
+        set what "$cell [dict get $task input] with [when [dict get $task side]] at [dict get $point slew] ns and [dict get $point load] pF"
+        set reference [lindex [read_points $task $corner] 0]
+        lassign [guard_compare $what [dict get $pick figures] $reference] difference bound name output
+        lappend rows [list $cell [dict get $task input] [when [dict get $task side]] [dict get $point slew] \
+            [dict get $point load] [dict get $point step] [dict get $pick ratio] $output $name $difference $bound]
+    }
+    return $rows
 }
 
 # worst of the side states
@@ -287,7 +430,7 @@ proc char::merge_sides {side_tables} {
 }
 
 # BUDGET
-proc char::budget_text {corner library} {
+proc char::budget_text {corner library guards} {
     set text "# CPU seconds of the $corner characterisation, user plus system time of each ngspice run\n"
     append text [format "%-12s %7s %9s %9s %7s %9s %9s\n" cell points arcs_s per_point states leakage_s total_s]
     dict for {cell entry} $library {
@@ -301,6 +444,23 @@ proc char::budget_text {corner library} {
         append text [format "%-12s %7d %9.2f %9s %7d %9.2f %9.2f\n" $cell $points $arcs $per_point \
             [dict get $entry states] $leakage [expr {$arcs + $leakage}]]
     }
+    append text [guard_text $guards]
+    return $text
+}
+
+proc char::guard_text {guards} {
+    variable library
+    if {![llength $guards]} {
+        return "# no guard: every point ran at one fixed step\n"
+    }
+    set text "# guard: the point of each cell with the largest step against its least transition, again at $library(guard_step) ps\n"
+    append text [format "%-14s %-5s %-10s %6s %7s %7s %7s %-6s %-16s %10s %8s\n" \
+        cell input side slew_ns load_pf step_ps ratio output worst diff_ns bound_ns]
+    foreach row $guards {
+        lassign $row cell input side slew load step ratio output name difference bound
+        append text [format "%-14s %-5s %-10s %6s %7s %7d %7.4f %-6s %-16s %10.5f %8.5f\n" \
+            $cell $input [expr {$side eq "" ? "-" : $side}] $slew $load $step $ratio $output $name $difference $bound]
+    }
     return $text
 }
 
@@ -308,12 +468,12 @@ proc char::budget_text {corner library} {
 proc char::main {argv} {
     variable root
     if {[llength $argv] < 1} {
-        error "usage: tclsh char/char.tcl CORNER ?--jobs N? ?--cells LIST? ?--extracted DIR? ?--lef DIR? ?--out DIR? ?--lib FILE?"
+        error "usage: tclsh char/char.tcl CORNER ?--jobs N? ?--cells LIST? ?--step PS? ?--extracted DIR? ?--lef DIR? ?--out DIR? ?--lib FILE?"
     }
     set corner [lindex $argv 0]
     corner_info $corner
     set defaults [dict create lib build/lib/[lib_name $corner] out build/char/$corner]
-    set options [dict merge [dict create jobs "" cells "" extracted build/extracted lef build/lef] $defaults]
+    set options [dict merge [dict create jobs "" cells "" step "" extracted build/extracted lef build/lef] $defaults]
     foreach {key value} [lrange $argv 1 end] {
         set name [string range $key 2 end]
         if {![string match --* $key] || ![dict exists $options $name] || $value eq ""} {
@@ -324,13 +484,19 @@ proc char::main {argv} {
     if {[dict get $options jobs] eq ""} {
         dict set options jobs [jobs_default]
     }
+    set step [dict get $options step]
+    if {$step ne "" && (![string is integer -strict $step] || $step < 1)} {
+        error "char: --step '$step' is not a whole number of ps"
+    }
     set cells [dict get $options cells]
+    set own [expr {$cells ne "" ? "a run of chosen cells" : $step ne "" ? "a run at a fixed step" : ""}]
     if {$cells eq ""} {
         set cells [hv::library_cells [file join $root signoff hv.toml]]
-    } else {
+    }
+    if {$own ne ""} {
         dict for {key path} $defaults {
             if {[file normalize [dict get $options $key]] eq [file normalize $path]} {
-                error "char: a run of chosen cells must name its own --$key; $path is the whole library's"
+                error "char: $own must name its own --$key; $path is the whole library's"
             }
         }
     }
@@ -348,7 +514,7 @@ proc char::main {argv} {
     }
     file delete $lib
 
-    set library [characterise $corner $cells $options]
+    lassign [characterise $corner $cells $options] library guards
     file mkdir [file dirname $lib]
     set handle [open $lib.part w]
     puts -nonewline $handle [liberty_text $corner $library]
@@ -357,7 +523,7 @@ proc char::main {argv} {
 
     file mkdir [dict get $options out]
     set handle [open [file join [dict get $options out] budget.txt] w]
-    puts -nonewline $handle [budget_text $corner $library]
+    puts -nonewline $handle [budget_text $corner $library $guards]
     close $handle
     puts "char: wrote $lib"
 }

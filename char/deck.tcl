@@ -64,33 +64,63 @@ proc char::kit_root {} {
 
 # ARC DECK
 # Points row by row, slew slowest. The input rises at t1 and falls half a
-# window later; the settled check catches a window that is too short.
-proc char::points {slews loads corner drive} {
+# window later; the settled check catches a window that is too short. STEP
+# is a fixed maximum step in ps for every point, or empty for each point's
+# own.
+proc char::points {slews loads corner info {step ""}} {
     set points {}
+    set drive [dict get $info drive]
     set scale [expr {[dict get [corner_info $corner] process] eq "ss" ? 1.6 : 1.0}]  ;# ss load slope over tt's
     foreach slew $slews {
         foreach load $loads {
             set full [expr {$slew / 0.6}]  ;# whole ramp of a 20% to 80% slew
             set half [expr {1.0 + 3.0 * $full + 50.0 * $load * $scale / $drive}]  ;# ns; 50 ns/pF is about 8 RC at drive 1
-            lappend points [dict create slew $slew load $load full $full half [format %.4g $half]]
+            set own [expr {$step eq "" ? [point_step $slew $load $info] : $step}]
+            lappend points [dict create slew $slew load $load full $full half [format %.4g $half] step $own]
         }
     }
     return $points
 }
 
-proc char::t1 {} {
-    return 0.1
+# Least expected 20% to 80% output edge in ps: the load at the cell's drive,
+# and the input slew where the output stage follows the input.
+proc char::least_edge {slew load info} {
+    variable library
+    foreach key {drive stages} {
+        if {![dict exists $info $key]} {
+            error "char: the cell's description gives no $key"
+        }
+    }
+    set edge [expr {$library(edge_slope) * 1000.0 * $load / [dict get $info drive]}]
+    if {[dict get $info stages] == 1} {
+        set edge [expr {max($edge, $library(slew_share) * 1000.0 * $slew)}]
+    }
+    return $edge
 }
 
-# Stop time half a picosecond off the step grid: a stop on the grid made
-# ngspice abort with 'Timestep too small' at the last step.
+# Maximum step of a point in whole ps, a share of its least expected edge
+# and never below the floor. Whole ps keep it on the grid of the 1 ps guard
+# run, off which every edge lies.
+proc char::point_step {slew load info} {
+    variable library
+    set step [expr {int(floor($library(step_share) * [least_edge $slew $load $info]))}]
+    return [expr {max($library(min_step), $step)}]
+}
+
+proc char::t1 {} {
+    return 0.10025
+}
+
+# Every edge lies at least 0.25 ps off the whole-ps grid that all steps
+# share, and the stop time 0.5 ps: an edge on the grid made ngspice abort with
+# 'Timestep too small', and so did a stop 0.25 ps short of it in 1 ps runs.
+# Windows are whole ps, and the ramp is 0 or 1/3 ps off.
 proc char::stop {half} {
-    return [format %.4f [expr {[t1] + 2.0 * $half + 0.0005}]]
+    return [format %.5f [expr {[t1] + 2.0 * $half + 0.00025}]]
 }
 
 # every output loaded alike
 proc char::arc_deck {cell corner ports input outputs side points netlist} {
-    variable library
     set info [corner_info $corner]
     set vdd [dict get $info vdd]
     set levels [dict create]
@@ -114,21 +144,19 @@ proc char::arc_deck {cell corner ports input outputs side points netlist} {
     }
 
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    foreach {vector key unit} {slews slew n loads load p halves half n} {
-        append deck "compose $vector values [lmap p $points {format %se-%d [dict get $p $key] [expr {$unit eq "n" ? 9 : 12}]}]\n"
+    set nodes [concat v($in) [lmap output $outputs {string cat v( [node $output] )}] i(vdd) i(vin)]
+    set k 0
+    foreach point $points {
+        append deck "alterparam slew = [dict get $point slew]e-9\n"
+        append deck "alterparam load = [dict get $point load]e-12\n"
+        append deck "alterparam half = [dict get $point half]e-9\n"
+        append deck "reset\n"
+        append deck "tran 1p [stop [dict get $point half]]e-9 0 [dict get $point step]e-12\n"
+        append deck "wrdata point_$k.dat [join $nodes]\n"
+        append deck "echo \"char: point $k done\"\n"
+        incr k
     }
-    append deck "compose stops values [lmap p $points {format %se-9 [stop [dict get $p half]]}]\n"
-    append deck "let k = 0\n"
-    append deck "while k < [llength $points]\n"
-    foreach {vector param} {slews slew loads load halves half} {
-        append deck "  let value = $vector\[k\]\n  alterparam $param = \$&value\n"
-    }
-    append deck "  reset\n"
-    append deck "  let value = stops\[k\]\n"
-    append deck "  tran 1p \$&value 0 $library(max_step)\n"
-    append deck "  wrdata point_{\$&k}.dat v($in) [join [lmap output $outputs {string cat v( [node $output] )}]] i(vdd) i(vin)\n"
-    append deck "  echo \"char: point \$&k done\"\n"
-    append deck "  let k = k + 1\nend\n.endc\n.end\n"
+    append deck ".endc\n.end\n"
     return $deck
 }
 

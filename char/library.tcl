@@ -4,7 +4,13 @@ namespace eval char {
     set library(name) hv
     set library(kit) ihp-sg13g2
     set library(models) cornerMOShv.lib
-    set library(max_step) 5p        ;# 10 ps left the fastest hv_buf_2 slews 6% long
+    set library(min_step) 5         ;# ps; 10 ps left the fastest hv_buf_2 slews 6% long
+    set library(step_share) 0.1     ;# of the least expected output edge
+    set library(edge_slope) 4.0     ;# ps/fF at drive 1, under every cell's 20% to 80% edge
+    set library(slew_share) 0.12    ;# a one-stage output edge against its input slew
+    set library(guard_step) 1       ;# ps
+    set library(guard_share) 0.01
+    set library(guard_floor) 0.001  ;# ns
     set library(pin_cap) {2 0}      ;# slew and load index of the capacitance point
     set library(abstol) 1e-12       ;# A, ngspice's default current tolerance
 
@@ -21,12 +27,14 @@ namespace eval char {
     variable loads {0.002 0.006 0.018 0.045 0.1}    ;# pF at drive 1
 
     # CELLS
-    # function: output and its Liberty function; physical: no logic
+    # function: output and its Liberty function; stages: 1 where the output
+    # stage is driven by the input pins, so that its edge follows their slew;
+    # physical: no logic
     variable cells {
-        hv_inv_1  {function {Y !A} drive 1}
-        hv_buf_2  {function {X A} drive 2}
-        hv_aoi21_1 {function {Y {!((A1&A2)|B1)}} drive 1}
-        hv_fa_mirror_1 {function {S {A^B^CI} CO {(A&B)|(CI&(A|B))}} drive 1}
+        hv_inv_1  {function {Y !A} drive 1 stages 1}
+        hv_buf_2  {function {X A} drive 2 stages 2}
+        hv_aoi21_1 {function {Y {!((A1&A2)|B1)}} drive 1 stages 1}
+        hv_fa_mirror_1 {function {S {A^B^CI} CO {(A&B)|(CI&(A|B))}} drive 1 stages 2}
         hv_tiehi  {function {HI 1}}
         hv_tielo  {function {LO 0}}
         hv_tap    {physical tap}

@@ -103,12 +103,13 @@ proc char::finished {channel dir} {
 
 # RUN CHECKS
 # A run counts only with exit 0, no error line in its log and every marker
-# that its deck echoes.
+# that its deck echoes. An aborted transient is no error line to ngspice,
+# which goes on with the next command.
 proc char::run_log {dir markers} {
     set path [file join $dir ngspice.log]
     set text [read_text $path "char: $dir: no ngspice.log"]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {measure.*fail|failed} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {measure.*fail|failed|timestep too small|aborted} $line]} {
             error "char: $dir: ngspice reports '[string trim $line]'"
         }
     }

@@ -101,9 +101,13 @@ proc char::verilog_main {argv} {
     variable root
     lassign $argv lib out
     set library [read_liberty $lib]
+    set cells [hv::library_cells [file join $root signoff hv.toml]]
+    if {[catch {check_library $library tt $cells} message]} {
+        error "char: the Verilog takes its delays from the tt Liberty; [regsub {^char: } $message {}]"
+    }
 
     file mkdir $out
-    foreach cell [hv::library_cells [file join $root signoff hv.toml]] {
+    foreach cell $cells {
         set path [file join $out $cell.v]
         file delete $path
         set text [verilog_text cells/$cell/$cell.v $lib $library $cell 2 2]  ;# middle entry, third slew and load

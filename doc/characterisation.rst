@@ -40,20 +40,75 @@ Runs
 ----
 
 - One deck for each input and side state, shared by the outputs that it
-  switches, and one for the leakage states of a cell. Every point of a table runs in one ngspice process, with
-  ``alterparam`` and ``reset`` in a control loop, so the models load once a
-  table.
+  switches, and one for the leakage states of a cell. Every point of a table
+  runs in one ngspice process, with ``alterparam`` and ``reset`` ahead of
+  each point's transient, so the models load once a table.
 - Each deck runs in its own folder under build/char/CORNER/CELL, with the
   kit's .spiceinit and ``set num_threads=1`` appended to it, and with
   ``PDK=ihp-sg13g2``. A pool of as many workers as ``nproc`` reports shares
   the cores (``--jobs N`` sets another count).
-- One transient a point: the input rises at 0.1 ns and falls half a window
-  later, so both output edges come from one run. The input is a straight ramp
-  whose 20% to 80% time is the index slew. The maximum step is 5 ps, and the
-  stop time lies 0.5 ps off that grid. At 10 ps the fastest hv_buf_2 slews
-  came out 6% long against a 2 ps run.
+- One transient a point: the input rises at 100.25 ps and falls half a
+  window later, so both output edges come from one run. The input is a
+  straight ramp whose 20% to 80% time is the index slew. Each point has a
+  maximum step of its own (below).
 - ngspice writes each point's waveforms with ``wrdata``. The characteriser
   finds the crossings by linear interpolation between samples.
+
+Maximum step
+------------
+
+The maximum step of a point is a tenth of the fastest 20% to 80% output
+edge that we expect there, in whole ps, and never below 5 ps. The expected
+edge is 4.0 ps/fF times the load at drive 1, and for a cell whose output
+stage is driven by its input pins (``stages 1`` in char/library.tcl:
+hv_inv_1 and hv_aoi21_1) at least 0.12 times the input slew. A cell with
+inner stages (hv_buf_2, hv_fa_mirror_1) gets no slew term, because its
+output edge does not follow the input's.
+
+=================  =====  =====  =====  =====  ======
+Load at drive 1    2 fF   6 fF   18 fF  45 fF  100 fF
+=================  =====  =====  =====  =====  ======
+Expected edge      8 ps   24 ps  72 ps  180 ps 400 ps
+Maximum step       5 ps   5 ps   7 ps   18 ps  40 ps
+=================  =====  =====  =====  =====  ======
+
+A one-stage cell at the 1.2 ns slew runs at 14 ps up to 18 fF. Both terms
+lie under every transition of the Liberty of 37fada9 at tt (the least are
+19.7, 40.9, 98.2, 212 and 445 ps over the five loads), and ss edges are
+slower. Delays hold at coarse steps and transitions do not, because the 20%
+and 80% crossings are interpolated between samples; the error grows with the
+step against the edge that it times.
+
+Every input edge lies at least 0.25 ps off the whole-ps grid that all steps
+share, and the stop time 0.5 ps. With the stop time 0.25 ps short of the
+grid, each of the 38 logic-cell decks of a 1 ps run at tt and ss held points
+that aborted at their stop time with 'Timestep too small' (6 of the 25
+points of hv_inv_1 at ss); with the stop 0.5 ps off, all 950 points of the
+same decks ran. Such a run is refused: the log check fails on 'Timestep too
+small' and on 'aborted', which ngspice prints without an error line.
+
+Guard
+-----
+
+After the tables, the point of each cell whose step is largest against the
+least transition that it times runs again at 1 ps. Every delay and transition
+of that point must agree within 1% or 1 ps, whichever is larger, or
+char/char.tcl fails and writes no Liberty. build/char/CORNER/budget.txt names
+each cell's guard point and its largest difference. Because of the 5 ps
+floor, the guard point is a point of the smallest load (ratio 0.09 to 0.25),
+while the largest differences against a whole 1 ps run are delays at the
+largest load (below). The guard therefore does not see the worst entry;
+``make char-reference`` does.
+
+1 ps reference
+--------------
+
+``make char-reference``, outside CI, runs every table of the library at a
+fixed 1 ps step (``char.tcl CORNER --step 1``) into build/char_reference and
+compares each delay and transition entry with the Liberty of build/lib
+(char/compare.tcl). An entry more than 1% and 1 ps off fails the target, and
+the comparison is then left as its .part file. doc/budget.rst holds the
+comparison of every logic cell with its run.
 
 Definitions
 -----------
@@ -135,7 +190,9 @@ Verilog delays
 
 The specify block of each model takes, for every arc, ``cell_rise`` and
 ``cell_fall`` at the middle of the tt tables (0.18 ns slew, 18 fF times
-drive). char/verilog.tcl refuses a timing group with no ``related_pin``, a
+drive). char/verilog.tcl refuses a Liberty of any corner but tt (name,
+nominal voltage and temperature, as the library check reads them), a timing
+group with no ``related_pin``, a
 related pin that is no input pin of the cell, a path through a pin that the
 hand-written model lacks, and a middle entry of zero or below. signoff's
 liberty check requires each such delay to lie within the tables' range at
@@ -148,12 +205,24 @@ Checks
   (tests/cases/ngspice_standin.tcl) whose waveforms have a known delay, slew,
   charge and input capacitance, and finds them in the Liberty. The same
   stand-in spoils one point with a missing, truncated or stuck waveform, an
-  error line or a failed exit, and each must fail with no Liberty left.
+  error line or a failed exit, and each must fail with no Liberty left. It
+  also spoils the guard run (missing, aborted, garbled, a failed exit, or a
+  delay 2 ps long), and each must fail with no Liberty left.
+- tests/char.test holds the step rule to the table above, every deck edge
+  and stop time 0.25 ps or more off the grid, the guard's bounds just inside
+  and just past 1 ps and 1%, the pick of the larger step against transition
+  in either order, and the comparison's bounds, worst entries and refusals.
 - tests/char_hand.test runs tests/cases/hand_inv_tt.sp, a deck written apart
   with ``.meas``, Gear integration and a 5 ps step, on hv_inv_1 at tt, and
   compares its rise delay within 2% and rise energy within 5% with the
   Liberty's middle entries. In the run of commit 9a47847 they were 0.1548 ns
-  by hand against 0.15483 ns, and 0.04404 pJ against 0.044068 pJ.
+  by hand against 0.15483 ns, and 0.04404 pJ against 0.044068 pJ. It also
+  runs tests/cases/hand_adder_tt.sp, the adder's S from A under B = CI = 0 at
+  a 1 ps step, at the third slew and the largest load, where the per-point
+  step is 40 ps, and compares both delays and both transitions within 1% or
+  1 ps. S's rise and fall transitions there differ by 13%.
+- tests/make.test runs ``make`` on the reference target with a stand-in
+  characteriser: an equal reference writes the comparison, a reference whose
+  first entry is 10% long fails and leaves only the .part file.
 - signoff's logic, liberty and arcs checks simulate the cells again at both
   corners.
-

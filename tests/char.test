@@ -6,6 +6,7 @@ file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 source [file join $root char char.tcl]
 source [file join $root char verilog.tcl]
+source [file join $root char compare.tcl]
 set cases [file join $root tests cases]
 
 proc wave {times values} {
@@ -381,7 +382,7 @@ proc with_cell {name description body} {
     set char::cells $saved
     return -options $options $result
 }
-set adder {function {S {A^B^CI} CO {(A&B)|(CI&(A|B))}} drive 1}
+set adder {function {S {A^B^CI} CO {(A&B)|(CI&(A|B))}} drive 1 stages 2}
 
 test char-share-1 {an adder plans one transient an input and side state, S and CO together where both switch} -body {
     with_cell hv_fa_1 $adder {
@@ -403,9 +404,9 @@ test char-share-2 {a shared deck loads and writes every output it serves} -body 
     }
     set deck [dict get $task deck]
     list [dict get $task input] [regexp -all -line -inline {^CLOAD\S* .*$} $deck] [regexp -inline {wrdata \S+ [^\n]+} $deck]
-} -result {A {{CLOAD_S pin_s 0 {load}} {CLOAD_CO pin_co 0 {load}}} {{wrdata point_{$&k}.dat v(pin_a) v(pin_s) v(pin_co) i(vdd) i(vin)}}}
+} -result {A {{CLOAD_S pin_s 0 {load}} {CLOAD_CO pin_co 0 {load}}} {{wrdata point_0.dat v(pin_a) v(pin_s) v(pin_co) i(vdd) i(vin)}}}
 test char-share-3 {the energy of a shared window is less the load of every rising output} -body {
-    with_cell hv_two_1 {function {Y !A Z !A} drive 1} {
+    with_cell hv_two_1 {function {Y !A Z !A} drive 1 stages 1} {
         lassign [standin normal hv_two_1] status message exists lib
     }
     if {$status} {
@@ -420,6 +421,142 @@ test char-share-3 {the energy of a shared window is less the load of every risin
     }
     set result
 } -result {0.0660 0.1500 0.0660 0.1500 0.0660 0.1500 0.0660 0.1500}
+
+# STEP RULE
+test char-step-1 {a point's step is a tenth of its least expected edge in whole ps, never below 5 ps} -body {
+    set inverter {function {Y !A} drive 1 stages 1}
+    set buffer {function {X A} drive 2 stages 2}
+    list [char::point_step 0.02 0.002 $inverter] [char::point_step 0.02 0.045 $inverter] \
+        [char::point_step 0.02 0.1 $inverter] [char::point_step 1.2 0.002 $inverter] \
+        [char::point_step 1.2 0.004 $buffer] [char::point_step 1.2 0.2 $buffer]
+} -result {5 18 40 14 5 40}
+test char-step-2 {every deck edge and stop time lies at least 0.25 ps off the whole-ps grid of the steps} -body {
+    set off {}
+    foreach slew $char::slews {
+        foreach load $char::loads {
+            set point [lindex [char::points [list $slew] [list $load] tt {drive 1 stages 1}] 0]
+            set t1 [expr {1000.0 * [char::t1]}]
+            set full [expr {1000.0 * [dict get $point full]}]
+            set half [expr {1000.0 * [dict get $point half]}]
+            foreach t [list $t1 [expr {$t1 + $full}] [expr {$t1 + $half}] [expr {$t1 + $half + $full}] \
+                    [expr {1000.0 * [char::stop [dict get $point half]]}]] {
+                lappend off [expr {abs($t - round($t)) >= 0.249}]
+            }
+        }
+    }
+    lsort -unique $off
+} -result 1
+test char-step-3 {each point's step reaches its transient} -body {
+    set task [lindex [char::plan tt hv_inv_1 [dict create extracted [file join $cases char] out [makeDirectory step_3] step ""]] 0]
+    lrange [regexp -all -inline -line {^tran .*$} [dict get $task deck]] 0 4
+} -result {{tran 1p 2.50050e-9 0 5e-12} {tran 1p 2.90050e-9 0 5e-12} {tran 1p 4.10050e-9 0 7e-12} {tran 1p 6.80050e-9 0 18e-12} {tran 1p 12.30050e-9 0 40e-12}}
+test char-step-4 {a fixed step reaches every transient} -body {
+    set task [lindex [char::plan tt hv_inv_1 [dict create extracted [file join $cases char] out [makeDirectory step_4] step 1]] 0]
+    lsort -unique [regexp -all -inline -line {0 \S+e-12$} [dict get $task deck]]
+} -result {{0 1e-12}}
+
+# GUARD
+proc figures {rise fall {rise_slew 0.1} {fall_slew 0.1}} {
+    dict create {Y 0} [dict create cell_rise $rise cell_fall $fall rise_transition $rise_slew fall_transition $fall_slew] \
+        input {rise_capacitance 0.001 fall_capacitance 0.001}
+}
+test char-guard-1 {a delay 1 ps off passes where 1% is less, just past 1 ps fails} -body {
+    list [lindex [char::guard_compare x [figures 0.05099 0.05] [figures 0.05 0.05]] 2] \
+        [catch {char::guard_compare x [figures 0.05101 0.05] [figures 0.05 0.05]} message] $message
+} -result {cell_rise 1 {char: guard: x: Y cell_rise 0.05101 ns at the point's step, 0.05000 ns at 1 ps, more than 1% and 1 ps apart}}
+test char-guard-2 {a transition 1% off passes where 1 ps is less, just past 1% fails, either sense} -body {
+    list [lindex [char::guard_compare x [figures 0.1 0.1 0.5 0.50499] [figures 0.1 0.1 0.5 0.5]] 2] \
+        [catch {char::guard_compare x [figures 0.1 0.1 0.5 0.49499] [figures 0.1 0.1 0.5 0.5]} message] \
+        [string match "*fall_transition 0.49499 ns*" $message]
+} -result {fall_transition 1 1}
+test char-guard-3 {the worst of two differences, in either order} -body {
+    list [lindex [char::guard_compare x [figures 0.1005 0.1008] [figures 0.1 0.1]] 2] \
+        [lindex [char::guard_compare x [figures 0.1008 0.1005] [figures 0.1 0.1]] 2]
+} -result {cell_fall cell_rise}
+test char-guard-4 {a guard run that times other outputs fails} -body {
+    set other [dict create {Z 0} [dict get [figures 0.1 0.1] {Y 0}]]
+    char::guard_compare x [figures 0.1 0.1] $other
+} -returnCodes error -match glob -result "*the guard run times Z 0, the table run*"
+test char-guard-5 {the candidate with the larger step against its transition is checked, in either order} -body {
+    set small [dict create ratio 0.05 index 1]
+    set large [dict create ratio 0.2 index 2]
+    list [dict get [char::guard_pick [list $small $large]] index] [dict get [char::guard_pick [list $large $small]] index]
+} -result {2 2}
+test char-guard-6 {a point's ratio takes its least transition over outputs and edges, in either order} -body {
+    set task [dict create cell x points [list [dict create step 10] [dict create step 10]]]
+    set one [dict create {Y 0} {cell_rise 1 cell_fall 1 rise_transition 0.2 fall_transition 0.05} \
+        {Z 1} {cell_rise 1 cell_fall 1 rise_transition 0.1 fall_transition 0.1} input {}]
+    set two [dict create {Y 0} {cell_rise 1 cell_fall 1 rise_transition 0.1 fall_transition 0.1} \
+        {Z 1} {cell_rise 1 cell_fall 1 rise_transition 0.05 fall_transition 0.2} input {}]
+    lmap candidate [char::guard_candidates $task [list $one $two]] {format %.3f [dict get $candidate ratio]}
+} -result {0.200 0.200}
+test char-guard-7 {no candidate fails} -body {
+    char::guard_pick {}
+} -returnCodes error -match glob -result "*no point for the guard*"
+
+# The whole characteriser with the guard run spoiled
+proc guarded {mode} {
+    global env
+    set env(STANDIN_GUARD) $mode
+    set result [standin normal]
+    unset env(STANDIN_GUARD)
+    return $result
+}
+test char-guard-run-1 {the guard reruns one point at 1 ps and records it} -body {
+    lassign [guarded none] status message exists lib out
+    set guard [file join $out hv_inv_1 guard deck.sp]
+    list $status $exists [regexp -all -line {^tran 1p \S+ 0 1e-12$} [char::read_text $guard {}]] \
+        [regexp -line {^hv_inv_1\s+A\s+-\s+0.02\s+0.1\s+40\s} [char::read_text [file join $out budget.txt] {}]]
+} -result {0 1 1 1}
+foreach {mode pattern} {
+    missing "*no waveform file*guard/point_0.dat*"
+    abort   "*guard: ngspice reports 'doAnalyses: TRAN:  Timestep too small*"
+    garbled "*guard/point_0.dat line*'nan' is not a number*"
+    exit    "*guard: ngspice failed*"
+    slow    "*guard: hv_inv_1 A*cell_rise 0.15000 ns at the point's step, 0.15200 ns at 1 ps, more than 1% and 1 ps apart"
+} {
+    test char-guard-run-$mode "a guard run that is $mode fails and writes no Liberty" -body {
+        lassign [guarded $mode] status message exists
+        list $status [string match $pattern $message] $exists
+    } -result {1 1 0}
+}
+
+# 1 PS COMPARISON
+proc timing_library {rise {slew 0.1} {when ""}} {
+    set condition [expr {$when eq "" ? "" : "when : \"$when\";"}]
+    char::liberty_parse "library (x) { cell (hv_inv_1) { pin (Y) { timing () { related_pin : \"A\"; $condition
+        cell_rise (t) { values (\"$rise, 0.2\", \"0.3, 0.4\"); }
+        cell_fall (t) { values (\"0.1, 0.2\", \"0.3, 0.4\"); }
+        rise_transition (t) { values (\"$slew, 0.2\", \"0.3, 0.4\"); }
+        fall_transition (t) { values (\"0.1, 0.2\", \"0.3, 0.4\"); } } } } }"
+}
+proc compared {rise {slew 0.1} {base_rise 0.1} {base_slew 0.1}} {
+    set cells [char::compare_tables [char::timing_tables [timing_library $rise $slew]] \
+        [char::timing_tables [timing_library $base_rise $base_slew]]]
+    dict get $cells hv_inv_1
+}
+test char-compare-1 {1 ps off a 100 ps entry passes, just past it is outside} -body {
+    list [dict get [compared 0.10099] outside] [dict get [compared 0.10101] outside] [dict get [compared 0.09899] outside]
+} -result {0 1 1}
+test char-compare-2 {1% off a 300 ps entry passes, just past it is outside} -body {
+    list [dict get [compared 0.30299 0.1 0.3] outside] [dict get [compared 0.30301 0.1 0.3] outside] \
+        [dict get [compared 0.3 0.29699 0.3 0.3] outside]
+} -result {0 1 1}
+test char-compare-3 {the worst delay and transition, in either order} -body {
+    set first [compared 0.1008 0.1005]
+    set second [compared 0.1005 0.1008]
+    list [format %.2f [lindex [dict get $first delay] 1]] [format %.2f [lindex [dict get $first transition] 1]] \
+        [format %.2f [lindex [dict get $second delay] 1]] [format %.2f [lindex [dict get $second transition] 1]] \
+        [lindex [dict get $first delay] 3]
+} -result {0.80 0.50 0.50 0.80 {Y from A cell_rise [0 0]}}
+test char-compare-4 {a reference that lacks a timing group, a garbled value and a missing file fail} -body {
+    set when [char::timing_tables [timing_library 0.1 0.1 B]]
+    list [catch {char::compare_tables [char::timing_tables [timing_library 0.1]] $when} message] \
+        [string match "*run lacks hv_inv_1 Y from A when B" $message] \
+        [catch {char::timing_tables [timing_library 0.1x]} message] [string match "*'0.1x' is not a number*" $message] \
+        [catch {char::compare_main [list [file join [temporaryDirectory] none.lib] none.lib]} message] \
+        [string match "char: no Liberty *none.lib" $message]
+} -result {1 1 1 1 1 1}
 
 # LIBERTY READER AND SPECIFY
 set liberty {library (x) {
@@ -502,6 +639,23 @@ test char-46 {the hand model's ports pass} -body {
     set path [write_file ports.v "// hv_inv_1: inverter.\nmodule hv_inv_1 (input A, output Y);\n  assign Y = ~A;\nendmodule\n"]
     regexp -inline {\(A => Y\)[^\n]*} [char::verilog_text $path x.lib [char::liberty_parse $liberty] hv_inv_1 0 0]
 } -result {{(A => Y) = (0.100, 1.100);}}
+
+# VERILOG CORNER
+proc verilog_from {lib name} {
+    global root
+    set out [makeDirectory verilog_$name]
+    set here [pwd]
+    cd $root
+    set status [catch {char::verilog_main [list $lib $out]} message]
+    cd $here
+    list $status $message [llength [glob -nocomplain -directory $out *.v]]
+}
+test char-verilog-1 {the Verilog is written from the tt Liberty} -body {
+    lrange [verilog_from [file join $root build lib hv_tt_3p30V_25C.lib] tt] 0 0
+} -result 0
+test char-verilog-2 {the ss Liberty is refused and no model is written} -body {
+    verilog_from [file join $root build lib hv_ss_3p00V_125C.lib] ss
+} -result {1 {char: the Verilog takes its delays from the tt Liberty; the Liberty is library hv_ss_3p00V_125C, not hv_tt_3p30V_25C} 0}
 
 # LIBRARY CHECK
 # The written tt Liberty of this build, against the cell list

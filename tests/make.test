@@ -161,6 +161,21 @@ test make-10 {PDK_ROOT unset reaches the characteriser as the Makefile's default
     list $status [calls $copy]
 } -result [list 0 "ss --lib $ss_lib PDK_ROOT=/opt/pdk"]
 
+# 1 PS REFERENCE
+set tt_reference build/char_reference/hv_tt_3p30V_25C.txt
+foreach {mode expected} {
+    equal   {0 1 0 1}
+    shifted {1 0 1 1}
+} {
+    test make-reference-$mode "the 1 ps comparison of a reference run that is $mode" -body {
+        set copy [lib_copy reference_$mode]
+        lassign [run_make $copy [list STANDIN_CHAR=good STANDIN_REFERENCE=$mode STANDIN_LIBS=[file join $root build lib]] \
+            {*}$made $tt_reference] status output
+        list $status [file exists [file join $copy $tt_reference]] [file exists [file join $copy $tt_reference.part]] \
+            [string match "*--step 1 --lib build/char_reference/hv_tt_3p30V_25C.lib*" [calls $copy]]
+    } -result $expected
+}
+
 # KIT FILES
 # A kit of links to the real one, with copies of the files that a test
 # changes, so that make sees their times.

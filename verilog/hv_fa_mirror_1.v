@@ -5,7 +5,7 @@ module hv_fa_mirror_1 (input A, input B, input CI, output S, output CO);
   assign S = A ^ B ^ CI;
   assign CO = (A & B) | (CI & (A | B));
   specify
-    if (~B && ~CI) (A => S) = (0.243, 0.461);
+    if (~B && ~CI) (A => S) = (0.243, 0.462);
     if (B && CI) (A => S) = (0.273, 0.388);
     if (~B && CI) (A => S) = (0.463, 0.463);
     if (B && ~CI) (A => S) = (0.467, 0.450);

@@ -3,6 +3,8 @@
 # good (the built Liberty of its corner with a marker line), none (nothing),
 # other (the tt Liberty whatever the corner), short (hv_tap left out) or
 # fail (a good file, then exit 1). STANDIN_LIBS names the built Liberty folder.
+# With STANDIN_REFERENCE=shifted, a run at a fixed step (--step) writes the
+# first cell_rise entry 10% longer (3 ps at tt).
 
 set corner [lindex $argv 0]
 set lib [dict get [lrange $argv 1 end] --lib]
@@ -18,6 +20,12 @@ set text [read $handle]
 close $handle
 if {$mode eq "short"} {
     set text [regsub {  cell \(hv_tap\) \{.*?\n  \}\n} $text ""]
+}
+if {[dict exists [lrange $argv 1 end] --step] && [info exists env(STANDIN_REFERENCE)] && $env(STANDIN_REFERENCE) eq "shifted"} {
+    set start [string first "cell_rise (delay_5x5)" $text]
+    regexp -indices -start $start {values \( \\\s+"([0-9.]+)} $text -> range
+    set value [string range $text {*}$range]
+    set text [string replace $text {*}$range [format %.5g [expr {$value * 1.1}]]]
 }
 if {$mode ne "none"} {
     file mkdir [file dirname $lib]

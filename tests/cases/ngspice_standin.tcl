@@ -5,6 +5,9 @@
 # 5 fF on the input. Currents are triangles, so that a trapezoidal integral
 # over the samples is exact. STANDIN_MODE spoils point 3: missing, truncated, stuck,
 # error (an ngspice measure error in the log) or exit (a non-zero status).
+# STANDIN_GUARD spoils the run in a folder named guard: missing (no
+# waveform), abort (ngspice's timestep abort, the waveform cut short, exit 0),
+# garbled (a value that is no number), slow (a delay 2 ps longer) or exit.
 
 set mode [expr {[info exists env(STANDIN_MODE)] ? $env(STANDIN_MODE) : "normal"}]
 set deck [lindex $argv end]
@@ -14,6 +17,10 @@ close $handle
 
 regexp {\.param vdd=(\S+)} $text -> vdd
 set delay 150e-12
+set guard [expr {[file tail [pwd]] eq "guard" && [info exists env(STANDIN_GUARD)] ? $env(STANDIN_GUARD) : ""}]
+if {$guard eq "slow"} {
+    set delay [expr {$delay + 2e-12}]
+}
 set slew_out 120e-12
 set charge 10e-15
 set input_cap 5e-15
@@ -35,12 +42,23 @@ if {[regexp {leakage} [lindex [split $text \n] 0]]} {
 }
 
 # ARC TABLE
-foreach vector {slews loads halves stops} {
-    regexp "compose $vector values (\[^\n\]+)" $text -> values
-    set $vector [regexp -all -inline {\S+} $values]
+# one alterparam set, tran and wrdata a point
+set slews {}
+set loads {}
+set halves {}
+set stops {}
+foreach line [split $text \n] {
+    if {[regexp {^alterparam (slew|load|half) = (\S+)$} $line -> name value]} {
+        set $name $value
+    } elseif {[regexp {^tran \S+ (\S+) 0 \S+$} $line -> stop]} {
+        lappend slews $slew
+        lappend loads $load
+        lappend halves $half
+        lappend stops $stop
+    } elseif {[regexp {^wrdata \S+ ((?:v\(pin_\w+\) )+)i\(vdd\) i\(vin\)$} $line -> nodes]} {
+        set outs [lassign [regexp -all -inline {pin_\w+} $nodes] in]
+    }
 }
-regexp {wrdata \S+ ((?:v\(pin_\w+\) )+)i\(vdd\) i\(vin\)} $text -> nodes
-set outs [lassign [regexp -all -inline {pin_\w+} $nodes] in]
 
 # Piecewise-linear value at t
 proc pwl {points t} {
@@ -58,10 +76,11 @@ proc pwl {points t} {
     return $v0
 }
 
-set t1 0.1e-9
+regexp {t1=(\S+)n} $text -> t1
+set t1 [expr {$t1 * 1e-9}]
 puts "char: PDK=[expr {[info exists env(PDK)] ? $env(PDK) : ""}]"
 foreach slew $slews load $loads half $halves stop $stops k [lsearch -all $slews *] {
-    if {$mode eq "missing" && $k == 3} {
+    if {($mode eq "missing" && $k == 3) || $guard eq "missing"} {
         puts "char: point $k done"
         continue
     }
@@ -91,8 +110,12 @@ foreach slew $slews load $loads half $halves stop $stops k [lsearch -all $slews 
     }
     lappend times $stop
     set times [lsort -real -unique [lmap t $times {expr {$t <= $stop ? $t : $stop}}]]
-    if {$mode eq "truncated" && $k == 3} {
+    if {($mode eq "truncated" && $k == 3) || $guard eq "abort"} {
         set times [lrange $times 0 [expr {[llength $times] / 2}]]
+    }
+    if {$guard eq "abort"} {
+        puts "doAnalyses: TRAN:  Timestep too small; time = [lindex $times end], timestep = 1.25e-22: trouble with node \"$in\""
+        puts "tran simulation(s) aborted"
     }
 
     set handle [open point_$k.dat w]
@@ -107,7 +130,11 @@ foreach slew $slews load $loads half $halves stop $stops k [lsearch -all $slews 
             lappend row [pwl $output $t]
         }
         lappend row [pwl $supply $t] [pwl $source $t]
-        puts $handle " [join [lmap value [concat $t $row] {format %.8e $value}] {  }] "
+        set line " [join [lmap value [concat $t $row] {format %.8e $value}] {  }] "
+        if {$guard eq "garbled" && $t > $stop / 2} {
+            set line [regsub {^(\s*\S+\s+)\S+} $line {\1nan}]
+        }
+        puts $handle $line
     }
     close $handle
     if {$mode eq "error" && $k == 3} {
@@ -115,4 +142,4 @@ foreach slew $slews load $loads half $halves stop $stops k [lsearch -all $slews 
     }
     puts "char: point $k done"
 }
-exit [expr {$mode eq "exit"}]
+exit [expr {$mode eq "exit" || $guard eq "exit"}]
