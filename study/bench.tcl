@@ -97,26 +97,79 @@ proc study::settings {options} {
     return $settings
 }
 
+# SPICE number with an optional scale suffix, as 20p
+proc study::spice_value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
+        fail "'$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales $suffix]}]
+}
+
+# Ports both ways, as char::plan checks them: a port that is no pin of the
+# function would be left floating in the deck.
+proc study::check_ports {cell netlist ports pins} {
+    foreach pin $pins {
+        if {$pin ni $ports} {
+            fail "$cell has no port $pin in $netlist"
+        }
+    }
+    foreach port $ports {
+        if {$port ni $pins} {
+            fail "$cell: port $port of $netlist is no pin of the cell's function ([join $pins {, }])"
+        }
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        fail "$cell names a port twice in $netlist"
+    }
+}
+
+# Times in ns, the step as the deck writes it; a ramp of zero or less puts
+# the PWL time points out of order.
+proc study::check_times {settings} {
+    dict with settings {}
+    foreach name {period window ramp} {
+        set value [set $name]
+        if {![char::is_number $value]} {
+            fail "$name '$value' is not a number of ns"
+        }
+    }
+    set step [spice_value $max_step]
+    if {$step <= 0} {
+        fail "the maximum step $max_step is not positive"
+    }
+    if {$ramp <= 0} {
+        fail "a ramp of $ramp ns is not positive"
+    }
+    if {1e-9 * $ramp < $step * (1.0 - 1e-12)} {   ;# a ramp equal to the step, as 0.02 and 20p, passes
+        fail "a ramp of $ramp ns is shorter than the maximum step $max_step"
+    }
+    if {$window + $ramp > $period} {
+        fail "the $window ns energy window does not fit a period of $period ns"
+    }
+}
+
 # inputs in port order
 proc study::plan {topology vectors {settings ""}} {
     if {$settings eq ""} {
         set settings [settings {}]
     }
+    check_times $settings
     dict with settings {}
     set cell [dict get $topology cell]
-    set ports [char::subckt_ports [dict get $topology netlist] $cell]
+    set netlist [dict get $topology netlist]
+    set ports [char::subckt_ports $netlist $cell]
     set function [dict get $topology function]
     set outputs [dict keys $function]
     set names [char::cell_inputs [dict create function $function]]
+    check_ports $cell $netlist $ports [concat $names $outputs VDD VSS]
     set inputs {}
     foreach port $ports {
         if {$port in $names} {
             lappend inputs $port
-        }
-    }
-    foreach pin [concat $names $outputs VDD VSS] {
-        if {$pin ni $ports} {
-            fail "$cell has no port $pin"
         }
     }
     set width [llength $inputs]
@@ -126,9 +179,6 @@ proc study::plan {topology vectors {settings ""}} {
         }
     }
 
-    if {$window + $ramp > $period} {
-        fail "the $window ns energy window does not fit a period of $period ns"
-    }
     set values [dict create]
     foreach vector $vectors {
         if {[dict exists $values $vector]} {

@@ -1,9 +1,19 @@
 namespace eval study {}
 
 # LOG
-# A failed measure or a run that stopped early voids the run.
+# A failed measure or a run that stopped early voids the run. ngspice only
+# warns of PWL time points out of order and then runs on, and a wrdata that
+# can't open its file prints the system's error and goes on too.
 proc study::read_log {dir plan} {
     set text [char::run_log $dir {"study: done"}]
+    foreach line [split $text \n] {
+        if {[regexp {non-increasing PWL time points} $line]} {
+            fail "$dir: ngspice reports '[string trim $line]'"
+        }
+        if {[regexp {^\s*outputs\.dat: (.+)$} $line -> reason]} {
+            fail "$dir: wrdata could not write outputs.dat: [string trim $reason]"
+        }
+    }
     set wanted [dict create]
     foreach name [measures $plan] {
         dict set wanted $name 1
@@ -196,6 +206,9 @@ proc study::figures {plan log wave vdd} {
             set creep [expr {$creep + $vdd * $window * ([dict get $measures i${supply}_$k] - [dict get $measures w${supply}_$k])}]
         }
         dict set row creep $creep
+        if {[dict get $row energy] < 0} {
+            fail "transition $k, [dict get $edge from] to [dict get $edge to]: a switching energy of [format %.3f [expr {1e15 * [dict get $row energy]}]] fJ is below zero"
+        }
         lappend energies $row
     }
 
