@@ -4,27 +4,42 @@ source [file join $here measure.tcl]
 
 namespace eval study {
     variable sequence [file join $root tests cases study sequence.txt]
+    variable folders [dict create extracted [file join $root build extracted] \
+        gds [file join $root build gds] oneoff [file join $root build study oneoff]]
 }
 
 # RUN
-# options: corner, vdd, temp, header, extracted, folder, and any bench
+# options: corner, vdd, temp, header, extracted, gds, folder, and any bench
 # setting (period, ramp, max_step) for this run only
 proc study::prepare_run {topology vectors options} {
     set plan [plan $topology $vectors [settings $options]]
-    set extracted [dict get $options extracted]
+    set extracted [file normalize [dict get $options extracted]]
     set netlists {}
     foreach role {driver load} {
-        lappend netlists [file normalize [file join $extracted [dict get $plan settings $role].spice]]
+        lappend netlists [file join $extracted [dict get $plan settings $role].spice]
     }
     lappend netlists [file normalize [dict get $topology netlist]]
     foreach netlist $netlists {
         if {![file readable $netlist]} {
             fail "no netlist $netlist; run signoff extract signoff/hv.toml first"
         }
+        if {[file dirname $netlist] eq $extracted} {
+            check_fresh $netlist [file join [dict get $options gds] [file rootname [file tail $netlist]].gds]
+        }
     }
     set deck [deck $plan [dict merge $options [dict create netlists $netlists]]]
     char::prepare [file normalize [dict get $options folder]] $deck
     return $plan
+}
+
+# An extracted netlist older than its cell's GDS is stale.
+proc study::check_fresh {netlist gds} {
+    if {![file exists $gds]} {
+        fail "no GDS $gds beside the extracted $netlist"
+    }
+    if {[file mtime $netlist] < [file mtime $gds]} {
+        fail "$netlist is older than $gds; run signoff extract signoff/hv.toml again (make extract)"
+    }
 }
 
 proc study::collect {folder plan vdd result} {
@@ -76,9 +91,24 @@ proc study::area {cell} {
 }
 
 # CSV
-# one figure a row; index is the period or transition
+# One figure a row; index is the period or transition. The run's settings
+# and the function's value at each vector come first.
 proc study::csv_rows {figures} {
     set rows [list {figure index from to output value unit}]
+    set plan [dict get $figures plan]
+    set run [dict get $figures run]
+    foreach {name value unit} [list cell [dict get $plan cell] "" corner [dict get $run corner] "" \
+            vdd [dict get $run vdd] V temp [dict get $run temp] C period [dict get $plan period] ns \
+            window [dict get $plan window] ns ramp [dict get $plan ramp] ns \
+            max_step [dict get $plan settings max_step] "" sequence [dict get $run sequence] "" \
+            folder [dict get $run folder] ""] {
+        lappend rows [list $name "" "" "" "" $value $unit]
+    }
+    dict for {vector outputs} [dict get $plan values] {
+        dict for {output value} $outputs {
+            lappend rows [list expected "" "" $vector $output $value ""]
+        }
+    }
     foreach row [dict get $figures levels] {
         lappend rows [list level [dict get $row period] "" [dict get $row vector] [dict get $row output] \
             [format %.4f [dict get $row level]] V]
@@ -132,7 +162,7 @@ proc study::csv_rows {figures} {
         }
     }
     foreach {name key unit} {area area um2 width width um height height um transistors transistors ""
-            max_step max_step "" cpu cpu s} {
+            cpu cpu s} {
         if {[dict exists $figures $key]} {
             lappend rows [list $name "" "" "" "" [dict get $figures $key] $unit]
         }
@@ -140,8 +170,10 @@ proc study::csv_rows {figures} {
     return $rows
 }
 
+# written under another name and renamed, so that a CSV stands only whole
 proc study::write_csv {path figures} {
-    set handle [open $path w]
+    set part $path.part
+    set handle [open $part w]
     foreach row [csv_rows $figures] {
         set fields {}
         foreach field $row {
@@ -153,6 +185,7 @@ proc study::write_csv {path figures} {
         puts $handle [join $fields ,]
     }
     close $handle
+    file rename -force $part $path
 }
 
 # SIGNOFF FIGURES
@@ -179,20 +212,33 @@ proc study::signoff_lines {figures vdd} {
 # MAIN
 proc study::usage {} {
     fail "usage: tclsh study/run.tcl CELL CORNER \[--out DIR\] \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]
-       tclsh study/run.tcl CELL --signoff"
+       tclsh study/run.tcl CELL \[CORNER\] --signoff \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]"
 }
 
-proc study::main {arguments} {
+# a path under the project's root as a relative one
+proc study::project_path {path} {
     variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Lines to print: the figures for signoff, or a line on a one-off run.
+# paths: extracted, gds and oneoff folders in place of study::folders
+proc study::main {arguments {paths ""}} {
+    variable folders
     variable sequence
+    set paths [dict merge $folders $paths]
     set cell [lindex $arguments 0]
     if {$cell eq "" || [string index $cell 0] eq "-"} {
         usage
     }
-    set options [dict create extracted [file join $root build extracted]]
-    set out [file join $root build study]
+    set options [dict create extracted [dict get $paths extracted] gds [dict get $paths gds]]
+    set out ""
     set file $sequence
-    set mode study
+    set mode oneoff
     set corner ""
     set rest [lrange $arguments 1 end]
     if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} {
@@ -222,41 +268,57 @@ proc study::main {arguments} {
     set vectors [read_sequence $file 3]
     check_full $vectors 3
     set topology [library_topology $cell [dict get $options extracted]]
+
+    # run folder and corner
     if {$mode eq "signoff"} {
-        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
             if {![info exists ::env($name)] || $::env($name) eq ""} {
                 fail "--signoff needs $name from signoff"
             }
         }
-        dict set topology netlist $::env(SIGNOFF_NETLIST)
-        set options [dict merge $options [dict create corner $::env(SIGNOFF_CORNER) \
-            vdd $::env(SIGNOFF_VDD) header $::env(SIGNOFF_HEADER) \
-            folder [file join $::env(SIGNOFF_DIR) study]]]
-        set figures [run $topology $vectors $options]
-        foreach line [signoff_lines $figures $::env(SIGNOFF_VDD)] {
-            puts $line
+        if {$corner ne "" && $corner ne $::env(SIGNOFF_CORNER)} {
+            fail "the command line names corner $corner, but signoff runs this bench at $::env(SIGNOFF_CORNER) (SIGNOFF_CORNER)"
         }
-        return
+        if {$out ne ""} {
+            fail "--out has no use with --signoff, which writes in \$SIGNOFF_DIR"
+        }
+        set corner $::env(SIGNOFF_CORNER)
+        set folder [file normalize $::env(SIGNOFF_DIR)]
+        set csv [file join $folder study.csv]
+        dict set topology netlist $::env(SIGNOFF_NETLIST)
+        set options [dict merge $options [dict create corner $corner vdd $::env(SIGNOFF_VDD) \
+            temp $::env(SIGNOFF_TEMP) header $::env(SIGNOFF_HEADER) folder [file join $folder study]]]
+    } else {
+        if {$corner eq ""} {
+            usage
+        }
+        if {$out eq ""} {
+            set out [dict get $paths oneoff]
+        }
+        set info [char::corner_info $corner]
+        set folder [file normalize $out]
+        set csv [file join $folder ${cell}_$corner.csv]
+        set options [dict merge $options [dict create corner $corner vdd [dict get $info vdd] \
+            temp [dict get $info temp] header "" folder [file join $folder run ${cell}_$corner]]]
     }
-
-    if {$corner eq ""} {
-        usage
-    }
-    set info [char::corner_info $corner]
-    set options [dict merge $options [dict create corner $corner vdd [dict get $info vdd] \
-        temp [dict get $info temp] header "" folder [file join $out run ${cell}_$corner]]]
-    file mkdir $out
-    set csv [file join $out ${cell}_$corner.csv]
+    file mkdir $folder
     file delete $csv
+
     set figures [run $topology $vectors $options]
     set figures [dict merge $figures [area $cell]]
+    dict set figures run [dict create corner $corner vdd [dict get $options vdd] temp [dict get $options temp] \
+        sequence [project_path $file] folder $folder]
     write_csv $csv $figures
-    puts "study: $cell $corner: [llength [dict get $figures misses]] misses, cpu [dict get $figures cpu] s, $csv"
+    if {$mode eq "signoff"} {
+        return [signoff_lines $figures [dict get $options vdd]]
+    }
+    return [list "study: $cell $corner: [llength [dict get $figures misses]] misses, cpu [dict get $figures cpu] s, $csv"]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {study::main $argv} message]} {
-        puts stderr $message
+    if {[catch {study::main $argv} lines]} {
+        puts stderr $lines
         exit 1
     }
+    puts [join $lines \n]
 }

@@ -20,9 +20,9 @@ proc case_topology {cell file function} {
 }
 
 proc tt_run {name topology vectors args} {
-    global extracted runs
+    global extracted runs root
     set options [dict create corner tt vdd 3.3 temp 25 header "" extracted $extracted \
-        folder [file join $runs $name]]
+        gds [file join $root build gds] folder [file join $runs $name]]
     return [study::run $topology $vectors [dict merge $options $args]]
 }
 

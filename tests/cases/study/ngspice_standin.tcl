@@ -4,8 +4,10 @@
 # it, with a 20 ps linear edge. Every supply draws a steady 0.1 uA, and each
 # energy window holds 50 fC more. STANDIN_MODE spoils the run: missing (no
 # waveform), truncated (log and waveform stop half-way), failed (a failed
-# measure) or exit (a non-zero status). STANDIN_ENV names a file for the
-# PDK variable that the run saw.
+# measure), exit (a non-zero status), wrdata (ngspice's words for a wrdata
+# that can't open its file, and no waveform) or pwl (ngspice's warning for
+# PWL time points out of order). STANDIN_ENV names a file for the PDK
+# variable that the run saw.
 
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 source [file join $root char library.tcl]
@@ -119,7 +121,13 @@ if {$mode eq "truncated"} {
 } else {
     lappend lines "study: done"
 }
-if {$mode ne "missing"} {
+if {$mode eq "pwl"} {
+    set lines [linsert $lines 0 "Warning : voltage source vramp_a has non-increasing PWL time points."]
+}
+if {$mode eq "wrdata"} {
+    set lines [linsert $lines end-1 "outputs.dat: Is a directory"]
+}
+if {$mode ni {missing wrdata}} {
     regexp -line {^wrdata outputs.dat (.*)$} $text -> vectors
     set names [lmap vector $vectors {regexp -inline {out_[^)]+} $vector}]
     set times {}
