@@ -29,12 +29,27 @@ Period             10 ns at every corner; edge k starts at k x 10 ns + 0.4 ps,
                    and the run stops 0.1 ns after the last period
 Maximum step       20 ps, in ``tran 1p STOP 0 20p``
 Netlists           build/extracted, written by ``signoff extract
-                   signoff/hv.toml``; under ``signoff run`` the cell comes from
+                   signoff/hv.toml``, each no older than its cell's GDS in
+                   build/gds; under ``signoff run`` the cell comes from
                    signoff's own extraction ($SIGNOFF_NETLIST)
 Run folder         one a deck, with the kit's .spiceinit ending in
                    ``set num_threads=1``, and ``PDK=ihp-sg13g2`` set for
                    ngspice
 =================  ==========================================================
+
+The bench checks what it is given before it writes a deck, and each check
+stands for a run that once exited 0 with a wrong figure:
+
+- Every port of the cell's subcircuit must be an input, output, VDD or VSS
+  of its function, every such pin must be a port, and no port may be named
+  twice, as in the characteriser. An NWell pin of its own was left floating
+  and gave a delay 4% fast with no miss.
+- The ramp must be longer than zero and no shorter than the maximum step.
+  A ramp of 0 ns put the PWL time points out of order and gave a switching
+  energy of -1065 fJ and a static power 600 times too high.
+- A driver or load netlist of build/extracted must be no older than its
+  cell's GDS (build/gds/NAME.gds), and a netlist without a GDS is refused.
+  A stale hv_inv_1 there moved the AOI's delay from 343.2 to 518.5 ps.
 
 Every input edge and the stop time lie 0.4 ps off the 1 ps grid. A first
 form of the deck printed edge times with six significant digits, which put
@@ -66,14 +81,17 @@ own step against a 1 ps run, and the abort above bears on it.
 Figures
 -------
 
-study/measure.tcl reads the run's own output: ngspice's measures and
-operating points in its log, and the outputs' waveform, which it reads once
-and deletes. A run that stopped early, a missing or failed measure, a garbled
-value or a waveform that ends before the last period fails with a message and
-writes no figure. Supply currents are read as their mean over the last 0.5 ns
-before the time named, because the trapezoidal rule leaves them ringing by
-step: read as single points, the static power of hv_aoi21_1 came out
-negative.
+study/measure.tcl reads the run's own output: ngspice's measures and operating
+points in its log, and the outputs' waveform, which it reads once and deletes.
+A run that stopped early, a missing or failed measure, a garbled value or a
+waveform that ends before the last period fails with a message and writes no
+figure. So do ngspice's warning of non-increasing PWL time points, a
+``wrdata`` that could not open outputs.dat (ngspice prints the system's error,
+such as ``outputs.dat: Is a directory``, and runs on) and a transition whose
+switching energy is below zero. Supply currents are read as their mean over
+the last 0.5 ns before the time named, because the trapezoidal rule leaves
+them ringing by step: read as single points, the static power of hv_aoi21_1
+came out negative.
 
 =====================  =====================================================
 Figure                 As built
@@ -112,37 +130,95 @@ Area                   width times height from lef/NAME.lef, beside the
                        device count of cells/NAME/NAME.spice
 =====================  =====================================================
 
-``make study`` runs every study cell at tt and ss in a pool of ``nproc``
-workers and writes build/study/NAME_CORNER.csv (one figure a row: every
+Each run writes every figure it computes to a CSV, one figure a row (every
 level, operating point, delay, miss, energy and static power, and the
-summary) and build/study/report.txt.
+summary). Rows at its head name the cell, corner, VDD, temperature, period,
+energy window, ramp, maximum step, sequence file and the folder that the run
+wrote, and give the function's value at each vector.
+
+``make study`` runs each study cell at tt and ss with ``signoff sim
+signoff/hv.toml study_NAME --corner C --out build/study/sim/NAME_C``, one
+folder a run, so that runs side by side (``make -j``) never share a folder.
+It then writes build/study/report.txt from those folders. It never runs
+``signoff run --only spec``, which would run every sample and empty
+build/signoff/hv, the folder of the last whole run. A one-off run,
+``tclsh study/run.tcl NAME CORNER`` with ``--period``, ``--ramp``,
+``--max-step`` or ``--sequence``, writes build/study/oneoff/NAME_CORNER.csv
+unless ``--out`` names another folder, so that it never stands beside the
+report.
 
 Sign-off
 --------
 
 ``signoff run signoff/hv.toml`` runs each cell's bench at tt and ss as a
 ``[[bench]]`` command, ``tclsh study/run.tcl NAME --signoff``, on its own
-extraction of the cell. signoff/study.limits.toml holds the binding rows
-for each cell: no miss over the 56 transitions, and the lowest high and
-highest low within 10% of the rails, printed in percent of VDD so that one
-bound serves both corners. Delay, switching energy, load energy, static
-power, average power and power-delay product are recorded as stretch rows
-with no bound and as ``[[goal]]`` figures; signoff records the tt value of
-each. The fault ``worst_delay_min``
-(tests/faults/worst_delay_min.patch) makes the delay reduction take the
-least delay; tests/study.test fails on it.
+extraction of the cell, with hv_buf_2 drivers and hv_inv_1 loads from
+build/extracted. The bench runs ngspice in $SIGNOFF_DIR/study, writes its CSV
+to $SIGNOFF_DIR/study.csv and prints the figures that signoff reads as ``name
+= value`` lines. A corner on the command line that is not $SIGNOFF_CORNER
+fails the run. signoff/study.limits.toml holds the binding rows for each cell:
+no miss over the 56 transitions, and the lowest high and highest low within
+10% of the rails, printed in percent of VDD so that one bound serves both
+corners. Delay, switching energy, load energy, static power, average power and
+power-delay product are recorded as stretch rows with no bound and as
+``[[goal]]`` figures; signoff records the tt value of each. The fault
+``worst_delay_min`` (tests/faults/worst_delay_min.patch) makes the delay
+reduction take the least delay; tests/study.test fails on it.
+
+Every study deck runs once in CI. ``make check`` runs the tests and
+``signoff run signoff/hv.toml``, then writes build/study/report.txt with
+``tclsh study/report.tcl build/signoff/hv --out build/study/report.txt``, and
+fails when the report fails.
+
+Report
+------
+
+study/report.tcl takes the folder of the run that it reads. A folder with
+report.json is a sign-off run, whose benches lie in spec/study_NAME/CORNER. A
+folder without one holds the ``signoff sim`` runs of ``make study``, one
+NAME_CORNER folder each. The first line of the report says which it read,
+and the report holds the first table, the misses and each vector's worst
+level beside its DC operating point. It reads every cell and corner listed
+in study/study.tcl, and it fails and leaves no report on any of these:
+
+- a report.json that does not parse, whose verdict is PARTIAL, that holds no
+  spec check or lists no inputs, or an input whose SHA-256 has changed or
+  that is gone, so that the run is not of the current build
+- a missing run or bench folder, a missing CSV, a CSV with a figure missing,
+  a garbled row, an unknown figure, or fewer or more rows than its
+  transitions call for
+- a CSV whose own cell or corner is not its folder's, or that names another
+  folder as the one that it was written in
+- a figure that differs from the value that spec/values.csv records for its
+  row and corner by more than the rounding of the CSV and of the printed
+  line (0.01 ps for the delay), or a row that values.csv lacks
+- a worst delay that is not the largest of the CSV's delays, or benches that
+  ran with different settings
+
+report.json's inputs are the built GDS, LEF, Liberty, Verilog and block,
+and the committed schematics, LEF, Liberty, Verilog and fault patches. They
+do not include study/*.tcl, the sequence or signoff/*.toml, so the hashes do
+not catch a run that is older than a change to the bench's own code.
 
 Tests
 -----
 
-tests/study.test checks the sequence, the deck and the measurement on
-made-up runs: a crossing 1 ps past the end of its period (a miss) and 1 ps
-inside (a delay), levels 1 mV past and inside 10% of each rail, unequal
-values in both orders wherever a largest or least is taken (delays over
-transitions and over outputs, levels over periods and outputs, creep), an
-output that never crosses, ngspice output that is missing, stops early, holds a failed
-measure or a garbled value, and whole study runs on a stand-in ngspice with
-known delays and charges. tests/study_hand.test holds the hand checks, each
+tests/study.test checks the sequence, the deck and the measurement on made-up
+runs: a crossing 1 ps past the end of its period (a miss) and 1 ps inside (a
+delay), levels 1 mV past and inside 10% of each rail, unequal values in both
+orders wherever a largest or least is taken (delays over transitions and over
+outputs, levels over periods and outputs, creep), an output that never
+crosses, ngspice output that is missing, stops early, holds a failed measure,
+a garbled value, the PWL warning or a failed ``wrdata``, and a switching
+energy a hair below zero. It checks the ports both ways, ramps of zero, less
+and just under the step, and drivers and loads a second older than their GDS
+or without one. Bench runs under ``--signoff`` on a stand-in ngspice with
+known delays and charges write the CSVs, and from them the test builds
+sign-off and ``signoff sim`` run folders and spoils one thing in each for
+every failure of the report listed above, with values 0.011 ps past and 0.009
+ps inside the rounding, and the lowest high, highest low and worst delay in
+both orders. tests/make.test runs ``make study`` and ``make check`` on a
+stand-in signoff and report. tests/study_hand.test holds the hand checks, each
 a real run at tt in CI, and prints its figures:
 
 ======================  =================================================  ========================
@@ -179,7 +255,9 @@ First table
 
 From build/study/report.txt of the clean-clone run of c63d04d (``.ci/run``
 in the bare environment on two cores, 2026-12-23); ``make check`` in the work
-tree before that commit gave the same figures. Energies are a transition, averaged over
+tree before that commit gave the same figures. ``make check`` of 00fbe8e in the work
+tree, on eight cores (Intel Xeon Processor @ 2.60GHz), wrote the report from
+its own sign-off run, build/signoff/hv, with the same figures. Energies are a transition, averaged over
 the 56; power is at 100 MHz of transitions; the delay includes the hv_buf_2
 driver.
 

@@ -40,10 +40,12 @@ runs the tests and `signoff`:
     make                  # GDS, .mag and LEF of every cell, under build/
     make views            # also the extracted netlists, Liberty and Verilog
     make block            # places and routes block/hv_block.v (doc/block.rst)
-    make study            # the study bench on each study cell at tt and ss (doc/study.rst)
+    make study            # each study bench at tt and ss through `signoff sim`, one folder a run under
+                          # build/study/sim, then build/study/report.txt from them (doc/study.rst)
     make lef              # copies the built LEF to lef/
     make committed-views  # copies the built Liberty and Verilog to lib/ and verilog/
-    make check            # builds, runs the tests and `signoff run signoff/hv.toml`
+    make check            # builds, runs the tests and `signoff run signoff/hv.toml`, then writes
+                          # build/study/report.txt from that run's own study folders
 
 ## Tools
 
