@@ -50,9 +50,11 @@ proc study::collect {folder plan vdd result} {
     set log [read_log $folder $plan]
     set wave [read_outputs $folder $plan]
     set figures [figures $plan $log $wave $vdd]
+    if {$cpu ne ""} {
+        set cpu [format %.2f $cpu]
+    }
     dict set figures cpu $cpu
     dict set figures plan $plan
-    dict set figures max_step [dict get $plan settings max_step]
     return $figures
 }
 
