@@ -194,11 +194,13 @@ in study/study.tcl, and it fails and leaves no report on any of these:
   line (0.01 ps for the delay), or a row that values.csv lacks
 - a worst delay that is not the largest of the CSV's delays, or benches that
   ran with different settings
+- a CSV older than any of study/*.tcl, char/*.tcl and the sequence
 
 report.json's inputs are the built GDS, LEF, Liberty, Verilog and block,
 and the committed schematics, LEF, Liberty, Verilog and fault patches. They
-do not include study/*.tcl, the sequence or signoff/*.toml, so the hashes do
-not catch a run that is older than a change to the bench's own code.
+do not include the bench's own code, so the hashes alone would not catch a
+run older than a change to it; the age check above stands in. It does not
+cover signoff/*.toml, whose spec rows values.csv holds to the CSVs.
 
 Tests
 -----

@@ -379,6 +379,20 @@ proc study::check_signoff_run {dir} {
     return "the sign-off run [project_path $dir] (signoff$version, verdict $verdict)"
 }
 
+# signoff's inputs hold no bench code, so a bench CSV older than the
+# bench's sources or its sequence is of an earlier bench.
+proc study::check_bench_age {csv} {
+    variable root
+    variable sequence
+    set sources [concat [lsort [glob -directory [file join $root study] *.tcl]] \
+        [lsort [glob -directory [file join $root char] *.tcl]] [list $sequence]]
+    foreach source $sources {
+        if {[file mtime $csv] < [file mtime $source]} {
+            fail "[project_path $csv] is older than [project_path $source]; the run is not of the current bench"
+        }
+    }
+}
+
 # DIR holds report.json and every bench, or one signoff sim folder for
 # each cell and corner, named CELL_CORNER; results as {cell corner figures}
 proc study::read_run {dir} {
@@ -415,6 +429,7 @@ proc study::read_run {dir} {
                 fail "no bench folder $folder"
             }
             set figures [bench_figures $folder $cell $corner]
+            check_bench_age [file join $folder study.csv]
             check_values $values_path $values $rows $figures
             lappend results [list $cell $corner $figures]
         }
