@@ -11,8 +11,9 @@ ran two short ngspice probes. R18 to R22 come from one reviewer of the Release
 2 additions, who ran ngspice probes and enumerated networks with ideal
 switches. Their figures are the reviewers' own, and we have not run those
 probes or enumerations. Of the parts that R12 to R22 concern, the study
-bench and its figures are built (R14, R17); the rest is not. "Open" names
-the pending rows that hold the work.
+bench and its figures are built (R14, R17); the rest is not. R37 and R38 come
+from our own budget measurements of the library as built. "Open" names the
+pending rows that hold the work.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +291,37 @@ the pending rows that hold the work.
      - Each raw cell in adders.toml is a row cell (``row = true``) with
        ``tap = "hv_tap"``.
      - Release 2, open: release2:adders_toml (signoff drc on the raw adders)
+   * - R37
+     - An adder transient of the characteriser cost 1.09 (tt) and 1.49 (ss)
+       CPU s at the fixed 5 ps step, on two cores of the slower machine, and
+       Release 2 would spend about 29 minutes on characterisation against 18.
+       A coarser fixed step is no way out: with only the step changed, delays
+       stayed within 0.7% of a 1 ps run at 20 ps, but transitions came out
+       15.4% (adder) and 21.9% (hv_buf_2) long, 3.7% and 6.5% at 10 ps,
+       which signoff's arcs check would refuse.
+     - high
+     - Each point gets a maximum step of its own, a tenth of the fastest
+       output edge expected from its load and, for a one-stage cell, its
+       input slew, in whole ps and never below 5 ps. In CI, the point of
+       each cell and corner with the largest step against the transition
+       that it times runs again at 1 ps and must agree within 1% or 1 ps, or
+       no Liberty is written. ``make char-reference`` compares whole tables
+       with a 1 ps run.
+     - tests/char.test (step rule, guard bounds and pick, spoiled guard
+       runs), tests/char_hand.test hand-2 (the adder at its largest step
+       against a hand-written 1 ps deck), the 1 ps comparison of every logic
+       cell in doc/budget.rst
+   * - R38
+     - CI ran every study deck twice, once in ``make study`` and once in
+       signoff's spec check on its own extraction: 310 CPU s of a whole run
+       with two study cells, and 10 to 12 minutes on two cores at the
+       topologies and corners of Release 2 against 4.
+     - medium
+     - Every study deck runs once, as a ``[[bench]]`` inside ``signoff run``.
+       The bench writes its figures into its run folder, and the report is
+       written after the run from those files, only from a whole run that
+       matches the current build. ``make study`` runs each bench through
+       ``signoff sim`` into folders of its own.
+     - tests/study.test (report on sign-off and sim folders, missing, cut
+       short, foreign and stale folders), tests/make.test (make check and
+       make study recipes), the study line of doc/budget.rst
