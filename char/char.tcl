@@ -16,20 +16,7 @@ proc char::plan {corner cells options} {
         set netlist [file normalize [file join [dict get $options extracted] $cell.spice]]
         set ports [subckt_ports $netlist $cell]
         set outputs [dict keys [dict get $info function]]
-        set pins [concat [cell_inputs $info] $outputs VDD VSS]
-        foreach pin $pins {
-            if {$pin ni $ports} {
-                error "char: $cell has no port $pin in $netlist"
-            }
-        }
-        foreach port $ports {
-            if {$port ni $pins} {
-                error "char: $cell: port $port of $netlist is no pin of the cell's description ([join $pins {, }])"
-            }
-        }
-        if {[llength [lsort -unique $ports]] != [llength $ports]} {
-            error "char: $cell names a port twice in $netlist"
-        }
+        check_ports $cell $netlist $ports [concat [cell_inputs $info] $outputs VDD VSS]
         set inputs [lsearch -all -inline -not -regexp $ports "^([join [concat VDD VSS $outputs] |])\$"]
 
         # One transient an input and side state serves every output that it

@@ -13,6 +13,23 @@ proc char::subckt_ports {path cell} {
     error "char: $path holds no subcircuit $cell"
 }
 
+# Ports both ways: a port that is no pin of the cell would float in a deck.
+proc char::check_ports {cell netlist ports pins} {
+    foreach pin $pins {
+        if {$pin ni $ports} {
+            error "char: $cell has no port $pin in $netlist"
+        }
+    }
+    foreach port $ports {
+        if {$port ni $pins} {
+            error "char: $cell: port $port of $netlist is no pin of the cell's description ([join $pins {, }])"
+        }
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        error "char: $cell names a port twice in $netlist"
+    }
+}
+
 proc char::node {pin} {
     return "pin_[string tolower $pin]"
 }

@@ -109,24 +109,6 @@ proc study::spice_value {text} {
     return [expr {$number * [dict get $scales $suffix]}]
 }
 
-# Ports both ways, as char::plan checks them: a port that is no pin of the
-# function would be left floating in the deck.
-proc study::check_ports {cell netlist ports pins} {
-    foreach pin $pins {
-        if {$pin ni $ports} {
-            fail "$cell has no port $pin in $netlist"
-        }
-    }
-    foreach port $ports {
-        if {$port ni $pins} {
-            fail "$cell: port $port of $netlist is no pin of the cell's function ([join $pins {, }])"
-        }
-    }
-    if {[llength [lsort -unique $ports]] != [llength $ports]} {
-        fail "$cell names a port twice in $netlist"
-    }
-}
-
 # Times in ns, the step as the deck writes it; a ramp of zero or less puts
 # the PWL time points out of order.
 proc study::check_times {settings} {
@@ -165,7 +147,7 @@ proc study::plan {topology vectors {settings ""}} {
     set function [dict get $topology function]
     set outputs [dict keys $function]
     set names [char::cell_inputs [dict create function $function]]
-    check_ports $cell $netlist $ports [concat $names $outputs VDD VSS]
+    char::check_ports $cell $netlist $ports [concat $names $outputs VDD VSS]
     set inputs {}
     foreach port $ports {
         if {$port in $names} {
