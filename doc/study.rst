@@ -255,12 +255,12 @@ vectors before.
 First table
 -----------
 
-From build/study/report.txt of the clean-clone run of c63d04d (``.ci/run``
-in the bare environment on two cores, 2026-12-23); ``make check`` in the work
-tree before that commit gave the same figures. ``make check`` of 00fbe8e in the work
-tree, on eight cores (Intel Xeon Processor @ 2.60GHz), wrote the report from
-its own sign-off run, build/signoff/hv, with the same figures. Energies are a transition, averaged over
-the 56; power is at 100 MHz of transitions; the delay includes the hv_buf_2
+From build/study/report.txt of the clean-clone run of 13b12bb (``.ci/run``
+in the bare environment on two cores of an 8-core Intel Xeon Processor @
+2.60GHz, 2026-12-23), which wrote the report from its own sign-off run,
+build/signoff/hv. The clean-clone run of c63d04d, which still ran every deck
+twice, gave the same figures. Energies are a transition, averaged over the
+56; power is at 100 MHz of transitions; the delay includes the hv_buf_2
 driver.
 
 ==============  ======  ======  ========  =======  ==========  =========  ===========  ==========  ===========  ==========  ========  ==========  =======

@@ -46,6 +46,11 @@ runs the tests and `signoff`:
     make committed-views  # copies the built Liberty and Verilog to lib/ and verilog/
     make check            # builds, runs the tests and `signoff run signoff/hv.toml`, then writes
                           # build/study/report.txt from that run's own study folders
+    make char-reference   # every Liberty table again at a 1 ps step, compared entry by entry (outside CI)
+
+`make study` never calls `signoff run --only spec`: that would run every
+sample of the spec rows and empty build/signoff/hv, the folder of the last
+whole run.
 
 ## Tools
 
