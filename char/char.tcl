@@ -154,10 +154,6 @@ proc char::arc_tables {task found} {
     return $result
 }
 
-proc char::read_arc {task corner} {
-    return [arc_tables $task [read_points $task $corner]]
-}
-
 # GUARD
 # One point a cell runs again at the guard step: the one whose step is
 # largest against the least output transition that it times.
@@ -217,7 +213,7 @@ proc char::guard_compare {what main reference} {
             set value [dict get $main $key $name]
             set against [dict get $reference $key $name]
             set difference [expr {abs($value - $against)}]
-            set bound [expr {max($library(guard_share) * abs($against), $library(guard_floor))}]
+            set bound [agreement_bound $against]
             if {$difference > $bound} {
                 error "char: guard: $what: [lindex $key 0] $name [format %.5f $value] ns at the point's step,\
                     [format %.5f $against] ns at $library(guard_step) ps, more than 1% and 1 ps apart"

@@ -33,25 +33,6 @@ proc char::timing_tables {library} {
     return $result
 }
 
-proc char::table_values {group what} {
-    foreach item [lindex $group 3] {
-        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq "values"} {
-            set rows {}
-            foreach row [lindex $item 2] {
-                set values [lmap value [split $row ,] {string trim $value}]
-                foreach value $values {
-                    if {![is_number $value]} {
-                        error "char: $what: '$value' is not a number"
-                    }
-                }
-                lappend rows $values
-            }
-            return $rows
-        }
-    }
-    error "char: $what has no values"
-}
-
 # cell, output, related pin and when, or output, related pin and when
 proc char::key_text {key} {
     set when [lindex $key end]
@@ -64,7 +45,6 @@ proc char::key_text {key} {
 # reference and 1 ps. By cell: entries, the worst delay and transition as
 # {ratio difference_ps percent where}, and the entries outside the bound.
 proc char::compare_tables {tables reference} {
-    variable library
     set cells [dict create]
     foreach key [lsort -unique [concat [dict keys $tables] [dict keys $reference]]] {
         foreach {have side} [list $tables "the table run" $reference "the reference run"] {
@@ -88,7 +68,7 @@ proc char::compare_tables {tables reference} {
                 set j 0
                 foreach value $row base $other {
                     set difference [expr {abs($value - $base)}]
-                    set bound [expr {max($library(guard_share) * abs($base), $library(guard_floor))}]
+                    set bound [agreement_bound $base]
                     set ratio [expr {$difference / $bound}]
                     dict set cells $cell entries [expr {[dict get $cells $cell entries] + 1}]
                     if {$ratio > 1.0} {

@@ -321,22 +321,33 @@ proc char::read_liberty {path} {
     return [liberty_parse [read_text $path "char: no Liberty $path"]]
 }
 
-proc char::table_entry {group i j what} {
+# every row of a table's values, as numbers
+proc char::table_values {group what} {
     foreach item [lindex $group 3] {
         if {[lindex $item 0] eq "complex" && [lindex $item 1] eq "values"} {
-            set rows [lindex $item 2]
-            set row [split [lindex $rows $i] ,]
-            if {$i >= [llength $rows] || $j >= [llength $row]} {
-                error "char: $what has no entry at row $i, column $j"
+            set rows {}
+            foreach row [lindex $item 2] {
+                set values [lmap value [split $row ,] {string trim $value}]
+                foreach value $values {
+                    if {![is_number $value]} {
+                        error "char: $what: '$value' is not a number"
+                    }
+                }
+                lappend rows $values
             }
-            set value [string trim [lindex $row $j]]
-            if {![is_number $value]} {
-                error "char: $what: '$value' is not a number"
-            }
-            return $value
+            return $rows
         }
     }
     error "char: $what has no values"
+}
+
+proc char::table_entry {group i j what} {
+    set rows [table_values $group $what]
+    set row [lindex $rows $i]
+    if {$i >= [llength $rows] || $j >= [llength $row]} {
+        error "char: $what has no entry at row $i, column $j"
+    }
+    return [lindex $row $j]
 }
 
 # LIBRARY CHECK

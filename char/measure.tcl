@@ -178,6 +178,13 @@ proc char::settled {wave output target vdd to what} {
 }
 
 # TABLES
+# A table entry agrees with a 1 ps run within 1% of it or 1 ps, whichever is
+# larger; the bound in ns.
+proc char::agreement_bound {against} {
+    variable library
+    return [expr {max($library(guard_share) * abs($against), $library(guard_floor))}]
+}
+
 proc char::worst_table {tables} {
     if {[llength $tables] == 0} {
         error "char: no table to take the worst of"
