@@ -73,6 +73,104 @@ proc study::check_full {vectors width} {
     }
 }
 
+# WORST TRANSITIONS
+# delays: dicts with from, to, output and delay; the COUNT transitions whose
+# largest delay is largest, as {from to output delay}, worst first, ties in
+# order of their vectors
+proc study::worst_transitions {delays count} {
+    set largest [dict create]
+    foreach row $delays {
+        set key [list [dict get $row from] [dict get $row to]]
+        if {![dict exists $largest $key] || [dict get $row delay] > [lindex [dict get $largest $key] 1]} {
+            dict set largest $key [list [dict get $row output] [dict get $row delay]]
+        }
+    }
+    if {[dict size $largest] < $count} {
+        fail "the run times [dict size $largest] transitions, fewer than $count"
+    }
+    set rows {}
+    dict for {key value} $largest {
+        lappend rows [concat $key $value]
+    }
+    # lsort is stable: by vectors, then by delay
+    set rows [lsort -real -decreasing -index 3 [lsort -index 0 [lsort -index 1 $rows]]]
+    return [lrange $rows 0 [expr {$count - 1}]]
+}
+
+# The shortest walk that holds each transition {from to} of EDGES and visits
+# every vector of WIDTH bits: the edges in every order, joined by one step
+# where one edge does not end where the next begins, the vectors left out
+# appended in order; among equal lengths, the first as text.
+proc study::shortest_walk {edges width} {
+    set all {}
+    for {set v 0} {$v < (1 << $width)} {incr v} {
+        lappend all [format %0${width}b $v]
+    }
+    set best ""
+    foreach order [permutations $edges] {
+        set walk [lindex $order 0]
+        foreach edge [lrange $order 1 end] {
+            lassign $edge from to
+            if {[lindex $walk end] ne $from} {
+                lappend walk $from
+            }
+            lappend walk $to
+        }
+        foreach vector $all {
+            if {$vector ni $walk} {
+                lappend walk $vector
+            }
+        }
+        set seen [dict create]
+        set ok 1
+        foreach from [lrange $walk 0 end-1] to [lrange $walk 1 end] {
+            if {[dict exists $seen $from,$to]} {
+                set ok 0
+            }
+            dict set seen $from,$to 1
+        }
+        if {!$ok} {
+            continue
+        }
+        if {$best eq "" || [llength $walk] < [llength $best] ||
+                ([llength $walk] == [llength $best] && [string compare [join $walk] [join $best]] < 0)} {
+            set best $walk
+        }
+    }
+    if {$best eq ""} {
+        fail "no walk holds the transitions [join [lmap edge $edges {join $edge { to }}] {, }] once each"
+    }
+    return $best
+}
+
+proc study::permutations {items} {
+    if {[llength $items] <= 1} {
+        return [list $items]
+    }
+    set result {}
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        foreach rest [permutations [lreplace $items $i $i]] {
+            lappend result [concat [list [lindex $items $i]] $rest]
+        }
+    }
+    return $result
+}
+
+# every transition {from to} of EDGES that the walk lacks
+proc study::walk_lacks {vectors edges} {
+    set pairs {}
+    foreach from [lrange $vectors 0 end-1] to [lrange $vectors 1 end] {
+        lappend pairs [list $from $to]
+    }
+    set lacks {}
+    foreach edge $edges {
+        if {[lrange $edge 0 1] ni $pairs} {
+            lappend lacks [lrange $edge 0 1]
+        }
+    }
+    return $lacks
+}
+
 # TOPOLOGY
 # A library cell takes its function from the characteriser's table and its
 # netlist from signoff's extraction.
@@ -125,6 +223,9 @@ proc study::check_times {settings} {
     }
     if {$ramp <= 0} {
         fail "a ramp of $ramp ns is not positive"
+    }
+    if {$window < 0} {
+        fail "an energy window of $window ns is below zero"
     }
     if {1e-9 * $ramp < $step * (1.0 - 1e-12)} {   ;# a ramp equal to the step, as 0.02 and 20p, passes
         fail "a ramp of $ramp ns is shorter than the maximum step $max_step"
@@ -238,9 +339,11 @@ proc study::measures {plan} {
         }
         lappend names ic_$k id_$k il_$k
     }
-    foreach edge [dict get $plan edges] {
-        set k [dict get $edge index]
-        lappend names qc_$k qd_$k ql_$k wc_$k wd_$k wl_$k
+    if {[dict get $plan window] > 0} {
+        foreach edge [dict get $plan edges] {
+            set k [dict get $edge index]
+            lappend names qc_$k qd_$k ql_$k wc_$k wd_$k wl_$k
+        }
     }
     return $names
 }
@@ -256,17 +359,9 @@ proc study::deck {plan options} {
     set step [dict get $settings max_step]
     set average [dict get $settings average]
 
-    set deck "* study bench: $cell, [dict get $options corner], [llength [dict get $plan vectors]] vectors,"
-    append deck " period [dict get $plan period] ns, max step $step\n"
-    if {[dict get $options header] ne ""} {
-        append deck ".include \"[dict get $options header]\"\n"
-    } else {
-        append deck ".param vdd=$vdd\n.temp [dict get $options temp]\n"
-        append deck "[char::models [dict get $options corner]]\n"
-    }
-    foreach netlist [lsort -unique [dict get $options netlists]] {
-        append deck ".include \"$netlist\"\n"
-    }
+    set title "study bench: $cell, [dict get $options corner], [llength [dict get $plan vectors]] vectors,"
+    append title " period [dict get $plan period] ns, max step $step"
+    set deck [deck_head $title $options]
 
     append deck "\n* SUPPLIES\n"
     append deck "VDRV vdd_drv 0 $vdd\nVCELL vdd_cell 0 $vdd\nVLOAD vdd_load 0 $vdd\nVGND vss 0 0\n"
@@ -313,7 +408,7 @@ proc study::deck {plan options} {
         }
         incr k
     }
-    foreach edge [dict get $plan edges] {
+    foreach edge [expr {[dict get $plan window] > 0 ? [dict get $plan edges] : {}}] {
         set k [dict get $edge index]
         set from [dict get $edge time]
         set to [expr {$from + [dict get $plan window]}]
@@ -323,6 +418,35 @@ proc study::deck {plan options} {
         }
     }
     append deck "wrdata outputs.dat [join [lmap output $outputs {string cat v( [node out $output] )}]]\n"
+    append deck "echo \"study: done\"\n.endc\n.end\n"
+    return $deck
+}
+
+# Title, models and netlists of every deck. options: vdd, temp, corner,
+# header (signoff's, or empty for the kit's models), netlists
+proc study::deck_head {title options} {
+    set deck "* $title\n"
+    if {[dict get $options header] ne ""} {
+        append deck ".include \"[dict get $options header]\"\n"
+    } else {
+        append deck ".param vdd=[dict get $options vdd]\n.temp [dict get $options temp]\n"
+        append deck "[char::models [dict get $options corner]]\n"
+    }
+    foreach netlist [lsort -unique [dict get $options netlists]] {
+        append deck ".include \"$netlist\"\n"
+    }
+    return $deck
+}
+
+# PROBE
+# The NMOS of an extracted hv_inv_1, gate and VDD at VDD, drain held at half
+# VDD; its drain current, in uA, shows the mismatch that a sample draws.
+proc study::probe_deck {cell ports options} {
+    set vdd [dict get $options vdd]
+    set deck [deck_head "study probe: NMOS of $cell, [dict get $options corner], gate at VDD, drain at VDD/2" $options]
+    append deck "\nVDD vdd 0 $vdd\nVA a 0 $vdd\nVY y 0 [expr {0.5 * $vdd}]\nVGND vss 0 0\n"
+    append deck "XDUT [join [lmap port $ports {string map {A a Y y VDD vdd VSS vss} $port}]] $cell\n"
+    append deck "\n.control\nop\nlet id_ua = -1e6 * i(vy)\necho \"study: probe id_ua \$&id_ua\"\n"
     append deck "echo \"study: done\"\n.endc\n.end\n"
     return $deck
 }

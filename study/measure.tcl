@@ -187,9 +187,10 @@ proc study::figures {plan log wave vdd} {
     }
 
     # energy in the window after each edge, less the window's end current;
-    # creep is what subtracting the period's end current would add
+    # creep is what subtracting the period's end current would add; none
+    # without a window
     set energies {}
-    foreach edge [dict get $plan edges] {
+    foreach edge [expr {$window > 0 ? [dict get $plan edges] : {}}] {
         set k [dict get $edge index]
         set row [dict create index $k from [dict get $edge from] to [dict get $edge to]]
         foreach {name supplies} {energy {c d} load_energy {l}} {
@@ -227,18 +228,76 @@ proc study::figures {plan log wave vdd} {
         dict set static_vectors $vector [mean $powers]
     }
 
-    set switching [mean [lmap row $energies {dict get $row energy}]]
     set rate [expr {1.0 / (1e-9 * [dict get $plan period])}]
     set static [mean [dict values $static_vectors]]
-    set average [expr {$switching * $rate + $static}]
     set result [dict create levels $levels high $high low $low ops [dict get $log ops] \
         delays $delays worst $worst misses $misses energies $energies \
-        switching $switching load_energy [mean [lmap row $energies {dict get $row load_energy}]] \
-        creep [mean [lmap row $energies {dict get $row creep}]] \
-        creep_max [tcl::mathfunc::max {*}[lmap row $energies {dict get $row creep}]] \
-        statics $statics static_vectors $static_vectors static $static rate $rate average $average]
-    if {$worst ne ""} {
-        dict set result pdp [expr {$average * [dict get $worst delay]}]
+        statics $statics static_vectors $static_vectors static $static rate $rate \
+        settles [settle_times $plan $wave $vdd]]
+    if {$window > 0} {
+        set switching [mean [lmap row $energies {dict get $row energy}]]
+        set average [expr {$switching * $rate + $static}]
+        dict set result switching $switching
+        dict set result load_energy [mean [lmap row $energies {dict get $row load_energy}]]
+        dict set result creep [mean [lmap row $energies {dict get $row creep}]]
+        dict set result creep_max [tcl::mathfunc::max {*}[lmap row $energies {dict get $row creep}]]
+        dict set result average $average
+        if {$worst ne ""} {
+            dict set result pdp [expr {$average * [dict get $worst delay]}]
+        }
+    }
+    return $result
+}
+
+# SETTLING
+# For each transition and output, the time from the input edge to the last
+# exit from the band of 1% of VDD about the output's rail, found by linear
+# interpolation; 0 for an output that never leaves it, "" for one that is
+# outside it at the period's end.
+proc study::settle_times {plan wave vdd {band 0.01}} {
+    set times [dict get $wave time]
+    set values [dict get $plan values]
+    set ends [dict get $plan ends]
+    set result {}
+    foreach output [dict get $plan outputs] {
+        set trace [dict get $wave [string tolower "v([node out $output])"]]
+        set i 0
+        set count [llength $times]
+        foreach edge [dict get $plan edges] {
+            set k [dict get $edge index]
+            set start [expr {1e-9 * [dict get $edge time]}]
+            set stop [expr {1e-9 * [lindex $ends $k]}]
+            set rail [expr {[dict get $values [dict get $edge to] $output] * $vdd}]
+            set limit [expr {$band * $vdd}]
+            while {$i < $count && [lindex $times $i] < $start} {
+                incr i
+            }
+            set settle 0.0
+            set j $i
+            set outside 0
+            while {$j < $count && [lindex $times $j] <= $stop} {
+                set v [lindex $trace $j]
+                set off [expr {abs($v - $rail) > $limit}]
+                if {$off} {
+                    set outside 1
+                } elseif {$outside} {
+                    # last exit so far: between sample j-1 (outside) and j (inside)
+                    set t0 [lindex $times [expr {$j - 1}]]
+                    set v0 [lindex $trace [expr {$j - 1}]]
+                    set t1 [lindex $times $j]
+                    set edge_level [expr {$v0 > $rail ? $rail + $limit : $rail - $limit}]
+                    set t [expr {$v == $v0 ? $t1 : $t0 + ($edge_level - $v0) * ($t1 - $t0) / ($v - $v0)}]
+                    set settle [expr {$t - $start}]
+                    set outside 0
+                }
+                incr j
+            }
+            if {$outside} {
+                set settle ""
+            }
+            lappend result [dict create index $k from [dict get $edge from] to [dict get $edge to] \
+                output $output settle $settle]
+        }
     }
     return $result
 }

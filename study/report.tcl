@@ -11,7 +11,7 @@ namespace eval study {
         cell {"" once} corner {"" once} vdd {V once} temp {C once} period {ns once}
         window {ns once} ramp {ns once} max_step {"" once} sequence {"" once} folder {"" once}
         expected {"" rows} level {V rows} operating_point {V rows} delay {ps rows} miss {"" rows}
-        energy {fJ rows} load_energy {fJ rows} creep {fJ rows} static_power {uW rows}
+        settle {ps rows} energy {fJ rows} load_energy {fJ rows} creep {fJ rows} static_power {uW rows}
         high_level {V rows} low_level {V rows} worst_delay {ps once} misses {"" once}
         switching_energy {fJ once} load_energy_mean {fJ once} creep_mean {fJ once} creep_max {fJ once}
         static_power_mean {uW once} rate {MHz once} average_power {uW once}
@@ -64,7 +64,7 @@ proc study::read_csv {path} {
         if {$unit ne [lindex [dict get $csv_figures $figure] 0]} {
             fail "$path line $number: $figure in '$unit', not '[lindex [dict get $csv_figures $figure] 0]'"
         }
-        if {$figure ni $text_figures && ![char::is_number $value]} {
+        if {$figure ni $text_figures && ![char::is_number $value] && !($figure eq "settle" && $value eq "never")} {
             fail "$path line $number: $figure reads '$value', not a number"
         }
         if {$index ne "" && ![string is digit -strict $index]} {

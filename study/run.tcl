@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
 source [file join $here measure.tcl]
+source [file join $here mismatch.tcl]
 
 namespace eval study {
     variable sequence [file join $root tests cases study sequence.txt]
@@ -124,6 +125,11 @@ proc study::csv_rows {figures} {
         lappend rows [list delay [dict get $row index] [dict get $row from] [dict get $row to] \
             [dict get $row output] [format %.2f [expr {1e12 * [dict get $row delay]}]] ps]
     }
+    foreach row [dict get $figures settles] {
+        set settle [dict get $row settle]
+        lappend rows [list settle [dict get $row index] [dict get $row from] [dict get $row to] \
+            [dict get $row output] [expr {$settle eq "" ? "never" : [format %.1f [expr {1e12 * $settle}]]}] ps]
+    }
     foreach row [dict get $figures misses] {
         lappend rows [list miss [dict get $row index] [dict get $row from] [dict get $row to] "" \
             [join [dict get $row reasons] "; "] ""]
@@ -211,10 +217,34 @@ proc study::signoff_lines {figures vdd} {
     return $lines
 }
 
+# Monte Carlo sample: the count of transitions simulated, the misses, 1 for
+# a sample right at every transition, and the worst delay where one switched
+proc study::mc_lines {figures plan} {
+    set misses [llength [dict get $figures misses]]
+    set lines [list "transitions = [llength [dict get $plan edges]]" "misses = $misses" \
+        "functional = [expr {$misses == 0}]"]
+    set worst [dict get $figures worst]
+    if {$worst ne ""} {
+        lappend lines "delay_ps = [format %.2f [expr {1e12 * [dict get $worst delay]}]]"
+    }
+    return $lines
+}
+
+# A walk of the Monte Carlo visits every vector, so that each output is
+# read at both of its values.
+proc study::check_walk {vectors width} {
+    set count [expr {1 << $width}]
+    set seen [llength [lsort -unique $vectors]]
+    if {$seen != $count} {
+        fail "the sequence visits $seen of the $count vectors"
+    }
+}
+
 # MAIN
 proc study::usage {} {
     fail "usage: tclsh study/run.tcl CELL CORNER \[--out DIR\] \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]
-       tclsh study/run.tcl CELL \[CORNER\] --signoff \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]"
+       tclsh study/run.tcl CELL \[CORNER\] --signoff \[--mc\] \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]
+       tclsh study/run.tcl CELL \[CORNER\] --signoff --probe"
 }
 
 # a path under the project's root as a relative one
@@ -241,6 +271,7 @@ proc study::main {arguments {paths ""}} {
     set out ""
     set file $sequence
     set mode oneoff
+    set bench study
     set corner ""
     set rest [lrange $arguments 1 end]
     if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} {
@@ -251,6 +282,12 @@ proc study::main {arguments {paths ""}} {
         set rest [lassign $rest flag]
         switch -- $flag {
             --signoff {set mode signoff}
+            --mc - --probe {
+                if {$bench ne "study"} {
+                    usage
+                }
+                set bench [string range $flag 2 end]
+            }
             --out - --period - --ramp - --max-step - --sequence {
                 if {![llength $rest]} {
                     usage
@@ -267,17 +304,37 @@ proc study::main {arguments {paths ""}} {
         }
     }
 
+    if {$bench ne "study" && $mode ne "signoff"} {
+        fail "--$bench runs only under signoff, as one of its samples (--signoff)"
+    }
+    if {$bench eq "probe"} {
+        if {$file ne $sequence || [dict size $options] > 2} {
+            fail "--probe takes no sequence or bench setting"
+        }
+        return [probe_main $cell $corner]
+    }
+    if {$bench eq "mc"} {
+        foreach {key flag} {period --period max_step --max-step} {
+            if {![dict exists $options $key]} {
+                fail "--mc needs $flag: the Monte Carlo's period and step are its own"
+            }
+        }
+        if {$file eq $sequence} {
+            fail "--mc needs --sequence: the Monte Carlo runs a short walk of its own"
+        }
+        dict set options window 0
+    }
     set vectors [read_sequence $file 3]
-    check_full $vectors 3
+    if {$bench eq "mc"} {
+        check_walk $vectors 3
+    } else {
+        check_full $vectors 3
+    }
     set topology [library_topology $cell [dict get $options extracted]]
 
     # run folder and corner
     if {$mode eq "signoff"} {
-        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
-            if {![info exists ::env($name)] || $::env($name) eq ""} {
-                fail "--signoff needs $name from signoff"
-            }
-        }
+        signoff_env
         if {$corner ne "" && $corner ne $::env(SIGNOFF_CORNER)} {
             fail "the command line names corner $corner, but signoff runs this bench at $::env(SIGNOFF_CORNER) (SIGNOFF_CORNER)"
         }
@@ -305,16 +362,75 @@ proc study::main {arguments {paths ""}} {
     }
     file mkdir $folder
     file delete $csv
+    if {$mode eq "signoff"} {
+        set section [signoff_section $folder [expr {$bench eq "mc"}]]
+    }
 
     set figures [run $topology $vectors $options]
     set figures [dict merge $figures [area $cell]]
     dict set figures run [dict create corner $corner vdd [dict get $options vdd] temp [dict get $options temp] \
         sequence [project_path $file] folder $folder]
     write_csv $csv $figures
+    if {$bench eq "mc"} {
+        return [mc_lines $figures [dict get $figures plan]]
+    }
     if {$mode eq "signoff"} {
         return [signoff_lines $figures [dict get $options vdd]]
     }
     return [list "study: $cell $corner: [llength [dict get $figures misses]] misses, cpu [dict get $figures cpu] s, $csv"]
+}
+
+# signoff's variables of a run
+proc study::signoff_env {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "--signoff needs $name from signoff"
+        }
+    }
+}
+
+# The section that signoff's header selects, written into the run folder as
+# mismatch.txt; a Monte Carlo sample must draw from a mismatch section.
+proc study::signoff_section {folder sample} {
+    set section [header_section $::env(SIGNOFF_HEADER)]
+    write_section [file join $folder mismatch.txt] $section
+    if {$sample} {
+        check_mismatch $section
+    }
+    return $section
+}
+
+# PROBE
+# one run a sample; the drain current as signoff reads it
+proc study::probe_main {cell corner} {
+    variable folders
+    signoff_env
+    if {$corner ne "" && $corner ne $::env(SIGNOFF_CORNER)} {
+        fail "the command line names corner $corner, but signoff runs this bench at $::env(SIGNOFF_CORNER) (SIGNOFF_CORNER)"
+    }
+    set netlist $::env(SIGNOFF_NETLIST)
+    set ports [char::subckt_ports $netlist $cell]
+    char::check_ports $cell $netlist $ports {A Y VDD VSS}
+    set folder [file normalize $::env(SIGNOFF_DIR)]
+    signoff_section $folder 1
+    set options [dict create corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP) \
+        header $::env(SIGNOFF_HEADER) netlists [list $netlist]]
+    set run [file join $folder probe]
+    char::prepare $run [probe_deck $cell $ports $options]
+    lassign [dict get [char::run_all [list $run] 1] $run] status cpu
+    if {$status} {
+        fail "$run: ngspice failed; see its ngspice.log"
+    }
+    set text [char::run_log $run {"study: done"}]
+    set found [regexp -all -inline -line {^\s*study: probe id_ua (\S+)\s*$} $text]
+    if {[llength $found] != 2 || ![char::is_number [lindex $found 1]]} {
+        fail "$run: ngspice.log holds no single drain current"
+    }
+    set current [lindex $found 1]
+    if {$current <= 0} {
+        fail "$run: a drain current of $current uA is not positive; the NMOS is not on"
+    }
+    return [list "id_ua = [format %.6g $current]"]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
