@@ -104,14 +104,31 @@ proc char::finished {channel dir} {
 # RUN CHECKS
 # A run counts only with exit 0, no error line in its log and every marker
 # that its deck echoes. An aborted transient is no error line to ngspice,
-# which goes on with the next command.
+# which goes on with the next command. A failed gmin stepping is ngspice's
+# warning before its next method, so it stands only when true gmin or source
+# stepping then completes the same operating point.
 proc char::run_log {dir markers} {
     set path [file join $dir ngspice.log]
     set text [read_text $path "char: $dir: no ngspice.log"]
+    set stepping ""
     foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*warning: (dynamic|true) gmin stepping failed\s*$} $line]} {
+            set stepping $line
+            continue
+        }
+        if {[regexp -nocase {^\s*note: (true gmin|source) stepping completed\s*$} $line]} {
+            set stepping ""
+            continue
+        }
+        if {$stepping ne "" && [regexp -nocase {^\s*note: starting dynamic gmin stepping\s*$} $line]} {
+            break
+        }
         if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {measure.*fail|failed|timestep too small|aborted} $line]} {
             error "char: $dir: ngspice reports '[string trim $line]'"
         }
+    }
+    if {$stepping ne ""} {
+        error "char: $dir: ngspice reports '[string trim $stepping]', and no later stepping completed"
     }
     foreach marker $markers {
         if {[string first $marker $text] < 0} {

@@ -521,6 +521,32 @@ foreach {mode pattern} {
     } -result {1 1 0}
 }
 
+# RUN LOG
+# ngspice's words when an operating point falls back from gmin stepping
+proc logged {name lines} {
+    set dir [makeDirectory log_$name]
+    set handle [open [file join $dir ngspice.log] w]
+    puts $handle [join [concat $lines {{study: done}}] \n]
+    close $handle
+    list [catch {char::run_log $dir {{study: done}}} message] $message
+}
+set fallback {{Note: Starting dynamic gmin stepping} {Warning: Dynamic gmin stepping failed}
+    {Note: Starting true gmin stepping} {Warning: True gmin stepping failed} {Note: Starting source stepping}}
+test char-log-1 {a failed gmin stepping that source stepping completes passes} -body {
+    lindex [logged source [concat $fallback {{Note: Source stepping completed}}]] 0
+} -result 0
+test char-log-2 {a failed dynamic gmin stepping that true gmin stepping completes passes} -body {
+    lindex [logged true {{Note: Starting dynamic gmin stepping} {Warning: Dynamic gmin stepping failed}
+        {Note: Starting true gmin stepping} {Note: True gmin stepping completed}}] 0
+} -result 0
+test char-log-3 {a failed gmin stepping with no later method completed fails, at the end of the log or at the next operating point} -body {
+    list [logged end $fallback] [lindex [logged next [concat $fallback {{Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}}]] 0]
+} -match glob -result {{1 {char: *log_end: ngspice reports 'Warning: True gmin stepping failed', and no later stepping completed}} 1}
+test char-log-4 {a failed source stepping fails} -body {
+    logged failed [concat $fallback {{Warning: source stepping failed}}]
+} -match glob -result {1 {char: *log_failed: ngspice reports 'Warning: source stepping failed'}}
+
 # 1 PS COMPARISON
 proc timing_library {rise {slew 0.1} {when ""}} {
     set condition [expr {$when eq "" ? "" : "when : \"$when\";"}]
