@@ -144,6 +144,36 @@ study: $(STUDY_SIMS)
 	@test -n "$(STUDY_RUNS)" || { echo "hv: study: no runs read from study/study.tcl"; exit 1; }
 	@$(call study_report,build/study/sim)
 
+# MONTE CARLO, FULL
+# Outside CI: 500 samples of each cell on the 56 transitions at each corner
+# of signoff/mc_full.toml, one part a cell and corner. Each part runs in a
+# folder of its own, so that parts can run side by side (make -j) or on
+# other machines (make mc-full-list), and writes its summary under study/mc/,
+# which is committed. Parts always run when named.
+MC_FULL_CELLS := hv_fa_mirror_1 hv_aoi21_1
+MC_FULL_CORNERS := tt ss ff sf fs
+MC_FULL_SAMPLES := 500
+MC_FULL_PARTS := $(foreach cell,$(MC_FULL_CELLS),$(foreach corner,$(MC_FULL_CORNERS),$(cell)_$(corner)))
+MACHINE = $(shell nproc) cores, $(shell sed -n 's/^model name[[:space:]]*: *//p' /proc/cpuinfo | head -1)
+RUN = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- || echo ' with changes')
+
+.PHONY: mc-full mc-full-list $(MC_FULL_PARTS:%=mc-full-%)
+
+$(MC_FULL_PARTS:%=mc-full-%): mc-full-%: $(EXTRACTED) $(STUDY_SOURCES) $(MODELS) $(CELLS:%=build/gds/%.gds)
+	@rm -rf build/mc_full/$* build/mc_full/$*.log build/mc_full/$*.time study/mc/full_$*.txt
+	@mkdir -p build/mc_full
+	/usr/bin/time -f "%e %U %S" -o build/mc_full/$*.time signoff sim signoff/mc_full.toml mcfull_$(call run_cell,$*) \
+	    --corner $(call run_corner,$*) --samples $(MC_FULL_SAMPLES) --out build/mc_full/$* > build/mc_full/$*.log 2>&1 \
+	    || { tail -20 build/mc_full/$*.log; exit 1; }
+	tclsh study/mc/summary.tcl build/mc_full/$* mcfull_$(call run_cell,$*) $(call run_cell,$*) $(call run_corner,$*) \
+	    --run "$(RUN)" --machine "$(MACHINE)" --time build/mc_full/$*.time --out study/mc/full_$*.txt
+	@grep -q '^samples' study/mc/full_$*.txt || { echo "hv: mc-full: no whole summary study/mc/full_$*.txt"; exit 1; }
+
+mc-full: $(MC_FULL_PARTS:%=mc-full-%)
+
+mc-full-list:
+	@$(foreach part,$(MC_FULL_PARTS),echo "make mc-full-$(part)";)
+
 extract: $(EXTRACTED)
 lib: $(LIBS)
 verilog: $(VERILOG)

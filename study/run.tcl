@@ -271,6 +271,7 @@ proc study::main {arguments {paths ""}} {
     set out ""
     set file $sequence
     set mode oneoff
+    set own_sequence 0
     set bench study
     set corner ""
     set rest [lrange $arguments 1 end]
@@ -295,7 +296,7 @@ proc study::main {arguments {paths ""}} {
                 set rest [lassign $rest value]
                 switch -- $flag {
                     --out {set out $value}
-                    --sequence {set file $value}
+                    --sequence {set file $value; set own_sequence 1}
                     --max-step {dict set options max_step $value}
                     default {dict set options [string range $flag 2 end] $value}
                 }
@@ -308,7 +309,7 @@ proc study::main {arguments {paths ""}} {
         fail "--$bench runs only under signoff, as one of its samples (--signoff)"
     }
     if {$bench eq "probe"} {
-        if {$file ne $sequence || [dict size $options] > 2} {
+        if {$own_sequence || [dict size $options] > 2} {
             fail "--probe takes no sequence or bench setting"
         }
         return [probe_main $cell $corner]
@@ -319,8 +320,8 @@ proc study::main {arguments {paths ""}} {
                 fail "--mc needs $flag: the Monte Carlo's period and step are its own"
             }
         }
-        if {$file eq $sequence} {
-            fail "--mc needs --sequence: the Monte Carlo runs a short walk of its own"
+        if {!$own_sequence} {
+            fail "--mc needs --sequence: the Monte Carlo runs a walk of its own"
         }
         dict set options window 0
     }

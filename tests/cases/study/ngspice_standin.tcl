@@ -7,7 +7,8 @@
 # measure), exit (a non-zero status), wrdata (ngspice's words for a wrdata
 # that can't open its file, and no waveform) or pwl (ngspice's warning for
 # PWL time points out of order). STANDIN_ENV names a file for the PDK
-# variable that the run saw.
+# variable that the run saw. A probe deck gets the drain current of
+# STANDIN_PROBE.
 
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 source [file join $root char library.tcl]
@@ -27,6 +28,16 @@ proc seconds {text} {
         return [expr {1e-9 * [string range $text 0 end-1]}]
     }
     return [expr {double($text)}]
+}
+
+# PROBE: STANDIN_PROBE gives the drain current, or "none" for no line
+if {[regexp {^\* study probe: } $text]} {
+    set current [expr {[info exists env(STANDIN_PROBE)] ? $env(STANDIN_PROBE) : 391.242}]
+    if {$current ne "none"} {
+        puts "study: probe id_ua $current"
+    }
+    puts "study: done"
+    exit [expr {$mode eq "exit"}]
 }
 
 # DECK
