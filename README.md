@@ -47,10 +47,22 @@ runs the tests and `signoff`:
     make check            # builds, runs the tests and `signoff run signoff/hv.toml`, then writes
                           # build/study/report.txt from that run's own study folders
     make char-reference   # every Liberty table again at a 1 ps step, compared entry by entry (outside CI)
+    make mc-full          # 500 Monte Carlo samples of each study cell on the 56 transitions at tt, ss,
+                          # ff, sf and fs, one part a cell and corner (outside CI; doc/study.rst)
+    make mc-full-PART     # one part, as make mc-full-hv_aoi21_1_tt, with its summary in study/mc/
+    make mc-full-list     # one command a part
 
 `make study` never calls `signoff run --only spec`: that would run every
 sample of the spec rows and empty build/signoff/hv, the folder of the last
 whole run.
+
+The parts of `make mc-full` are days of one machine in all, so each runs
+alone in its own folder under build/mc_full. Parts can run side by side with
+`make -j`, and `make mc-full-list` prints one command a part, so that the
+list can be spread over several machines (for example with GNU parallel's
+`--sshloginfile`, or as jobs of a cluster's batch queue), each holding a
+built clone. We have run the parts only on one machine here, never spread
+over several.
 
 ## Tools
 
