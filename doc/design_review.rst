@@ -11,9 +11,14 @@ ran two short ngspice probes. R18 to R22 come from one reviewer of the Release
 2 additions, who ran ngspice probes and enumerated networks with ideal
 switches. Their figures are the reviewers' own, and we have not run those
 probes or enumerations. Of the parts that R12 to R22 concern, the study
-bench and its figures are built (R14, R17); the rest is not. R37 and R38 come
-from our own budget measurements of the library as built. "Open" names the
-pending rows that hold the work.
+bench and its figures are built (R14, R17); the rest is not. R30 comes from
+a budget probe of the characteriser and a Monte Carlo deck, and R31 to R35
+from one reviewer of its remedies, who ran ngspice probes. R36 comes from a
+probe of signoff's Monte Carlo rows, and R39 to R43 from one reviewer of the
+changes that followed, who ran signoff and ngspice probes; of these we have
+run only what the last column names. R37 and R38 come from our own budget
+measurements of the library as built. "Open" names the pending rows that
+hold the work.
 
 .. list-table::
    :header-rows: 1
@@ -64,9 +69,9 @@ pending rows that hold the work.
      - tests/study.test (``study-miss-*``, ``study-raw-*``: a crossing past
        its period and an output that never crosses are misses, listed with
        their vector pairs); tests/study_hand.test ``study-hand-never`` (an
-       NMOS-passed 1 under 50% in a real run). Raw cells and their
-       restoring inverters, and one deck a Monte Carlo sample, are open:
-       release2:fa_mux10_raw, release2:monte_carlo
+       NMOS-passed 1 under 50% in a real run); one folder and process a
+       Monte Carlo sample (signoff spec rows of signoff/mc.limits.toml). Raw
+       cells and their restoring inverters are open: release2:fa_mux10_raw
    * - R4
      - ngspice 45 starts two OpenMP threads whatever OMP_NUM_THREADS says; two
        workers on two cores ran 90 times slower per arc point.
@@ -90,9 +95,12 @@ pending rows that hold the work.
      - Budgets in CPU seconds per unit of work, one deck per topology, a short
        sequence in CI and the full one in ``make mc-full``, a stated maximum
        step checked once against a fine step.
-     - doc/budget.rst for the steps built so far; the study bench's 20 ps
-       step against 2 ps runs in doc/study.rst; Release 2, open:
-       release2:budget_study, release2:monte_carlo
+     - doc/budget.rst, every step of CI with its run, the Monte Carlo per
+       sample included; the study bench's 20 ps step against 2 ps runs in
+       doc/study.rst; the Monte Carlo's step against 1 ps runs,
+       study/mc/choice_NAME.txt; the short walks study/mc/NAME.txt in CI and
+       the 56 transitions in ``make mc-full``; open: release2:budget_study,
+       release2:mc_full
    * - R7
      - A pSD hint over the whole P half turns hv_tap's NWell tie P+, because
        Magic adds hints after cutting pSD from N-type ties; Magic's ``hvntap``
@@ -114,7 +122,11 @@ pending rows that hold the work.
      - medium
      - The check looks at each topology's delay and a probe device's drain
        current. Sigma needs two functional samples, or reads "not computed".
-     - Release 2, open: release2:zero_spread, release2:fault_repeated_seed
+     - The probe's binding sigma row (``mc_probe_sigma``, at least 0.1% of
+       the nominal current) and the delay sigma rows of the static cells in
+       signoff/mc.limits.toml; flags and rail levels carry no spread row.
+       tests/study_mc.test: sigma with one functional sample reads "not
+       computed"
    * - R9
      - cornerMOSlv.lib has no thick-oxide model, so the 1.2 V reference bench
        cannot use hv drivers.
@@ -202,8 +214,11 @@ pending rows that hold the work.
        on a topology's delay only where two or more samples have one. The
        report names each topology whose delay spread was not checked, and
        why.
-     - Release 2, open: release2:zero_spread, release2:monte_carlo,
-       release2:fault_repeated_seed
+     - The probe's sigma row runs on every CI run; the delay sigma rows
+       bind only for the static cells, whose samples all time a delay. The
+       report gives "not computed" with its reason below two functional
+       samples (tests/study_mc.test). The raw cells, whose delay spread goes
+       unchecked, are open: release2:fa_mux10_raw
    * - R17
      - The fix of R2 subtracts a current read at the end of the period, while
        a degraded level is still creeping. In the reviewer's tt probe, a PMOS
@@ -291,6 +306,83 @@ pending rows that hold the work.
      - Each raw cell in adders.toml is a row cell (``row = true``) with
        ``tap = "hv_tap"``.
      - Release 2, open: release2:adders_toml (signoff drc on the raw adders)
+   * - R30
+     - A budget probe on a schematic netlist of the mirror adder: 450
+       characterisation transients a corner at 0.59 (tt) and 0.73 (ss) CPU s,
+       and a Monte Carlo sample on a 13-transition sequence at 7.1 CPU s at a
+       10 ps step, so 1,300 samples at Release 3 would take 77 minutes on two
+       cores. A repeated ``.option seed`` gave identical waveforms.
+     - high
+     - S and CO share transients; the Monte Carlo gets a period and step of
+       its own. Superseded in part by R31 to R33 and R39.
+     - doc/budget.rst, the characterisation and Monte Carlo lines with their
+       runs; study/mc/choice_NAME.txt, the Monte Carlo's comparison with a
+       1 ps run
+   * - R31
+     - The characterisation line counted S and CO sharing twice and left out
+       the Tcl crossing search, so the total was 56 minutes, not 51.
+     - high
+     - One characterisation line with sharing counted once, and the remedies
+       in order: ngspice's measures, a smaller template study, adder tables of
+       4 slews by 5 loads.
+     - doc/budget.rst, the characterisation line; Release 1, open:
+       release1:budget_char
+   * - R32
+     - Samples that share an ngspice process, with ``reset`` or
+       ``mc_source``, repeat the first draw, so a zero-spread test over one
+       process passes a repeated seed, and one aborted transient spoils the
+       other samples.
+     - high
+     - One process a sample. signoff's spec rows with ``samples`` give each
+       sample a folder and process of its own (R36).
+     - signoff spec rows of signoff/mc.limits.toml, one folder a sample under
+       build/signoff/hv/spec/mc_NAME; tests/study.test ``study-seed-3``
+   * - R33
+     - A 2% rule on one sample's worst delay passed a 100 ps step for the raw
+       multiplexer adder at ss with one CO edge 12.8% long, and failed the
+       mirror adder at tt. The 2% band is about ten times the mirror adder's
+       delay sigma.
+     - high
+     - The Monte Carlo step is chosen at tt for each topology: every edge
+       within 2% of a 1 ps run, every end-of-period level within 10 mV, and
+       the spread of the step error over four seeds below a tenth of the
+       delay sigma. A full-swing topology runs the shortest period in which
+       its nominal outputs settle within 1% of the rail at ss.
+     - study/mc/choose.tcl and its printouts study/mc/choice_NAME.txt (run in
+       doc/budget.rst); tests/study_choose.test, candidates just inside and
+       past each bound; tests/study.test ``study-settle-*``
+   * - R34
+     - The 1 ps reference runs stopped with 'Timestep too small' at an input
+       edge that lay on the step grid.
+     - medium
+     - Every input edge and the stop time lie 0.4 ps off the 1 ps grid, and
+       an aborted run fails.
+     - tests/study.test ``study-deck-2``; tests/study_choose.test (edges and
+       stop off the grid of every candidate); char::run_log, tests/char.test
+       ``char-guard-run-abort``
+   * - R35
+     - ``make mc-full`` was stated as 20 CPU hours where its own figures gave
+       181 for nine topologies.
+     - medium
+     - Restated from the chosen periods and steps, and measured by the parts
+       that have run.
+     - The part summaries study/mc/full_NAME_CORNER.txt and the mc-full line
+       of doc/budget.rst
+   * - R36
+     - signoff's spec rows with ``samples`` already run a bench once a sample,
+       each in a folder and process of its own, after a header that selects
+       the kit's mismatch section and a fixed seed. An own Monte Carlo runner
+       with its own seeds and spread check would write a check that signoff
+       makes.
+     - high
+     - The Monte Carlo is a set of signoff spec rows with ``samples = 50`` at
+       tt and ss in signoff/mc.limits.toml. The benches ``mc_NAME`` and
+       ``mc_probe`` read signoff's header and write the section and its
+       ``*_mm`` variables into each sample's folder. We write no sampler,
+       seed or statistic of our own for what the rows check.
+     - signoff spec on signoff/mc.limits.toml in every CI run;
+       tests/study.test ``study-mc-*`` (header with and without a mismatch
+       section or variables, mos_ss_mismatch named)
    * - R37
      - An adder transient of the characteriser cost 1.09 (tt) and 1.49 (ss)
        CPU s at the fixed 5 ps step, on two cores of the slower machine, and
@@ -325,3 +417,69 @@ pending rows that hold the work.
      - tests/study.test (report on sign-off and sim folders, missing, cut
        short, foreign and stale folders), tests/make.test (make check and
        make study recipes), the study line of doc/budget.rst
+   * - R39
+     - The study deck on a 12-transition short sequence cost 4.06 (mirror
+       adder) and 1.88 (AOI) CPU s a sample at 10 ns and 20 ps on the faster
+       machine, because the 5 ns energy window held the period up; 13
+       topologies would average about 3.5 CPU s a sample on the slower
+       machine against 1.4, and the 1 ps guard and the raw cells' third
+       corner were not budgeted.
+     - high
+     - The Monte Carlo bench has no energy window, so its period follows
+       the settling rule, and its short sequence is a walk through the eight
+       vectors that holds the four worst transitions of the nominal run. Its
+       line is 2.0 CPU s a sample on the slower machine.
+     - doc/budget.rst, the Monte Carlo line per cell and the probe, with
+       their run; tests/study.test ``study-mc-1`` (no energy measure in the
+       deck), ``study-walk-*``
+   * - R40
+     - With one sample of four exiting 1, signoff marked the yield, sigma and
+       misses rows "not measured" and the spec check still passed, with a
+       note. A row with a statistic lists only its result, so nothing was
+       left to read for the cells that miss.
+     - high
+     - A binding ``transitions`` row on every Monte Carlo bench, its minimum
+       and maximum the walk's length, so that a voided sample fails CI.
+       ``misses`` rows carry no statistic. The report reads each sample's own
+       files and fails on any Monte Carlo row marked "not measured".
+     - signoff/mc.limits.toml; tests/study.test ``study-walk-5`` (rows equal
+       the walks' lengths); tests/study_mc.test (a row marked "not
+       measured", a sample folder missing or cut short). The first whole run
+       of the Monte Carlo lost 6 of 100 mirror-adder samples to our own log
+       check, on gmin stepping that source stepping then completed, and its
+       spec check failed as it should (tests/char.test ``char-log-*``)
+   * - R41
+     - ngspice 45 keeps the first ``.option seed`` that it reads, so a
+       fault that writes its seed after signoff's header changes nothing.
+     - high
+     - tests/faults/repeated_seed.patch puts one fixed seed ahead of
+       signoff's header in the deck writer, which every Monte Carlo deck and
+       the probe share.
+     - The ``[[fault]]`` repeated_seed with ``fails =
+       "spec:mc_probe_sigma"``. signoff 1.6c reports the row as an error
+       under the patch (all samples alike) and its faults check counts only
+       a pass turned to a fail, so the fault is open as a tool row of
+       signoff/pending; tests/study.test ``study-seed-1`` to
+       ``study-seed-3`` stand in (two seeds give two probe currents, one
+       under the patch)
+   * - R42
+     - ``make study`` through ``signoff run --only spec`` runs every Monte
+       Carlo sample as well and empties the folder of the last whole run.
+     - medium
+     - ``make study`` uses ``signoff sim --out build/study/sim/...``. The
+       report takes its folder as an argument, says whether it read a
+       ``signoff sim`` or a sign-off run, and takes the Monte Carlo table
+       only from a whole run whose inputs match the build.
+     - tests/make.test (make study's recipe); tests/study.test
+       ``study-report-*``; tests/study_mc.test (no Monte Carlo table from a
+       sim folder)
+   * - R43
+     - Two ``signoff sim`` runs of one bench at two corners collided, and one
+       after the other the second deleted the first's samples. A short-walk
+       bench cannot run the 56 transitions under the same name, and mc-full
+       was stated at half its cost.
+     - medium
+     - ``mcfull_NAME`` benches of their own in signoff/mc_full.toml, each
+       part with its own ``--out``, one summary a part under study/mc/ with
+       its run, machine and CPU time.
+     - The committed part summaries study/mc/full_NAME_CORNER.txt, doc/study.rst
