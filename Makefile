@@ -159,15 +159,25 @@ RUN = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- || ech
 
 .PHONY: mc-full mc-full-list $(MC_FULL_PARTS:%=mc-full-%)
 
-$(MC_FULL_PARTS:%=mc-full-%): mc-full-%: $(EXTRACTED) $(STUDY_SOURCES) $(MODELS) $(CELLS:%=build/gds/%.gds)
-	@rm -rf build/mc_full/$* build/mc_full/$*.log build/mc_full/$*.time study/mc/full_$*.txt
+# the samples of a part, with the commit and machine that ran them
+$(MC_FULL_PARTS:%=build/mc_full/%.done): build/mc_full/%.done: $(EXTRACTED) $(STUDY_SOURCES) $(MODELS) $(CELLS:%=build/gds/%.gds)
+	@rm -rf build/mc_full/$* $@ build/mc_full/$*.log build/mc_full/$*.time build/mc_full/$*.run
 	@mkdir -p build/mc_full
+	@echo "$(RUN)" > build/mc_full/$*.run.part && echo "$(MACHINE)" >> build/mc_full/$*.run.part
 	/usr/bin/time -f "%e %U %S" -o build/mc_full/$*.time signoff sim signoff/mc_full.toml mcfull_$(call run_cell,$*) \
 	    --corner $(call run_corner,$*) --samples $(MC_FULL_SAMPLES) --out build/mc_full/$* > build/mc_full/$*.log 2>&1 \
 	    || { tail -20 build/mc_full/$*.log; exit 1; }
+	@test $$(ls -d build/mc_full/$*/spec/mcfull_$(call run_cell,$*)/$(call run_corner,$*)_sample_* | wc -l) -eq $(MC_FULL_SAMPLES) \
+	    || { echo "hv: mc-full: build/mc_full/$* lacks some of its $(MC_FULL_SAMPLES) sample folders"; exit 1; }
+	@mv build/mc_full/$*.run.part build/mc_full/$*.run && touch $@
+
+# the summary of a part, committed; the old one goes first
+$(MC_FULL_PARTS:%=mc-full-%): mc-full-%: build/mc_full/%.done
+	@rm -f study/mc/full_$*.txt
 	tclsh study/mc/summary.tcl build/mc_full/$* mcfull_$(call run_cell,$*) $(call run_cell,$*) $(call run_corner,$*) \
-	    --run "$(RUN)" --machine "$(MACHINE)" --time build/mc_full/$*.time --out study/mc/full_$*.txt
-	@grep -q '^samples' study/mc/full_$*.txt || { echo "hv: mc-full: no whole summary study/mc/full_$*.txt"; exit 1; }
+	    --run "$$(sed -n 1p build/mc_full/$*.run)" --machine "$$(sed -n 2p build/mc_full/$*.run)" \
+	    --time build/mc_full/$*.time --out study/mc/full_$*.txt
+	@grep -q '^samples' study/mc/full_$*.txt || { echo "hv: mc-full: no whole summary study/mc/full_$*.txt"; rm -f study/mc/full_$*.txt; exit 1; }
 
 mc-full: $(MC_FULL_PARTS:%=mc-full-%)
 
