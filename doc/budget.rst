@@ -146,6 +146,83 @@ and tests/study.test and tests/study_hand.test run inside the own tests. The
 fault worst_delay_min runs tests/study.test twice inside signoff's faults
 check.
 
+Monte Carlo step and period
+---------------------------
+
+A Monte Carlo sample runs the study bench on the cell's short walk with no
+energy window, so its period and maximum step are its own. ``make
+mc-choose`` (outside CI) picks both with study/mc/choose.tcl and writes
+study/mc/choice_CELL.txt. The ``mc_CELL`` benches of signoff/hv.toml run at
+those values, and tests/study_choose.test fails when the two differ.
+
+- The period is the shortest on a 0.1 ns grid that is not below the largest
+  settle time of the nominal study run at ss. The settle time runs from the
+  input edge to the output's last exit from the band of 1% of VDD about its
+  rail. An output that never settles fails the choice.
+- Each candidate step runs 50 samples at tt at that period. Seeds 1 to 4 run
+  again at a 1 ps reference step, or 2 ps where 1 ps stops with 'Timestep
+  too small'. A candidate passes when, in each of the four seeds, every delay
+  is within 2% of the reference's and every level at the end of a period is
+  within 10 mV of it, and when the spread over the seeds of the worst delay's
+  step error is below a tenth of the candidate's delay sigma over its 50
+  samples. The pick is the largest candidate that passes.
+- Every written deck is checked to have its input edges and stop time off
+  the grid of every step tried.
+
+The figures below come from ``make mc-choose`` at commit 4289263, on a
+machine with 8 cores whose /proc/cpuinfo names "Intel(R) Xeon(R) Processor @
+2.60GHz", with three signoff jobs at a time on cores shared with other work.
+Both references ran at 1 ps, and no seed stopped with 'Timestep too small'.
+The errors are the worst over the four seeds, and the CPU time is the mean
+ngspice time of a sample at tt.
+
+hv_fa_mirror_1, period 1.4 ns, set by S settling 1320.8 ps after the edge
+from 001 to 011:
+
+====  =======  ===========  =========  ========  ============  ===================
+Step  Edge, %  Level, mV    Spread,    Sigma,    CPU s a       Verdict
+                            ps         ps        sample
+====  =======  ===========  =========  ========  ============  ===================
+5p    0.024    0.00         0.010      2.906     2.54          pass
+10p   0.097    0.00         0.030      2.914     1.62          pass
+15p   0.212    0.20         0.040      2.932     1.33          pass
+20p   0.427    0.20         0.080      2.941     1.17          pass
+25p   0.605    0.20         0.080      2.904     1.08          pass
+30p   0.707    0.20         0.230      2.810     1.02          pass (picked)
+40p   1.926    1.20         0.310      2.907     0.95          fail (spread)
+50p   2.339    2.40         0.550      2.889     0.92          fail (edge, spread)
+====  =======  ===========  =========  ========  ============  ===================
+
+hv_aoi21_1, period 1.4 ns, set by Y settling 1355.1 ps after the edge from
+110 to 100:
+
+====  =======  ===========  =========  ========  ============  ===================
+Step  Edge, %  Level, mV    Spread,    Sigma,    CPU s a       Verdict
+                            ps         ps        sample
+====  =======  ===========  =========  ========  ============  ===================
+5p    0.064    0.00         0.010      2.260     1.20          pass
+10p   0.261    0.10         0.020      2.263     0.73          pass
+15p   0.627    0.20         0.120      2.240     0.57          pass (picked)
+20p   0.793    0.20         0.230      2.272     0.50          fail (spread)
+25p   1.611    0.40         0.300      2.366     0.45          fail (spread)
+30p   2.504    0.30         0.180      2.249     0.43          fail (edge)
+40p   3.216    0.30         0.190      2.352     0.40          fail (edge)
+50p   3.377    0.70         1.430      2.089     0.39          fail (edge, spread)
+====  =======  ===========  =========  ========  ============  ===================
+
+- The adder passes up to 30 ps and the AOI up to 15 ps. Both periods stay at
+  the provisional 1.4 ns, the adder's step goes from 20 ps to 30 ps and the
+  AOI's from 20 ps to 15 ps.
+- The AOI fails at 20 ps by 0.003 ps, a spread of 0.23 ps against a bound of
+  0.227 ps. The study CSV rounds each delay to 0.01 ps, so a small change in
+  the bench or the extraction can move that candidate either side.
+- At the picks, the 50 samples of one bench at tt take about 51 CPU s for
+  the adder and 29 for the AOI on this machine. The ss samples were not run
+  here.
+- The whole target took 907 CPU s and 349 s wall for both cells. That
+  includes a few seconds that rebuilt the layouts and the extraction. The
+  choice itself took 615 CPU s for the adder and 285 for the AOI.
+
 Against the budget
 ------------------
 
