@@ -47,6 +47,8 @@ runs the tests and `signoff`:
     make check            # builds, runs the tests and `signoff run signoff/hv.toml`, then writes
                           # build/study/report.txt from that run's own study folders
     make char-reference   # every Liberty table again at a 1 ps step, compared entry by entry (outside CI)
+    make mc-choose        # the Monte Carlo's period and step for each study cell, written to
+                          # study/mc/choice_NAME.txt (outside CI; doc/budget.rst)
     make mc-full          # 500 Monte Carlo samples of each study cell on the 56 transitions at tt, ss,
                           # ff, sf and fs, one part a cell and corner (outside CI; doc/study.rst)
     make mc-full-PART     # one part, as make mc-full-hv_aoi21_1_tt, with its summary in study/mc/
