@@ -25,6 +25,11 @@ namespace eval study {
 # study::write_csv's quoting: a field with a comma or a quote is quoted,
 # its quotes doubled
 proc study::csv_fields {line} {
+    # A line without quotes is split at its commas, because the expressions
+    # below take some 0.1 ms a line, too slow for thousands of sample CSVs.
+    if {[string first \" $line] < 0} {
+        return [split $line ,]
+    }
     set fields {}
     set rest $line
     while 1 {
@@ -209,29 +214,28 @@ proc study::bench_figures {folder cell corner} {
 }
 
 # SIGNOFF'S VALUES
-# [[spec]] rows of a configuration and the files it includes, as
-# {name figure}
-proc study::spec_rows {path} {
+# [[spec]] rows of a configuration and the files it includes, each a dict of
+# its keys: a string unquoted, a list of strings as a Tcl list, any other
+# value as written
+proc study::spec_entries {path} {
     variable root
     set lines [split [char::read_text $path "study: no sign-off configuration $path"] \n]
-    set rows {}
+    set entries {}
     set table ""
     set includes {}
-    set name ""
-    set figure ""
+    set entry [dict create]
     lappend lines {[end]}   ;# closes the last table
     foreach line $lines {
         set line [string trim [regsub {#.*$} $line ""]]
         if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> next]} {
             if {$table eq "spec"} {
-                if {$name eq "" || $figure eq ""} {
+                if {![dict exists $entry name] || ![dict exists $entry figure]} {
                     fail "$path: a \[\[spec\]\] row lacks its name or figure"
                 }
-                lappend rows [list $name $figure]
+                lappend entries $entry
             }
             set table $next
-            set name ""
-            set figure ""
+            set entry [dict create]
             continue
         }
         if {$table eq "" && [regexp {^include\s*=\s*(.*)$} $line -> value]} {
@@ -242,15 +246,24 @@ proc study::spec_rows {path} {
                 lappend includes $file
             }
         }
-        if {$table eq "spec"} {
-            regexp {^name\s*=\s*"([^"]*)"$} $line -> name
-            regexp {^figure\s*=\s*"([^"]*)"$} $line -> figure
+        if {$table eq "spec" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            if {[regexp {^"([^"]*)"$} $value -> text]} {
+                set value $text
+            } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
+                set value [lmap {- item} [regexp -all -inline {"([^"]*)"} $items] {set item}]
+            }
+            dict set entry $key $value
         }
     }
     foreach file $includes {
-        lappend rows {*}[spec_rows [file join $root $file]]
+        lappend entries {*}[spec_entries [file join $root $file]]
     }
-    return $rows
+    return $entries
+}
+
+# the same rows as {name figure}
+proc study::spec_rows {path} {
+    return [lmap entry [spec_entries $path] {list [dict get $entry name] [dict get $entry figure]}]
 }
 
 # values.csv as row -> corner -> value
@@ -360,6 +373,15 @@ proc study::check_signoff_run {dir} {
     if {$verdict eq "PARTIAL"} {
         fail "$path is of a PARTIAL run (--only or --early); the study reads only a whole run"
     }
+
+    # A run with --only that fails says FAIL, not PARTIAL, so the checks left
+    # out are read from not_run.
+    if {[catch {dict get $report not_run} skipped]} {
+        fail "$path does not say which checks were not run"
+    }
+    if {[llength $skipped]} {
+        fail "$path is of a run that left out [join $skipped {, }]; the study reads only a whole run"
+    }
     if {[catch {dict get $report checks spec} spec] || ![dict exists $spec status]} {
         fail "$path holds no spec check"
     }
@@ -376,16 +398,20 @@ proc study::check_signoff_run {dir} {
         }
     }
     set version [expr {[dict exists $report version] ? " [dict get $report version]" : ""}]
-    return "the sign-off run [project_path $dir] (signoff$version, verdict $verdict)"
+    return [dict create source "the sign-off run [project_path $dir] (signoff$version, verdict $verdict)" \
+        report $report]
 }
 
 # signoff's inputs hold no bench code, so a bench CSV older than the
 # bench's sources or its sequence is of an earlier bench.
-proc study::check_bench_age {csv} {
+proc study::check_bench_age {csv {sequence_file ""}} {
     variable root
     variable sequence
+    if {$sequence_file eq ""} {
+        set sequence_file $sequence
+    }
     set sources [concat [lsort [glob -directory [file join $root study] *.tcl]] \
-        [lsort [glob -directory [file join $root char] *.tcl]] [list $sequence]]
+        [lsort [glob -directory [file join $root char] *.tcl]] [list $sequence_file]]
     foreach source $sources {
         if {[file mtime $csv] < [file mtime $source]} {
             fail "[project_path $csv] is older than [project_path $source]; the run is not of the current bench"
@@ -406,7 +432,8 @@ proc study::read_run {dir} {
     set rows [spec_rows $config]
     set signoff [file exists [file join $dir report.json]]
     if {$signoff} {
-        set source [check_signoff_run $dir]
+        set checked [check_signoff_run $dir]
+        set source [dict get $checked source]
         set values_path [file join $dir spec values.csv]
         set values [read_values $values_path]
     } else {
@@ -431,6 +458,9 @@ proc study::read_run {dir} {
             set figures [bench_figures $folder $cell $corner]
             check_bench_age [file join $folder study.csv]
             check_values $values_path $values $rows $figures
+            if {$corner eq "tt"} {
+                check_walk_holds $cell $figures
+            }
             lappend results [list $cell $corner $figures]
         }
     }
@@ -445,12 +475,607 @@ proc study::read_run {dir} {
             }
         }
     }
-    return [dict create source $source results $results]
+
+    # The Monte Carlo samples are drawn only in a whole sign-off run.
+    if {$signoff} {
+        set mc [mc_run $dir [dict get $checked report] $values_path $values]
+    } else {
+        set mc [dict create none "the runs under [project_path $dir] are signoff sim runs of the nominal benches,\
+            and only a whole signoff run draws the Monte Carlo samples"]
+    }
+    return [dict create source $source results $results mc $mc]
+}
+
+# MONTE CARLO
+namespace eval study {
+    variable walk_worst 4   ;# worst transitions of the nominal run that a walk holds
+    variable walks {}       ;# cell -> walk, in place of study/mc/CELL.txt
+    variable png_signature "\x89PNG\r\n\x1a\n"
+}
+
+proc study::walk_file {cell} {
+    variable root
+    variable walks
+    if {[dict exists $walks $cell]} {
+        return [dict get $walks $cell]
+    }
+    return [file join $root study mc $cell.txt]
+}
+
+# The walk of CELL must still hold the worst transitions of the nominal run
+# at tt, from which study/mc/walk.tcl chose it.
+proc study::check_walk_holds {cell figures} {
+    variable walk_worst
+    set path [walk_file $cell]
+    set worst [worst_transitions [dict get $figures delays] $walk_worst]
+    set lacks [walk_lacks [read_sequence $path 3] $worst]
+    if {[llength $lacks]} {
+        fail "[project_path $path] lacks [join [lmap edge $lacks {join $edge { to }}] {, }], of the $walk_worst worst\
+            transitions of $cell at tt in [project_path [dict get $figures folder]]; write it again with study/mc/walk.tcl"
+    }
+}
+
+# The section, file and *_mm variables that a sample's mismatch.txt names
+# (study::write_section), as {header file section includes variables}
+proc study::read_mismatch {path} {
+    set name [project_path $path]
+    set text [char::read_text $path "study: no $name; the sample was cut short"]
+    set found [dict create includes {} variables {}]
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        if {[regexp {^(header|file|section) (\S.*)$} $line -> key value]} {
+            if {[dict exists $found $key]} {
+                fail "$name line $number names a second $key"
+            }
+            dict set found $key $value
+        } elseif {[regexp {^include (\S.*)$} $line -> value]} {
+            dict lappend found includes $value
+        } elseif {[regexp {^variable (\S+) (\S+)$} $line -> variable value]} {
+            if {[dict exists $found variables $variable]} {
+                fail "$name line $number names variable $variable a second time"
+            }
+            dict set found variables $variable $value
+        } else {
+            fail "$name line $number: garbled line '$line'"
+        }
+    }
+    if {![dict exists $found section]} {
+        fail "$name names no section; the sample was cut short"
+    }
+    if {![dict size [dict get $found variables]]} {
+        fail "$name names no variable; the sample was cut short"
+    }
+    return $found
+}
+
+# SAMPLES
+# One sample folder of a bench run under mismatch, as {sample folder cell
+# corner period window max_step sequence transitions misses delay cpu section
+# variables}. The delay is the sample's worst, in ps, and empty only where a
+# sample with misses timed no transition.
+proc study::mc_sample {folder cell corner number} {
+    variable csv_figures
+    set path [file join $folder study.csv]
+    if {![file isfile $path]} {
+        fail "[project_path $folder] holds no study.csv; sample $number of $cell at $corner was cut short (see its command.log)"
+    }
+    set once [dict create]
+    set outputs {}
+    set periods [dict create]
+    set delays {}
+    set missed 0
+    foreach row [read_csv $path] {
+        lassign $row line figure index from to output value
+        if {[lindex [dict get $csv_figures $figure] 1] eq "once"} {
+            if {[dict exists $once $figure]} {
+                fail "$path line $line: $figure is written twice"
+            }
+            dict set once $figure $value
+            continue
+        }
+        switch -- $figure {
+            expected {
+                if {$output ni $outputs} {
+                    lappend outputs $output
+                }
+            }
+            level {
+                if {$index eq ""} {
+                    fail "$path line $line: a level row without its period"
+                }
+                dict lappend periods [scan $index %d] $output
+            }
+            delay {lappend delays $value}
+            miss {incr missed}
+        }
+    }
+
+    # whole, and this folder's own
+    foreach name {cell corner period window max_step sequence folder misses cpu} {
+        if {![dict exists $once $name]} {
+            fail "$path lacks figure $name; sample $number was cut short"
+        }
+    }
+    if {[dict get $once cell] ne $cell || [dict get $once corner] ne $corner} {
+        fail "$path holds [dict get $once cell] at [dict get $once corner], not $cell at $corner"
+    }
+    if {[dict get $once folder] ne [file normalize $folder]} {
+        fail "$path was written in [dict get $once folder], not in this folder"
+    }
+    set misses [dict get $once misses]
+    if {![string is digit -strict $misses] || $misses != $missed} {
+        fail "$path counts $misses misses but holds $missed miss rows"
+    }
+    set count [dict size $periods]
+    if {!$count || ![llength $outputs]} {
+        fail "$path lacks its levels or expected values; sample $number was cut short"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        if {![dict exists $periods $k] || [lsort [dict get $periods $k]] ne [lsort $outputs]} {
+            fail "$path lacks the levels of period $k; sample $number was cut short"
+        }
+    }
+
+    # the sample's own worst delay, which must be the largest of its delays
+    set largest ""
+    foreach delay $delays {
+        if {$largest eq "" || $delay > $largest} {
+            set largest $delay
+        }
+    }
+    if {[dict exists $once worst_delay]} {
+        set worst [dict get $once worst_delay]
+        if {$largest eq ""} {
+            fail "$path names a worst delay but holds no delay"
+        }
+        if {abs($worst - $largest) > 1e-9} {
+            fail "$path: worst delay [format %.2f $worst] ps is not the largest delay, [format %.2f $largest] ps"
+        }
+    } elseif {$largest ne "" || !$misses} {
+        fail "$path lacks figure worst_delay; sample $number was cut short"
+    } else {
+        set worst ""
+    }
+
+    set section [read_mismatch [file join $folder mismatch.txt]]
+    set sample [dict create sample $number folder [file normalize $folder] cell $cell corner $corner \
+        transitions [expr {$count - 1}] misses $misses delay $worst]
+    foreach name {period window max_step sequence cpu} {
+        dict set sample $name [dict get $once $name]
+    }
+    return [dict merge $sample [dict create section [dict get $section section] variables [dict get $section variables]]]
+}
+
+# Samples 1 to COUNT of CELL at CORNER in the bench folder DIR (or as many
+# as it holds, where COUNT is empty). Every sample must name the same
+# settings, sequence and mismatch section, and simulate its whole sequence.
+proc study::mc_bench {dir cell corner {count ""}} {
+    variable root
+    if {![file isdirectory $dir]} {
+        fail "no Monte Carlo bench folder [project_path $dir]"
+    }
+    set numbers {}
+    foreach folder [glob -nocomplain -directory $dir -types d ${corner}_sample_*] {
+        if {![regexp {_sample_([1-9][0-9]*)$} [file tail $folder] -> number]} {
+            fail "[project_path $folder] is no sample folder of signoff's"
+        }
+        lappend numbers $number
+    }
+    set numbers [lsort -integer $numbers]
+    set found [expr {$count eq "" ? "" : ", not the row's $count"}]
+    if {$count eq ""} {
+        set count [llength $numbers]
+    }
+    if {!$count} {
+        fail "[project_path $dir] holds no sample at $corner"
+    }
+    for {set k 1} {$k <= $count} {incr k} {
+        if {$k ni $numbers} {
+            fail "no sample folder [project_path [file join $dir ${corner}_sample_$k]]"
+        }
+    }
+    if {[llength $numbers] != $count} {
+        fail "[project_path $dir] holds [llength $numbers] sample folders at $corner$found"
+    }
+    set samples [lmap number $numbers {mc_sample [file join $dir ${corner}_sample_$number] $cell $corner $number}]
+
+    # one bench and one section for every sample
+    set first [lindex $samples 0]
+    foreach sample [lrange $samples 1 end] {
+        foreach name {period max_step sequence section} {
+            if {[dict get $sample $name] ne [dict get $first $name]} {
+                fail "sample [dict get $sample sample] of $cell at $corner names $name [dict get $sample $name],\
+                    sample [dict get $first sample] $name [dict get $first $name]"
+            }
+        }
+        if {[lsort -stride 2 [dict get $sample variables]] ne [lsort -stride 2 [dict get $first variables]]} {
+            fail "sample [dict get $sample sample] of $cell at $corner reads other mismatch variables than sample [dict get $first sample]"
+        }
+    }
+    set sequence [file join $root [dict get $first sequence]]
+    set transitions [expr {[llength [read_sequence $sequence 3]] - 1}]
+    foreach sample $samples {
+        if {[dict get $sample transitions] != $transitions} {
+            fail "sample [dict get $sample sample] of $cell at $corner simulated [dict get $sample transitions] transitions,\
+                but its sequence [dict get $first sequence] holds $transitions"
+        }
+        check_bench_age [file join [dict get $sample folder] study.csv] $sequence
+    }
+    return $samples
+}
+
+# STATISTICS
+# yield, the samples with misses, and the mean and sigma (n - 1, as
+# signoff's) of the worst delay over the functional samples
+proc study::mc_statistics {samples} {
+    set delays {}
+    set missed {}
+    set cpu 0.0
+    foreach sample $samples {
+        if {[dict get $sample misses]} {
+            lappend missed [dict get $sample sample]
+        } else {
+            lappend delays [dict get $sample delay]
+        }
+        set cpu [expr {$cpu + [dict get $sample cpu]}]
+    }
+    set count [llength $delays]
+    set result [dict create samples [llength $samples] functional $count missed $missed delays $delays \
+        mean "" sigma "" reason "" cpu $cpu]
+    if {!$count} {
+        dict set result reason "no sample is functional"
+        return $result
+    }
+    set mean [expr {[tcl::mathop::+ {*}$delays] / double($count)}]
+    dict set result mean $mean
+    if {$count < 2} {
+        dict set result reason "only 1 sample is functional, and a sigma needs two"
+        return $result
+    }
+    set sum 0.0
+    foreach delay $delays {
+        set sum [expr {$sum + ($delay - $mean) ** 2}]
+    }
+    dict set result sigma [expr {sqrt($sum / ($count - 1))}]
+    return $result
+}
+
+# settings and statistics of a bench's samples at one corner, for a table
+proc study::mc_part {samples} {
+    set first [lindex $samples 0]
+    set part [dict create]
+    foreach name {cell corner period max_step sequence section variables} {
+        dict set part $name [dict get $first $name]
+    }
+    return [dict merge $part [mc_statistics $samples]]
+}
+
+# SIGN-OFF RUN
+# The Monte Carlo rows of BENCH in the configuration, by what they give:
+# transitions and misses a sample, the delay's sigma and the yield
+proc study::mc_rows {entries bench} {
+    variable corners
+    set rows [dict create]
+    foreach entry $entries {
+        set statistic [expr {[dict exists $entry statistic] ? [dict get $entry statistic] : "worst"}]
+        switch -- [dict get $entry figure]/$statistic \
+            $bench.transitions/worst {set key transitions} \
+            $bench.misses/worst {set key misses} \
+            $bench.delay_ps/sigma {set key sigma} \
+            $bench.functional/mean {set key yield} \
+            default {continue}
+        if {[dict exists $rows $key]} {
+            fail "two \[\[spec\]\] rows give the $key of $bench"
+        }
+        dict set rows $key $entry
+    }
+    foreach key {transitions misses sigma yield} {
+        if {![dict exists $rows $key]} {
+            fail "no \[\[spec\]\] row gives the $key of $bench"
+        }
+    }
+    set count [dict get $rows transitions samples]
+    dict for {key entry} $rows {
+        if {![dict exists $entry samples] || ![string is digit -strict [dict get $entry samples]] ||
+                [dict get $entry samples] != $count || $count < 2} {
+            fail "the \[\[spec\]\] rows of $bench differ in their samples, or give fewer than two"
+        }
+        foreach corner $corners {
+            if {![dict exists $entry corners] || $corner ni [dict get $entry corners]} {
+                fail "\[\[spec\]\] row [dict get $entry name] is not run at $corner"
+            }
+        }
+    }
+    return $rows
+}
+
+# A row that report.json gives no figure for was not measured: signoff's
+# reason is the text of its item or, for a stretch row, of its note.
+proc study::check_measured {report entries path} {
+    set spec [dict get $report checks spec]
+    if {![dict exists $spec items] || ![dict exists $spec notes]} {
+        fail "$path holds a spec check without its items or notes"
+    }
+    set figures [expr {[dict exists $spec figures] ? [dict get $spec figures] : {}}]
+    foreach entry $entries {
+        set name [dict get $entry name]
+        if {![string match mc_* [dict get $entry figure]] || [dict exists $figures spec.$name]} {
+            continue
+        }
+        set reason "report.json says nothing more of it"
+        foreach item [dict get $spec items] {
+            if {[dict exists $item name] && [dict get $item name] eq $name} {
+                set reason [dict get $item text]
+            }
+        }
+        foreach note [dict get $spec notes] {
+            set prefix "stretch row $name, not measured: "
+            if {[string first $prefix $note] == 0} {
+                set reason [string range $note [string length $prefix] end]
+            }
+        }
+        fail "$path marks Monte Carlo row $name not measured: $reason"
+    }
+}
+
+# Each sample's transitions and misses in values.csv must be its CSV's,
+# and the yield and sigma those of the samples, within float rounding.
+proc study::check_mc_values {path values rows samples} {
+    set first [lindex $samples 0]
+    set cell [dict get $first cell]
+    set corner [dict get $first corner]
+    set name [project_path $path]
+    foreach key {transitions misses} {
+        set row [dict get $rows $key name]
+        set count 0
+        if {[dict exists $values $row]} {
+            foreach where [dict keys [dict get $values $row]] {
+                incr count [string match "$corner sample *" $where]
+            }
+        }
+        if {!$count} {
+            fail "$name has no row $row at $corner; the run is not whole"
+        }
+        if {$count != [llength $samples]} {
+            fail "$name holds $count samples of $row at $corner, not the row's [llength $samples]; the run is not whole"
+        }
+        foreach sample $samples {
+            set where "$corner sample [dict get $sample sample]"
+            if {![dict exists $values $row $where]} {
+                fail "$name has no row $row at $where; the run is not whole"
+            }
+            set recorded [dict get $values $row $where]
+            if {$recorded != [dict get $sample $key]} {
+                fail "$name records $row at $where as $recorded, but [project_path [dict get $sample folder]]/study.csv\
+                    gives [dict get $sample $key]; the folder is not this run's"
+            }
+        }
+    }
+    set statistics [mc_statistics $samples]
+    set count [llength $samples]
+    foreach key {yield sigma} statistic {mean sigma} {
+        set row [dict get $rows $key name]
+        set where "$corner, $statistic of $count samples"
+        if {![dict exists $values $row $where]} {
+            fail "$name has no row $row at '$where'; the run is not whole"
+        }
+        dict set statistics recorded_$key [dict get $values $row $where]
+    }
+    set yield [expr {double([dict get $statistics functional]) / $count}]
+    if {abs([dict get $statistics recorded_yield] - $yield) > 1e-9} {
+        fail "$name records a yield of [dict get $statistics recorded_yield] for $cell at $corner, but the samples'\
+            misses give [format %.4g $yield]"
+    }
+
+    # signoff's sigma takes every sample, so it is compared only where every
+    # sample is functional; 1 where it was
+    if {[dict get $statistics functional] != $count} {
+        return 0
+    }
+    if {abs([dict get $statistics recorded_sigma] - [dict get $statistics sigma]) > 1e-6} {
+        fail "$name records a delay sigma of [dict get $statistics recorded_sigma] ps for $cell at $corner, but the\
+            samples' worst delays give [format %.6f [dict get $statistics sigma]] ps"
+    }
+    return 1
+}
+
+# every cell and corner of a whole sign-off run, as {results {part ...}}
+proc study::mc_run {dir report values_path values} {
+    variable root
+    variable cells
+    variable corners
+    variable config
+    set entries [spec_entries $config]
+    check_measured $report $entries [project_path [file join $dir report.json]]
+    set results {}
+    foreach cell $cells {
+        set rows [mc_rows $entries mc_$cell]
+        set count [dict get $rows transitions samples]
+        set walk [walk_file $cell]
+        foreach corner $corners {
+            set samples [mc_bench [file join $dir spec mc_$cell] $cell $corner $count]
+            foreach sample $samples {
+                if {[dict get $sample window] != 0} {
+                    fail "[project_path [dict get $sample folder]]/study.csv has an energy window of\
+                        [dict get $sample window] ns, so it is of a nominal bench, not of the Monte Carlo's (study/run.tcl --mc)"
+                }
+            }
+            set sequence [dict get [lindex $samples 0] sequence]
+            if {[file normalize [file join $root $sequence]] ne [file normalize $walk]} {
+                fail "the samples of $cell at $corner ran $sequence, not the walk [project_path $walk]"
+            }
+            set compared [check_mc_values $values_path $values $rows $samples]
+            lappend results [dict merge [mc_part $samples] [dict create compared $compared]]
+        }
+    }
+    return [dict create results $results]
+}
+
+# MONTE CARLO TABLE
+# mean and sigma as printed, in ps
+proc study::mc_mean_sigma {part} {
+    set printed {}
+    foreach key {mean sigma} {
+        if {[dict get $part $key] eq ""} {
+            lappend printed "not computed"
+        } else {
+            lappend printed [format %.2f [dict get $part $key]]
+        }
+    }
+    return $printed
+}
+
+proc study::mc_misses {part} {
+    set missed [dict get $part missed]
+    return [expr {[llength $missed] ? [join $missed {, }] : "none"}]
+}
+
+proc study::mc_section {mc images} {
+    if {[dict exists $mc none]} {
+        return "not written: [dict get $mc none]\n"
+    }
+    set rows [list {Topology Corner Samples Step {Period (ns)} Yield {Delay mean (ps)} {Sigma (ps)} Misses Section Variables}]
+    set notes ""
+    set sections [dict create]
+    foreach part [dict get $mc results] {
+        set cell [dict get $part cell]
+        set corner [dict get $part corner]
+        lappend rows [list $cell $corner [dict get $part samples] [dict get $part max_step] [dict get $part period] \
+            "[dict get $part functional] of [dict get $part samples]" {*}[mc_mean_sigma $part] [mc_misses $part] \
+            [dict get $part section] [expr {[llength [dict get $part variables]] / 2}]]
+        if {[dict get $part reason] ne ""} {
+            append notes "$cell $corner: [expr {[dict get $part mean] eq "" ? "mean and sigma" : "sigma"}] not computed,\
+                [dict get $part reason]\n"
+        }
+        if {![dict get $part compared]} {
+            append notes "$cell $corner: signoff's delay sigma, over every sample, is not compared, for\
+                [llength [dict get $part missed]] samples have misses\n"
+        }
+        dict lappend sections [list [dict get $part section] [dict get $part variables]] "$cell $corner"
+    }
+    set text "Worst delay of each sample over the walk of its cell, with its mean and sigma (n - 1) over the functional\
+        samples; each sigma is compared with signoff's where every sample is functional.\n"
+    append text [rst_table $rows] $notes
+    dict for {key parts} $sections {
+        lassign $key section variables
+        append text "variables of $section, read by [join $parts {, }]:\
+            [join [lmap {name value} $variables {string cat $name " " $value}] {, }]\n"
+    }
+    set corners {}
+    foreach part [dict get $mc results] {
+        if {[dict get $part corner] ni $corners} {
+            lappend corners [dict get $part corner]
+        }
+    }
+    append text "histograms of the worst delay of each functional sample at [join $corners { and }]: [join $images {, }]\n"
+    return $text
+}
+
+# HISTOGRAMS
+# COUNT bins from the least of VALUES to the greatest, as {least width
+# counts}; equal values share one bin of 0.01 ps, the CSV's resolution.
+proc study::histogram {values count} {
+    set least ""
+    set greatest ""
+    foreach value $values {
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+        if {$greatest eq "" || $value > $greatest} {
+            set greatest $value
+        }
+    }
+    if {$least eq ""} {
+        return [dict create least "" width "" counts {}]
+    }
+    if {$greatest == $least} {
+        return [dict create least [expr {$least - 0.005}] width 0.01 counts [list [llength $values]]]
+    }
+    set width [expr {($greatest - $least) / double($count)}]
+    set counts [lrepeat $count 0]
+    foreach value $values {
+        set bin [expr {min($count - 1, int(($value - $least) / $width))}]
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return [dict create least $least width $width counts $counts]
+}
+
+# A PNG image of CELL's histograms, one panel a corner; series: corner and
+# delays in ps, in turn. A missing gnuplot, a failed plot or an image that
+# is no PNG fails.
+proc study::plot_histograms {path cell series} {
+    variable png_signature
+
+    # PATH is searched here, because auto_execok keeps what it found once.
+    set gnuplot ""
+    foreach folder [split $::env(PATH) :] {
+        if {$folder ne "" && $gnuplot eq "" && [file isfile [file join $folder gnuplot]] &&
+                [file executable [file join $folder gnuplot]]} {
+            set gnuplot [file join $folder gnuplot]
+        }
+    }
+    if {$gnuplot eq ""} {
+        fail "no gnuplot on PATH; the Monte Carlo histograms need it (Debian package gnuplot-nox)"
+    }
+    set part $path.part
+    set data $path.dat
+    set script $path.gp
+    file delete $path $part
+    set table ""
+    set plots ""
+    set block 0
+    foreach {corner delays} $series {
+        set bins [histogram $delays [expr {max(5, int(ceil(sqrt([llength $delays]))))}]]
+        append plots "set title \"$corner, [llength $delays] functional sample[expr {[llength $delays] == 1 ? "" : "s"}]\"\n"
+        if {![llength [dict get $bins counts]]} {
+            append plots "set xrange \[0:1\]\nset yrange \[0:1\]\nset label 1 \"no functional sample\" at graph 0.5, 0.5 center\n"
+            append plots "plot -1 notitle\nunset label 1\nset autoscale x\nset yrange \[0:*\]\n"
+            continue
+        }
+        set width [dict get $bins width]
+        set k 0
+        foreach samples [dict get $bins counts] {
+            append table "[format %.4f [expr {[dict get $bins least] + ($k + 0.5) * $width}]] $samples\n"
+            incr k
+        }
+        append table "\n\n"
+        append plots "set boxwidth [format %.6g $width] absolute\n"
+        append plots "plot \"$data\" index $block using 1:2 with boxes notitle\n"
+        incr block
+    }
+    set text "set terminal pngcairo noenhanced size 1000,420\nset output \"$part\"\nset style fill solid 0.5 border -1\n"
+    append text "set xlabel \"worst delay (ps)\"\nset ylabel \"samples\"\nset yrange \[0:*\]\n"
+    append text "set multiplot layout 1,[expr {[llength $series] / 2}] title \"$cell: worst delay of each functional sample\"\n"
+    append text $plots "unset multiplot\nunset output\n"
+    foreach {file content} [list $data $table $script $text] {
+        set handle [open $file w]
+        puts -nonewline $handle $content
+        close $handle
+    }
+    set status [catch {exec $gnuplot $script 2>@1} output]
+    file delete $data $script
+    if {$status} {
+        file delete $part
+        fail "gnuplot failed on the histograms of $cell: [string trim $output]"
+    }
+    set signature ""
+    if {[file isfile $part]} {
+        set handle [open $part rb]
+        set signature [read $handle 8]
+        close $handle
+    }
+    if {$signature ne $png_signature} {
+        file delete $part
+        fail "gnuplot wrote no PNG image of the histograms of $cell at [project_path $path]"
+    }
+    file rename -force $part $path
 }
 
 # REPORT
-# results: a list of {cell corner figures}
-proc study::write_report {path source results} {
+# results: a list of {cell corner figures}; mc: the Monte Carlo's parts, or
+# why there are none; images: the histograms written
+proc study::write_report {path source results mc images} {
     set first [lindex $results 0 2]
     set text "generated by study/report.tcl from $source: study bench, [dict get $first transitions] transitions"
     append text " of [dict get $first sequence], period [dict get $first period] ns, energy window [dict get $first window] ns,"
@@ -481,6 +1106,8 @@ proc study::write_report {path source results} {
             append text "\n"
         }
     }
+
+    append text "\nMONTE CARLO\n[mc_section $mc $images]"
 
     set handle [open $path.part w]
     puts -nonewline $handle $text
@@ -540,7 +1167,12 @@ proc study::summary_table {results} {
             [format %.2f [expr {1e6 * [dict get $figures average]}]] $pdp \
             [dict get $figures area] [dict get $figures transistors] [format %.1f [dict get $figures cpu]]]
     }
-    set widths [lrepeat [llength $header] 0]
+    return [rst_table $rows]
+}
+
+# reStructuredText simple table of ROWS, the first the header
+proc study::rst_table {rows} {
+    set widths [lrepeat [llength [lindex $rows 0]] 0]
     foreach row $rows {
         set i 0
         foreach field $row {
@@ -572,11 +1204,27 @@ proc study::report_main {arguments} {
     if {[llength $arguments] != 3 || [lindex $arguments 1] ne "--out"} {
         fail "usage: tclsh study/report.tcl RUN_FOLDER --out REPORT"
     }
+    variable cells
     lassign $arguments dir - out
-    file delete $out
+    set images [lmap cell $cells {file join [file dirname $out] mc_$cell.png}]
+    file delete $out {*}$images
     set run [read_run $dir]
     file mkdir [file dirname $out]
-    write_report $out [dict get $run source] [dict get $run results]
+    set mc [dict get $run mc]
+    set written {}
+    if {![dict exists $mc none]} {
+        foreach cell $cells image $images {
+            set series {}
+            foreach part [dict get $mc results] {
+                if {[dict get $part cell] eq $cell} {
+                    lappend series [dict get $part corner] [dict get $part delays]
+                }
+            }
+            plot_histograms $image $cell $series
+            lappend written [project_path $image]
+        }
+    }
+    write_report $out [dict get $run source] [dict get $run results] $mc $written
     return "study: wrote $out from [dict get $run source]"
 }
 

@@ -30,7 +30,7 @@ On a machine with the tools below, as root, the first command installs the
 Debian packages that the project uses and builds every view, and the second
 runs the tests and `signoff`:
 
-    apt-get update -qq && apt-get install -y -qq tcl tcllib make time patch && make views
+    apt-get update -qq && apt-get install -y -qq tcl tcllib make time patch gnuplot-nox && make views
     make check
 
 .ci/run uses the same install line.
