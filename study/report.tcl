@@ -402,6 +402,19 @@ proc study::check_signoff_run {dir} {
         report $report]
 }
 
+# The files that study/run.tcl sources, itself included: the bench's own
+# code and no more, so that a change to the report or the characteriser
+# leaves a run standing.
+proc study::bench_sources {} {
+    variable root
+    set sources {}
+    foreach file {study/run.tcl study/bench.tcl study/measure.tcl study/mismatch.tcl
+            char/measure.tcl char/library.tcl char/deck.tcl char/pool.tcl} {
+        lappend sources [file join $root $file]
+    }
+    return $sources
+}
+
 # signoff's inputs hold no bench code, so a bench CSV older than the
 # bench's sources or its sequence is of an earlier bench.
 proc study::check_bench_age {csv {sequence_file ""}} {
@@ -410,8 +423,7 @@ proc study::check_bench_age {csv {sequence_file ""}} {
     if {$sequence_file eq ""} {
         set sequence_file $sequence
     }
-    set sources [concat [lsort [glob -directory [file join $root study] *.tcl]] \
-        [lsort [glob -directory [file join $root char] *.tcl]] [list $sequence_file]]
+    set sources [concat [bench_sources] [list $sequence_file]]
     foreach source $sources {
         if {[file mtime $csv] < [file mtime $source]} {
             fail "[project_path $csv] is older than [project_path $source]; the run is not of the current bench"
@@ -727,18 +739,27 @@ proc study::mc_statistics {samples} {
         dict set result reason "no sample is functional"
         return $result
     }
-    set mean [expr {[tcl::mathop::+ {*}$delays] / double($count)}]
-    dict set result mean $mean
+    dict set result mean [mean $delays]
     if {$count < 2} {
         dict set result reason "only 1 sample is functional, and a sigma needs two"
         return $result
     }
-    set sum 0.0
-    foreach delay $delays {
-        set sum [expr {$sum + ($delay - $mean) ** 2}]
-    }
-    dict set result sigma [expr {sqrt($sum / ($count - 1))}]
+    dict set result sigma [sigma $delays]
     return $result
+}
+
+# sample standard deviation, n-1, as signoff's sigma
+proc study::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "a sigma needs two samples or more, not $count"
+    }
+    set mean [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
 }
 
 # settings and statistics of a bench's samples at one corner, for a table

@@ -488,8 +488,10 @@ proc summary_of {dir {out ""}} {
     }
     file mkdir [file dirname $out]
     write_file $out stale
+    set time [file join [file dirname $out] [file tail $dir].time]
+    write_file $time "12.34 30.25 1.25\n"
     set status [catch {study::summary_main [list $dir mcfull_hv_aoi21_1 hv_aoi21_1 tt --out $out \
-        --run "commit 0123abc" --machine "2 of 8 cores, a stand-in CPU"]} message]
+        --run "commit 0123abc" --machine "2 of 8 cores, a stand-in CPU" --time $time]} message]
     list $status $message [expr {[file exists $out] ? [read_file $out] : ""}]
 }
 
@@ -518,7 +520,19 @@ test mc-summary-2 {a sample cut short, a missing sample and a garbled values.csv
 
 test mc-summary-3 {an argument left out fails with the usage} -body {
     list [catch {study::summary_main [list [file join $runs summary] mcfull_hv_aoi21_1 hv_aoi21_1 tt --out x --run y]} message] $message
-} -result {1 {study: usage: tclsh study/mc/summary.tcl SIM_FOLDER BENCH CELL CORNER --out FILE --run TEXT --machine TEXT}}
+} -result {1 {study: usage: tclsh study/mc/summary.tcl SIM_FOLDER BENCH CELL CORNER --out FILE --run TEXT --machine TEXT --time FILE}}
+
+test mc-summary-4 {the part's time is GNU time's wall and CPU seconds; a garbled or missing time file fails} -body {
+    set dir [summary_sim summary_time]
+    lassign [summary_of $dir] status message text
+    set line [lsearch -inline [split $text \n] {signoff sim: *}]
+    set time [file join $dir.out summary_time.time]
+    write_file $time "Command exited with non-zero status 1\n"
+    set out [file join $dir.out garbled.txt]
+    lappend results [catch {study::summary_main [list $dir mcfull_hv_aoi21_1 hv_aoi21_1 tt --out $out --run r --machine m --time $time]} garbled] $garbled
+    lappend results [catch {study::summary_main [list $dir mcfull_hv_aoi21_1 hv_aoi21_1 tt --out $out --run r --machine m --time $dir.none]} missing] $missing
+    list $status $line {*}$results [file exists $out]
+} -match glob -result {0 {signoff sim: 12.3 s wall, 31.5 s CPU} 1 {study: */summary_time.time is not GNU time's wall, user and system seconds} 1 {study: no time file */summary_time.none} 0}
 
 # TABLE OF MAKE MC-FULL
 test mc-full-1 {the table of the summaries, a row a part, and the machine of each run} -body {
@@ -530,7 +544,7 @@ test mc-full-1 {the table of the summaries, a row a part, and the machine of eac
     set text [read_file [file join $dir full_hv_aoi21_1_tt.txt]]
     write_file [file join $dir full_hv_aoi21_1_ss.txt] [string map {{corner: tt} {corner: ss} {misses: 3} {misses: none}} $text]
     split [study::full_table $dir] \n
-} -result {{==========  ======  =======  ======  ===============  ==========  ======  =======  ==============} {Topology    Corner  Samples  Yield   Delay mean (ps)  Sigma (ps)  Misses  CPU (s)  Run} {==========  ======  =======  ======  ===============  ==========  ======  =======  ==============} {hv_aoi21_1  ss      4        3 of 4  602.00           2.00        none    10.5     commit 0123abc} {hv_aoi21_1  tt      4        3 of 4  602.00           2.00        3       10.5     commit 0123abc} {==========  ======  =======  ======  ===============  ==========  ======  =======  ==============} {} {Run commit 0123abc was made on 2 of 8 cores, a stand-in CPU.} {}}
+} -result {{==========  ======  =======  ======  ===============  ==========  ======  ===============  ============  ==============} {Topology    Corner  Samples  Yield   Delay mean (ps)  Sigma (ps)  Misses  ngspice CPU (s)  Part CPU (s)  Run} {==========  ======  =======  ======  ===============  ==========  ======  ===============  ============  ==============} {hv_aoi21_1  ss      4        3 of 4  602.00           2.00        none    10.5             31.5          commit 0123abc} {hv_aoi21_1  tt      4        3 of 4  602.00           2.00        3       10.5             31.5          commit 0123abc} {==========  ======  =======  ======  ===============  ==========  ======  ===============  ============  ==============} {} {Run commit 0123abc was made on 2 of 8 cores, a stand-in CPU.} {}}
 
 test mc-full-2 {no summary, a garbled summary and one without its generator line each fail} -body {
     set empty [file join $runs full_empty]

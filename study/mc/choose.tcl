@@ -89,20 +89,6 @@ proc study::spread {values} {
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
 }
 
-# sample standard deviation, n-1, as signoff's sigma
-proc study::sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        fail "a sigma needs two samples or more, not $count"
-    }
-    set mean [mean $values]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($count - 1))}]
-}
-
 # A candidate: its seeds against the reference's, and the sigma of its
 # own samples, as a dict with edge, level, spread, sigma, reasons and
 # verdict. references, candidates: one sample figures a seed, in seed order

@@ -3,7 +3,7 @@ source [file join $here .. report.tcl]
 
 namespace eval study {
     variable summary_keys {cell corner samples step period sequence yield {delay mean} {delay sigma} misses
-        section variables cpu run machine}
+        section variables cpu {signoff sim} run machine}
 }
 
 # One summary of study/mc/summary.tcl as key -> value
@@ -46,6 +46,14 @@ proc study::summary_figure {summary key unit} {
     return $number
 }
 
+# CPU seconds of the whole signoff sim of a part
+proc study::part_cpu {summary} {
+    if {![regexp {^\S+ s wall, (\S+) s CPU$} [dict get $summary {signoff sim}] -> cpu] || ![char::is_number $cpu]} {
+        fail "the summary of [dict get $summary cell] at [dict get $summary corner] gives its signoff sim as '[dict get $summary {signoff sim}]'"
+    }
+    return $cpu
+}
+
 # reStructuredText table of every summary in DIR, a row a part, and the
 # machine of each run below it
 proc study::full_table {dir} {
@@ -53,7 +61,7 @@ proc study::full_table {dir} {
     if {![llength $paths]} {
         fail "no summary [project_path $dir]/full_*.txt; make mc-full writes them"
     }
-    set rows [list {Topology Corner Samples Yield {Delay mean (ps)} {Sigma (ps)} Misses {CPU (s)} Run}]
+    set rows [list {Topology Corner Samples Yield {Delay mean (ps)} {Sigma (ps)} Misses {ngspice CPU (s)} {Part CPU (s)} Run}]
     set parts [dict create]
     set machines [dict create]
     foreach path $paths {
@@ -70,7 +78,7 @@ proc study::full_table {dir} {
         dict set machines $run [dict get $summary machine]
         lappend rows [list {*}$key [dict get $summary samples] [dict get $summary yield] \
             [summary_figure $summary "delay mean" ps] [summary_figure $summary "delay sigma" ps] \
-            [dict get $summary misses] [summary_figure $summary cpu s] $run]
+            [dict get $summary misses] [summary_figure $summary cpu s] [part_cpu $summary] $run]
     }
     set text [rst_table $rows]
     dict for {run machine} $machines {
