@@ -118,6 +118,8 @@ block: build/block/hv_block.gds build/block/hv_block.png
 # every sample and empty build/signoff/hv, the folder of the last whole run.
 STUDY_RUNS := $(if $(wildcard study/study.tcl),$(shell tclsh study/study.tcl --runs))
 STUDY_SOURCES := $(wildcard study/*.tcl) tests/cases/study/sequence.txt $(CHAR) $(wildcard signoff/*.toml)
+# the files that study/run.tcl sources (study::bench_sources)
+BENCH_SOURCES := $(addprefix study/,run.tcl bench.tcl measure.tcl mismatch.tcl) $(addprefix char/,measure.tcl library.tcl deck.tcl pool.tcl)
 STUDY_SIMS := $(STUDY_RUNS:%=build/study/sim/%.log)
 
 # cell and corner of a run's name, as hv_aoi21_1_tt
@@ -182,7 +184,8 @@ RUN = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- || ech
 .PHONY: mc-full mc-full-list $(MC_FULL_PARTS:%=mc-full-%)
 
 # the samples of a part, with the commit and machine that ran them
-$(MC_FULL_PARTS:%=build/mc_full/%.done): build/mc_full/%.done: $(EXTRACTED) $(STUDY_SOURCES) $(MODELS) $(CELLS:%=build/gds/%.gds)
+$(MC_FULL_PARTS:%=build/mc_full/%.done): build/mc_full/%.done: $(EXTRACTED) $(BENCH_SOURCES) tests/cases/study/sequence.txt \
+        $(wildcard signoff/*.toml) $(MODELS) $(CELLS:%=build/gds/%.gds)
 	@rm -rf build/mc_full/$* $@ build/mc_full/$*.log build/mc_full/$*.time build/mc_full/$*.run
 	@mkdir -p build/mc_full
 	@echo "$(RUN)" > build/mc_full/$*.run.part && echo "$(MACHINE)" >> build/mc_full/$*.run.part

@@ -77,6 +77,7 @@ over several.
   `python3`), for the check of each written GDS against its LEF, the block's
   GDS merge and its picture
 - GNU patch, for the planted bugs that tests apply to copies
+- gnuplot, for the study report's Monte Carlo histograms
 - `signoff`, the project's sign-off command. Only a run whose last line reads
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
   is listed in signoff/pending.
