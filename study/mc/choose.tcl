@@ -488,10 +488,10 @@ proc study::choice_text {cell nominal period reference candidates pick run} {
 # RUN AND MACHINE
 proc study::run_commit {} {
     variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+    if {[catch {exec -ignorestderr git -C $root rev-parse --short HEAD} commit]} {
         fail "git names no commit of $root"
     }
-    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+    if {[catch {exec -ignorestderr git -C $root status --porcelain --untracked-files=no} changes]} {
         fail "git status fails in $root"
     }
     if {$changes ne ""} {
@@ -513,7 +513,7 @@ proc study::machine {} {
 proc study::cpu_seconds {} {
     set text [char::read_text /proc/self/stat "study: no /proc/self/stat"]
     set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks] || [llength $fields] < 15} {
+    if {[catch {exec -ignorestderr getconf CLK_TCK} ticks] || ![string is integer -strict $ticks] || [llength $fields] < 15} {
         fail "no CPU time read from /proc/self/stat"
     }
     return [expr {double([tcl::mathop::+ {*}[lrange $fields 11 14]]) / $ticks}]
