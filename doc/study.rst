@@ -128,6 +128,10 @@ Average power          switching energy times the transition rate (one
 Power-delay product    average power times the delay figure
 Area                   width times height from lef/NAME.lef, beside the
                        device count of cells/NAME/NAME.spice
+Settle time            for each transition and output, the time from the
+                       input edge to the output's last exit from the band of
+                       1% of VDD about its rail (``never`` if it ends outside
+                       it); it sets the Monte Carlo's period
 =====================  =====================================================
 
 Each run writes every figure it computes to a CSV, one figure a row (every
@@ -288,5 +292,130 @@ hv_aoi21_1      ss      0       3.000     0.000    507.3       110-100 Y  209.5 
   (``study-hand-static``).
 - Static power is under 0.1% of the average power of either cell, which is
   switching energy at 100 MHz.
-- The Monte Carlo, the raw and restored rival adders, and the 1.2 V
-  reference cells are not built yet (signoff/pending).
+- The raw and restored rival adders and the 1.2 V reference cells are not
+  built yet (signoff/pending).
+
+Monte Carlo
+-----------
+
+The Monte Carlo runs as signoff spec rows with samples. signoff runs the
+bench ``mc_NAME`` of each study cell once a sample, 50 samples at tt and at
+ss, each in a folder and process of its own
+(build/signoff/hv/spec/mc_NAME/CORNER_sample_K), after a header that selects
+``mos_CORNER_mismatch`` of cornerMOShv.lib and sets ``.option seed=K``. We
+write no sampler, seed or statistic for what the rows check.
+
+``mc_NAME`` is the study bench (``tclsh study/run.tcl NAME --signoff --mc``)
+with three changes:
+
+- It runs a short walk, study/mc/NAME.txt, the shortest walk through the
+  eight vectors that holds the four worst transitions of the nominal run at
+  tt. study/mc/walk.tcl writes it from that run's study.csv; the mirror
+  adder's walk has 9 transitions and the AOI's 10. The report fails, naming
+  the file, when the nominal run that it reads has a worst transition that
+  the walk lacks, and the generator then writes the walk again.
+- It has no energy window, so no charge is measured.
+- Its period and maximum step are its own, 1.4 ns for both cells and 30 ps
+  (mirror adder) or 15 ps (AOI), as ``make mc-choose`` chose them
+  (doc/budget.rst, Monte Carlo step and period).
+
+Each sample prints the transitions that it simulated, its functional misses,
+1 when it is right at every transition and output, and its worst delay over
+the walk. It also reads signoff's header, finds the section that it selects
+in cornerMOShv.lib, follows the section and its includes, and writes the
+section, the files read and every ``*_mm`` variable with its value to
+mismatch.txt in its folder. Both cells read mos_tt_mismatch or
+mos_ss_mismatch and its ten variables (sg13g2_hv_nmos_delvto_mm = 0.007 and
+sg13g2_hv_pmos_delvto_mm = 0.0045 among them). A sample whose header selects
+no mismatch section, or whose section defines no ``*_mm`` variable, fails.
+
+The rows, in signoff/mc.limits.toml, each at tt and ss over 50 samples:
+
+==============================  ===========  ============================  ========
+Row                             Statistic    Bound                         Gates
+==============================  ===========  ============================  ========
+mc_NAME_transitions             per sample   the walk's length, 9 or 10    yes
+mc_NAME_misses                  per sample   0                             yes
+mc_NAME_yield                   mean         1                             no
+mc_NAME_delay_sigma             sigma        at least 0.1 ps               yes
+mc_probe_sigma                  sigma        at least 0.39 uA              yes
+==============================  ===========  ============================  ========
+
+- A sample that crashes or stops early gives no transitions figure, so the
+  transitions row fails the run.
+- ``mc_probe`` holds the NMOS of an extracted hv_inv_1 with gate and VDD at
+  VDD and its drain held at VDD/2, and prints its drain current. Its nominal
+  current is 391.2 uA at tt and 245.8 uA at ss, and 0.39 uA is 0.1% of the
+  tt figure. The deck comes from the same deck writer as the study decks.
+- The fault repeated_seed (tests/faults/repeated_seed.patch) makes the deck
+  writer put one fixed ``.option seed`` ahead of signoff's header, because
+  ngspice 45 keeps the first seed that it reads. Under it every probe
+  sample gives the same current, and signoff 1.6c reports the probe's row as
+  an error ("all 50 samples at tt gave the same"). Its faults check counts
+  only an item that turns from pass to fail, so it does not count the fault
+  as caught, and signoff/pending holds it as a tool row. tests/study.test
+  ``study-seed-3`` runs two seeds through the clean and the patched deck
+  writer and stands in.
+- The first whole run lost 6 of 100 mirror-adder samples to our own log
+  check, which failed any line with "failed" in it. Those samples had found
+  their operating point by source stepping after dynamic and true gmin
+  stepping failed. The check now accepts a failed gmin stepping when a later
+  method completes the same operating point (tests/char.test
+  ``char-log-*``).
+
+The report writes the Monte Carlo table only from a whole sign-off run whose
+inputs match the build. It reads values.csv and each sample's study.csv and
+mismatch.txt, and fails on a row that report.json marks "not measured", on a
+sample folder that is missing or cut short, and on a sigma that differs from
+signoff's where every sample is functional. Delay mean and sigma (n - 1) are
+over the functional samples, and read "not computed" below two of them. It
+also draws each cell's histogram of worst delays at tt and ss with gnuplot,
+as build/study/mc_NAME.png. ``make study`` reads ``signoff sim`` folders and
+writes no Monte Carlo table.
+
+CI_TABLE_PLACEHOLDER
+
+Full Monte Carlo
+----------------
+
+``make mc-full`` runs the benches ``mcfull_NAME`` of signoff/mc_full.toml,
+which includes signoff/hv.toml and adds ff (3.6 V, -40 C), sf and fs (3.3 V,
+25 C). They are the Monte Carlo benches on the 56 transitions of the full
+sequence, at the same period and step. Each part is one cell at one corner,
+``signoff sim signoff/mc_full.toml mcfull_NAME --corner C --samples 500
+--out build/mc_full/NAME_C``, and writes study/mc/full_NAME_C.txt with
+study/mc/summary.tcl. CI never runs it. The table below is
+``tclsh study/mc/full_table.tcl`` on the committed summaries. Every part ran
+on one machine with 8 cores whose /proc/cpuinfo names "Intel(R) Xeon(R)
+Processor @ 2.60GHz", two to four parts at a time on cores shared with other
+work, so the wall times in the summaries are not budget figures. ngspice CPU
+is the sum over the samples, and part CPU that of the whole ``signoff sim``.
+
+==============  ======  =======  ==========  ===============  ==========  ======  ===============  ============  =======
+Topology        Corner  Samples  Yield       Delay mean (ps)  Sigma (ps)  Misses  ngspice CPU (s)  Part CPU (s)  Run
+==============  ======  =======  ==========  ===============  ==========  ======  ===============  ============  =======
+hv_aoi21_1      ff      500      500 of 500  248.77           1.36        none    1050.2           1086.4        126c5af
+hv_aoi21_1      fs      500      500 of 500  373.49           2.15        none    1049.0           1084.3        9ab91ed
+hv_aoi21_1      sf      500      500 of 500  315.63           1.85        none    1053.6           1088.8        9ab91ed
+hv_aoi21_1      ss      500      500 of 500  506.00           2.96        none    1105.4           1141.7        266e993
+hv_aoi21_1      tt      500      500 of 500  341.92           1.93        none    1071.3           1107.7        266e993
+hv_fa_mirror_1  ff      500      500 of 500  447.74           1.87        none    1573.3           1609.5        126c5af
+hv_fa_mirror_1  fs      500      500 of 500  622.18           2.72        none    1542.4           1578.5        126c5af
+hv_fa_mirror_1  sf      500      500 of 500  602.43           2.85        none    1563.7           1599.8        126c5af
+hv_fa_mirror_1  ss      500      500 of 500  909.05           4.74        none    1541.0           1576.2        266e993
+hv_fa_mirror_1  tt      500      500 of 500  605.26           2.95        none    1541.6           1576.7        266e993
+==============  ======  =======  ==========  ===============  ==========  ======  ===============  ============  =======
+Run 126c5af was made on 8 cores, Intel(R) Xeon(R) Processor @ 2.60GHz.
+Run 9ab91ed was made on 8 cores, Intel(R) Xeon(R) Processor @ 2.60GHz.
+Run 266e993 was made on 8 cores, Intel(R) Xeon(R) Processor @ 2.60GHz.
+
+- Every sample of both cells is right on all 56 transitions at all five
+  corners.
+- The AOI's mean worst delay over the 56 transitions agrees with its walk's
+  in CI within 0.1 ps at tt and ss. The mirror adder's is 4.7 ps (tt) and
+  7.1 ps (ss) above its walk's, more than one sigma. Its worst transition,
+  001 to 011, is entered from other vectors in the full sequence than in the
+  walk, and the adder's inner nodes keep charge from the vectors before (a
+  difference of 3 ps in the nominal run, see the hand checks above). The
+  walk's sigma is within 5% of the full sequence's at tt and 14% below it
+  at ss.
