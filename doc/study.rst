@@ -405,6 +405,7 @@ hv_fa_mirror_1  sf      500      500 of 500  602.43           2.85        none  
 hv_fa_mirror_1  ss      500      500 of 500  909.05           4.74        none    1541.0           1576.2        266e993
 hv_fa_mirror_1  tt      500      500 of 500  605.26           2.95        none    1541.6           1576.7        266e993
 ==============  ======  =======  ==========  ===============  ==========  ======  ===============  ============  =======
+
 Run 126c5af was made on 8 cores, Intel(R) Xeon(R) Processor @ 2.60GHz.
 Run 9ab91ed was made on 8 cores, Intel(R) Xeon(R) Processor @ 2.60GHz.
 Run 266e993 was made on 8 cores, Intel(R) Xeon(R) Processor @ 2.60GHz.
