@@ -46,6 +46,23 @@ The whole run takes 5.2 minutes on the two cores of this machine, and would
 take 10.5 to 13.6 on two of a slower one. The steps run apart add up to 475
 CPU s, about the whole run's.
 
+With the Monte Carlo, a fresh clone of commit 4f7673b ran the same way on
+the same machine and cores, on 2026-12-23. The whole ``.ci/run`` ran first,
+and then the two steps below ran again in its clone. The other steps did
+not change.
+
+=====================================  ======  ======  ====================================
+Step                                   CPU s   Wall s  Unit
+=====================================  ======  ======  ====================================
+Own tests, ``tclsh tests/all.tcl``     75.5    86.7    608 tests
+``signoff run signoff/hv.toml``        316     169     9 cells, the block, 4 study decks,
+                                                       300 Monte Carlo samples, 3 faults
+Whole ``.ci/run``                      669     419     with the apt-get install
+=====================================  ======  ======  ====================================
+
+The whole run takes 7.0 minutes on two cores of this machine, and would take
+14 to 18 on two of a slower one.
+
 Characterisation
 ----------------
 
@@ -145,6 +162,50 @@ Of the study's share of the run, the decks take 48 CPU s, the report 1.3,
 and tests/study.test and tests/study_hand.test run inside the own tests. The
 fault worst_delay_min runs tests/study.test twice inside signoff's faults
 check.
+
+Monte Carlo in CI
+-----------------
+
+``signoff run`` runs 50 samples of each Monte Carlo bench at tt and at ss,
+one process a sample, and the fault repeated_seed runs the probe's 100
+samples again in a copy. Each sample writes the CPU time of its ngspice run
+(figure ``cpu`` of its study.csv, or the probe's cpu.txt). From the
+whole ``.ci/run`` of 4f7673b above:
+
+=================  ======  ============  ===============  ==============================
+Bench              Corner  ngspice CPU   ngspice CPU s,   Budget a sample, slower
+                           s a sample    50 samples       machine
+=================  ======  ============  ===============  ==============================
+mc_hv_fa_mirror_1  tt      1.03          51.7             2.0 (this bench: 2.1 to 2.7)
+mc_hv_fa_mirror_1  ss      0.97          48.7             2.0 (this bench: 1.9 to 2.5)
+mc_hv_aoi21_1      tt      0.58          29.0             2.0 (this bench: 1.2 to 1.5)
+mc_hv_aoi21_1      ss      0.58          29.2             2.0 (this bench: 1.2 to 1.5)
+mc_probe           tt      0.11          5.4
+mc_probe           ss      0.11          5.3
+=================  ======  ============  ===============  ==============================
+
+- The samples' ngspice runs take 169 CPU s together. ``signoff run`` took
+  188 CPU s and 95 s wall more than at 13b12bb. Of the 188, the samples'
+  ngspice runs take 169 and the probe's 100 samples in the fault copy about
+  11.
+- The four study decks took 49.0 CPU s in the same run.
+- Over the two topologies built, a sample averages 0.79 CPU s of ngspice
+  here, 1.6 to 2.1 on a slower machine, against the 2.0 averaged over the
+  13 topologies of Release 3. The mirror adder alone is over it on most
+  slower machines.
+
+Full Monte Carlo
+----------------
+
+``make mc-full`` ran every part of both cells, 500 samples of the 56
+transitions at each of tt, ss, ff, sf and fs, at the period and step of the
+cell's Monte Carlo bench. The runs are those of doc/study.rst (Full Monte
+Carlo), on the same 8-core machine with two to four parts side by side on
+cores shared with other work, so only their CPU seconds are budget figures.
+The part of the mirror adder took 1,576 to 1,610 CPU s, 3.2 a sample, and
+the part of the AOI 1,084 to 1,142, 2.2 a sample. The ten parts took 13,450
+CPU s, 3.7 CPU hours, about 0.37 a topology and corner. On a slower machine
+that is 0.75 to 1.0 CPU hours a topology and corner.
 
 Monte Carlo step and period
 ---------------------------
@@ -251,8 +312,14 @@ the slower machine and a count at Release 3.
   deck now runs once. If every Release 3 topology cost what the mirror
   adder does, 29 decks would take 940 to 1,220 CPU s, 8 to 10 minutes on two
   cores against 7.5. The line stays open in signoff/pending
-  (release2:budget_study); the Monte Carlo is not built, so its line is not
-  measured.
+  (release2:budget_study).
+- Monte Carlo in CI: 2.0 CPU s a sample on the slower machine, averaged over
+  the topologies, 22 minutes for 1,300 samples and the probe. The two
+  topologies built average 0.79 CPU s of ngspice a sample here, 1.6 to 2.1
+  on a slower machine, and the mirror adder's 1.0 comes to 1.9 to 2.7
+  there. The 300 samples of today add 95 s to the run on two cores here. The
+  line holds for the two cells at the faster end of the slower machines
+  only, and it stays open in signoff/pending (release2:budget_study).
 - Layout, extraction, block: 9.6 CPU s for 9 cells and 106 instances here,
   far inside their 3 minutes.
 - ``signoff run`` with its fault copies: 128 CPU s here, 256 to 333 on a
@@ -260,7 +327,9 @@ the slower machine and a count at Release 3.
 - Own tests: 70.9 CPU s here, 142 to 184 on a slower machine, 1.2 to 1.5
   minutes against 3.
 
-What is built runs in 5.2 minutes on two cores of this machine. The two open
-lines are characterisation, up to 4 minutes over at the slow end, and the
-study benches, 0.4 to 2.7 minutes over if every topology costs what the
-mirror adder does.
+What is built runs in 7.0 minutes on two cores of this machine (run of
+4f7673b). The two open lines are characterisation, up to 4 minutes over at
+the slow end, and the study benches with their Monte Carlo, 0.4 to 2.7
+minutes over if every topology costs what the mirror adder's deck does, and
+about 1 minute more if every Monte Carlo sample costs 2.1 CPU s, the two
+cells' average at the slow end, against 2.0.

@@ -373,7 +373,26 @@ also draws each cell's histogram of worst delays at tt and ss with gnuplot,
 as build/study/mc_NAME.png. ``make study`` reads ``signoff sim`` folders and
 writes no Monte Carlo table.
 
-CI_TABLE_PLACEHOLDER
+From build/study/report.txt of the clean-clone run of 4f7673b (``.ci/run``
+in the bare environment on two cores of an 8-core Intel Xeon Processor @
+2.60GHz, 2026-12-23), 50 samples at each corner. Every sample is
+functional, so signoff's sigma rows agree with the table's.
+
+==============  ======  =======  ====  ===========  ========  ===============  ==========  ======  ===============  =========
+Topology        Corner  Samples  Step  Period (ns)  Yield     Delay mean (ps)  Sigma (ps)  Misses  Section          Variables
+==============  ======  =======  ====  ===========  ========  ===============  ==========  ======  ===============  =========
+hv_fa_mirror_1  tt      50       30p   1.4          50 of 50  600.54           2.81        none    mos_tt_mismatch  10
+hv_fa_mirror_1  ss      50       30p   1.4          50 of 50  901.99           4.09        none    mos_ss_mismatch  10
+hv_aoi21_1      tt      50       15p   1.4          50 of 50  341.99           2.24        none    mos_tt_mismatch  10
+hv_aoi21_1      ss      50       15p   1.4          50 of 50  506.10           3.43        none    mos_ss_mismatch  10
+==============  ======  =======  ====  ===========  ========  ===============  ==========  ======  ===============  =========
+
+- Both static cells keep a yield of 1 at both corners. The delay sigma is
+  0.5% (mirror adder) and 0.7% (AOI) of the mean at tt, well above the rows'
+  0.1 ps. The probe's drain current has a sigma of 4.17 uA at tt and
+  3.19 uA at ss (values.csv of the same run), 1.1% and 1.3% of its nominal
+  current, ten times its row's 0.39 uA.
+- The section and its variables are the same in every sample of a corner.
 
 Full Monte Carlo
 ----------------
