@@ -85,7 +85,10 @@ grid, each of the 38 logic-cell decks of a 1 ps run at tt and ss held points
 that aborted at their stop time with 'Timestep too small' (6 of the 25
 points of hv_inv_1 at ss); with the stop 0.5 ps off, all 950 points of the
 same decks ran. Such a run is refused: the log check fails on 'Timestep too
-small' and on 'aborted', which ngspice prints without an error line.
+small' and on 'aborted', which ngspice prints without an error line. A
+warning that dynamic or true gmin stepping failed stands only when a later
+method (true gmin or source stepping) completes the same operating point,
+because ngspice warns before each fallback.
 
 Guard
 -----

@@ -319,6 +319,13 @@ with three changes:
   (mirror adder) or 15 ps (AOI), as ``make mc-choose`` chose them
   (doc/budget.rst, Monte Carlo step and period).
 
+The benches are commands, as the study benches are, and not decks with a
+``post`` script, for which signoff would supply the drivers and loads from
+its own extraction too. A deck bench's header is written by signoff, and
+the repeated-seed fault below needs our deck writer to put its seed ahead
+of it. Drivers and loads therefore come from build/extracted, refused when
+older than their GDS, as in the study bench.
+
 Each sample prints the transitions that it simulated, its functional misses,
 1 when it is right at every transition and output, and its worst delay over
 the walk. It also reads signoff's header, finds the section that it selects
@@ -391,7 +398,7 @@ hv_aoi21_1      ss      50       15p   1.4          50 of 50  506.10           3
   0.5% (mirror adder) and 0.7% (AOI) of the mean at tt, well above the rows'
   0.1 ps. The probe's drain current has a sigma of 4.17 uA at tt and
   3.19 uA at ss (values.csv of the same run), 1.1% and 1.3% of its nominal
-  current, ten times its row's 0.39 uA.
+  current, 8 to 11 times its row's 0.39 uA.
 - The section and its variables are the same in every sample of a corner.
 
 Full Monte Carlo
