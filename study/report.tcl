@@ -214,10 +214,10 @@ proc study::bench_figures {folder cell corner} {
 }
 
 # SIGNOFF'S VALUES
-# [[spec]] rows of a configuration and the files it includes, each a dict of
-# its keys: a string unquoted, a list of strings as a Tcl list, any other
-# value as written
-proc study::spec_entries {path} {
+# [[WANTED]] entries of a configuration and the files it includes, each a
+# dict of its keys: a string unquoted, a list of strings as a Tcl list, any
+# other value as written. Every entry must give the KEYS.
+proc study::config_entries {path wanted keys} {
     variable root
     set lines [split [char::read_text $path "study: no sign-off configuration $path"] \n]
     set entries {}
@@ -228,9 +228,11 @@ proc study::spec_entries {path} {
     foreach line $lines {
         set line [string trim [regsub {#.*$} $line ""]]
         if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> next]} {
-            if {$table eq "spec"} {
-                if {![dict exists $entry name] || ![dict exists $entry figure]} {
-                    fail "$path: a \[\[spec\]\] row lacks its name or figure"
+            if {$table eq $wanted} {
+                foreach key $keys {
+                    if {![dict exists $entry $key]} {
+                        fail "$path: a \[\[$wanted\]\] row lacks its [join $keys { or }]"
+                    }
                 }
                 lappend entries $entry
             }
@@ -246,7 +248,7 @@ proc study::spec_entries {path} {
                 lappend includes $file
             }
         }
-        if {$table eq "spec" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+        if {$table eq $wanted && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
             if {[regexp {^"([^"]*)"$} $value -> text]} {
                 set value $text
             } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
@@ -256,9 +258,13 @@ proc study::spec_entries {path} {
         }
     }
     foreach file $includes {
-        lappend entries {*}[spec_entries [file join $root $file]]
+        lappend entries {*}[config_entries [file join $root $file] $wanted $keys]
     }
     return $entries
+}
+
+proc study::spec_entries {path} {
+    return [config_entries $path spec {name figure}]
 }
 
 # the same rows as {name figure}
@@ -564,8 +570,9 @@ proc study::read_mismatch {path} {
 # SAMPLES
 # One sample folder of a bench run under mismatch, as {sample folder cell
 # corner period window max_step sequence transitions misses delay cpu section
-# variables}. The delay is the sample's worst, in ps, and empty only where a
-# sample with misses timed no transition.
+# variables edges levels}. The delay is the sample's worst, in ps, and empty
+# only where a sample with misses timed no transition. edges: {index from to
+# output} -> ps; levels: {period vector output} -> V
 proc study::mc_sample {folder cell corner number} {
     variable csv_figures
     set path [file join $folder study.csv]
@@ -576,6 +583,8 @@ proc study::mc_sample {folder cell corner number} {
     set outputs {}
     set periods [dict create]
     set delays {}
+    set edges [dict create]
+    set levels [dict create]
     set missed 0
     foreach row [read_csv $path] {
         lassign $row line figure index from to output value
@@ -597,8 +606,20 @@ proc study::mc_sample {folder cell corner number} {
                     fail "$path line $line: a level row without its period"
                 }
                 dict lappend periods [scan $index %d] $output
+                set key [list $index $to $output]
+                if {[dict exists $levels $key]} {
+                    fail "$path line $line: level [join $key { }] is written twice"
+                }
+                dict set levels $key $value
             }
-            delay {lappend delays $value}
+            delay {
+                set key [list $index $from $to $output]
+                if {[dict exists $edges $key]} {
+                    fail "$path line $line: delay [join $key { }] is written twice"
+                }
+                dict set edges $key $value
+                lappend delays $value
+            }
             miss {incr missed}
         }
     }
@@ -652,7 +673,7 @@ proc study::mc_sample {folder cell corner number} {
 
     set section [read_mismatch [file join $folder mismatch.txt]]
     set sample [dict create sample $number folder [file normalize $folder] cell $cell corner $corner \
-        transitions [expr {$count - 1}] misses $misses delay $worst]
+        transitions [expr {$count - 1}] misses $misses delay $worst edges $edges levels $levels]
     foreach name {period window max_step sequence cpu} {
         dict set sample $name [dict get $once $name]
     }

@@ -190,53 +190,54 @@ proc sample_folder {name {fixture sample.csv} {edit {}}} {
     set dir [makeDirectory $name]
     set text [string map [list @FOLDER@ [file normalize $dir]] [read_file [file join $cases $fixture]]]
     write_file [file join $dir study.csv] [string map $edit $text]
+    file copy -force [file join $cases mismatch.txt] $dir
     return $dir
 }
 
 test choose-csv-1 {a sample's CSV gives its delays, levels, worst delay, misses and CPU time} -body {
-    set figures [study::sample_figures [sample_folder csv_whole] hv_aoi21_1 1.4 20p]
+    set figures [study::sample_figures [sample_folder csv_whole] hv_aoi21_1 1.4 20p 1]
     list [dict get $figures delays] [dict get $figures levels] [dict get $figures worst] [dict get $figures misses] [dict get $figures cpu]
 } -result {{{1 101 100 Y} 324.61 {2 100 110 Y} 236.82} {{0 101 Y} 0.0000 {1 100 Y} 3.2997 {2 110 Y} 0.0003} 324.61 0 0.41}
 
 test choose-csv-2 {a missing CSV fails} -body {
-    list [catch {study::sample_figures [makeDirectory csv_missing] hv_aoi21_1 1.4 20p} message] \
-        [string match {study: no CSV */csv_missing/study.csv; the bench was cut short} $message]
+    list [catch {study::sample_figures [makeDirectory csv_missing] hv_aoi21_1 1.4 20p 1} message] \
+        [string match {study: */csv_missing holds no study.csv; sample 1 of hv_aoi21_1 at tt was cut short (see its command.log)} $message]
 } -result {1 1}
 
 test choose-csv-3 {a garbled CSV fails} -body {
-    list [catch {study::sample_figures [sample_folder csv_garbled garbled.csv] hv_aoi21_1 1.4 20p} message] \
+    list [catch {study::sample_figures [sample_folder csv_garbled garbled.csv] hv_aoi21_1 1.4 20p 1} message] \
         [string match {study: */study.csv line 19: garbled row 'delay,2,100,110,Y,236.82'} $message]
 } -result {1 1}
 
 test choose-csv-4 {a CSV cut short of its CPU time or misses fails} -body {
     lmap edit {{cpu,,,,,0.41,s\n ""} {misses,,,,,0,\n ""}} {
-        catch {study::sample_figures [sample_folder csv_cut_[incr cut] sample.csv $edit] hv_aoi21_1 1.4 20p} message
+        catch {study::sample_figures [sample_folder csv_cut_[incr cut] sample.csv $edit] hv_aoi21_1 1.4 20p 1} message
         string map [list [file normalize [temporaryDirectory]] TMP] $message
     }
-} -result {{study: TMP/csv_cut_1/study.csv lacks figure cpu; the bench was cut short} {study: TMP/csv_cut_2/study.csv lacks figure misses; the bench was cut short}}
+} -result {{study: TMP/csv_cut_1/study.csv lacks figure cpu; sample 1 was cut short} {study: TMP/csv_cut_2/study.csv lacks figure misses; sample 1 was cut short}}
 
 test choose-csv-5 {a CSV of another step, period or cell fails} -body {
     set dir [sample_folder csv_other]
-    list [catch {study::sample_figures $dir hv_aoi21_1 1.4 10p}] [catch {study::sample_figures $dir hv_aoi21_1 1.5 20p}] \
-        [catch {study::sample_figures $dir hv_fa_mirror_1 1.4 20p} message] \
-        [string match {study: */study.csv holds hv_aoi21_1 at tt, period 1.4 ns, step 20p, not hv_fa_mirror_1 at tt, period 1.4 ns, step 20p} $message]
+    list [catch {study::sample_figures $dir hv_aoi21_1 1.4 10p 1}] [catch {study::sample_figures $dir hv_aoi21_1 1.5 20p 1}] \
+        [catch {study::sample_figures $dir hv_fa_mirror_1 1.4 20p 1} message] \
+        [string match {study: */study.csv holds hv_aoi21_1 at tt, not hv_fa_mirror_1 at tt} $message]
 } -result {1 1 1 1}
 
 test choose-csv-6 {a CSV written in another folder fails} -body {
     set dir [sample_folder csv_moved]
     set other [makeDirectory csv_moved_copy]
     file copy -force [file join $dir study.csv] $other
-    list [catch {study::sample_figures $other hv_aoi21_1 1.4 20p} message] [string match {study: */study.csv was written in */csv_moved, not in this folder} $message]
+    list [catch {study::sample_figures $other hv_aoi21_1 1.4 20p 1} message] [string match {study: */study.csv was written in */csv_moved, not in this folder} $message]
 } -result {1 1}
 
 test choose-csv-7 {a worst delay that is not the largest delay fails} -body {
     set dir [sample_folder csv_worst sample.csv {worst_delay,1,101,100,Y,324.61 worst_delay,2,100,110,Y,236.82}]
-    list [catch {study::sample_figures $dir hv_aoi21_1 1.4 20p} message] $message
+    list [catch {study::sample_figures $dir hv_aoi21_1 1.4 20p 1} message] $message
 } -match glob -result {1 {study: */study.csv: worst delay 236.82 ps is not the largest delay, 324.61 ps}}
 
 test choose-csv-8 {a delay written twice fails} -body {
     set dir [sample_folder csv_twice sample.csv {delay,2,100,110,Y,236.82,ps "delay,2,100,110,Y,236.82,ps\ndelay,2,100,110,Y,237.00,ps"}]
-    list [catch {study::sample_figures $dir hv_aoi21_1 1.4 20p} message] $message
+    list [catch {study::sample_figures $dir hv_aoi21_1 1.4 20p 1} message] $message
 } -match glob -result {1 {study: */study.csv line 20: delay 2 100 110 Y is written twice}}
 
 test choose-seed-1 {a sample's header sets its own seed, once; another seed, none or two fail} -body {
@@ -328,6 +329,14 @@ test choose-config-4 {a command's period and step are replaced, and nothing else
         [catch {study::mc_settings "tclsh study/run.tcl hv_aoi21_1 --signoff --mc --period 1.4"} message] $message \
         [catch {study::mc_settings "tclsh study/run.tcl hv_aoi21_1 --period 1.4 --max-step"} message] $message
 } -result {{tclsh study/run.tcl hv_fa_mirror_1 --signoff --mc --sequence study/mc/hv_fa_mirror_1.txt --period 1.3 --max-step 5p} {period 1.3 step 5p} 1 {study: command 'tclsh study/run.tcl hv_aoi21_1 --signoff --mc --period 1.4' does not give --max-step once, with a value} 1 {study: command 'tclsh study/run.tcl hv_aoi21_1 --period 1.4 --max-step' does not give --max-step once, with a value}}
+
+test choose-config-7 {two benches of one name, or a bench with no name, fail} -body {
+    set twice [makeFile "\[\[bench\]\]\nname = \"a\"\ncommand = \"x\"\n\n\[\[bench\]\]\nname = \"a\"\ncommand = \"y\"\n" twice.toml]
+    set nameless [makeFile "\[\[bench\]\]\ncommand = \"x\"\n" nameless.toml]
+    lmap path [list $twice $nameless] {
+        list [catch {study::bench_commands $path} message] [regsub {^study: \S+: } $message {}]
+    }
+} -result {{1 {two [[bench]] tables are named a}} {1 {a [[bench]] row lacks its name}}}
 
 test choose-config-5 {the generated configuration holds signoff/hv.toml and one bench and sigma row a step} -body {
     set config [file join $root signoff hv.toml]

@@ -235,100 +235,31 @@ proc study::nominal_settles {path cell transitions} {
     return $settles
 }
 
-# One Monte Carlo sample's study.csv in FOLDER, of CELL at tt with PERIOD
-# and STEP: its delays, levels, worst delay (ps), misses and CPU seconds.
-proc study::sample_figures {folder cell period step} {
-    set path [file join $folder study.csv]
-    set once [dict create]
-    set delays [dict create]
-    set levels [dict create]
-    foreach row [read_csv $path] {
-        lassign $row number figure index from to output value unit
-        switch -- $figure {
-            delay {
-                set key [list $index $from $to $output]
-                if {[dict exists $delays $key]} {
-                    fail "$path line $number: delay [join $key { }] is written twice"
-                }
-                dict set delays $key $value
-            }
-            level {
-                set key [list $index $to $output]
-                if {[dict exists $levels $key]} {
-                    fail "$path line $number: level [join $key { }] is written twice"
-                }
-                dict set levels $key $value
-            }
-            cell - corner - period - max_step - folder - worst_delay - misses - cpu {
-                if {[dict exists $once $figure]} {
-                    fail "$path line $number: $figure is written twice"
-                }
-                dict set once $figure $value
-            }
-        }
+# Sample NUMBER of CELL at tt in FOLDER, read as the report reads it, at
+# PERIOD and STEP: its delays, levels, worst delay (ps), misses and CPU
+# seconds.
+proc study::sample_figures {folder cell period step number} {
+    set sample [mc_sample $folder $cell tt $number]
+    set found_period [dict get $sample period]
+    set found_step [dict get $sample max_step]
+    if {![char::is_number $found_period] || $found_period != $period || $found_step ne $step} {
+        fail "[project_path $folder]/study.csv holds period $found_period ns and step $found_step, not $period ns and $step"
     }
-    foreach name {cell corner period max_step folder misses cpu} {
-        if {![dict exists $once $name]} {
-            fail "$path lacks figure $name; the bench was cut short"
-        }
-    }
-    set found [lmap name {cell corner period max_step} {dict get $once $name}]
-    lassign $found found_cell found_corner found_period found_step
-    if {$found_cell ne $cell || $found_corner ne "tt" || ![char::is_number $found_period]
-            || $found_period != $period || $found_step ne $step} {
-        fail "$path holds $found_cell at $found_corner, period $found_period ns, step $found_step, not $cell at tt, period $period ns, step $step"
-    }
-    if {[dict get $once folder] ne [file normalize $folder]} {
-        fail "$path was written in [dict get $once folder], not in this folder"
-    }
-
-    # the bench's own worst delay, which must be the largest of its delays
-    set worst ""
-    if {[dict size $delays]} {
-        if {![dict exists $once worst_delay]} {
-            fail "$path lacks its worst delay"
-        }
-        set worst [dict get $once worst_delay]
-        set largest [tcl::mathfunc::max {*}[dict values $delays]]
-        if {abs($worst - $largest) > 0.005} {
-            fail "$path: worst delay $worst ps is not the largest delay, $largest ps"
-        }
-    } elseif {[dict exists $once worst_delay]} {
-        fail "$path names a worst delay but holds no delay"
-    }
-    if {![dict size $levels]} {
-        fail "$path holds no level"
-    }
-    return [dict create delays $delays levels $levels worst $worst misses [dict get $once misses] \
-        cpu [dict get $once cpu]]
+    return [dict create delays [dict get $sample edges] levels [dict get $sample levels] \
+        worst [dict get $sample delay] misses [dict get $sample misses] cpu [dict get $sample cpu]]
 }
 
 # CONFIGURATION
 # [[bench]] tables of a configuration, as name -> command
 proc study::bench_commands {path} {
-    set lines [split [char::read_text $path "study: no sign-off configuration $path"] \n]
     set commands [dict create]
-    set table ""
-    set name ""
-    set command ""
-    lappend lines {[end]}   ;# closes the last table
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> next]} {
-            if {$table eq "bench" && $command ne ""} {
-                if {$name eq "" || [dict exists $commands $name]} {
-                    fail "$path: a \[\[bench\]\] has no name, or one that another has"
-                }
-                dict set commands $name $command
-            }
-            set table $next
-            set name ""
-            set command ""
-            continue
+    foreach entry [config_entries $path bench {name}] {
+        set name [dict get $entry name]
+        if {[dict exists $commands $name]} {
+            fail "$path: two \[\[bench\]\] tables are named $name"
         }
-        if {$table eq "bench"} {
-            regexp {^name\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> name
-            regexp {^command\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> command
+        if {[dict exists $entry command]} {
+            dict set commands $name [dict get $entry command]
         }
     }
     return $commands
@@ -644,7 +575,7 @@ proc study::choose_main {arguments} {
         set folder [sample_folder $reference_out [choose_bench $cell $reference] $seed]
         check_seed $folder $seed
         check_grid [deck_times [file join $folder study deck.sp] $period_ns $reference] $all_steps
-        lappend references [sample_figures $folder $cell $period_ns $reference]
+        lappend references [sample_figures $folder $cell $period_ns $reference $seed]
     }
 
     # candidates, 50 samples each
@@ -661,7 +592,7 @@ proc study::choose_main {arguments} {
             set folder [sample_folder $candidates_out $bench $sample]
             check_seed $folder $sample
             check_grid [deck_times [file join $folder study deck.sp] $period_ns $step] $all_steps
-            lappend samples [sample_figures $folder $cell $period_ns $step]
+            lappend samples [sample_figures $folder $cell $period_ns $step $sample]
         }
         set worsts [lmap sample $samples {
             if {[dict get $sample worst] eq ""} {
