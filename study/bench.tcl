@@ -17,7 +17,13 @@ namespace eval study {
         loads 4
         driver hv_buf_2
         load hv_inv_1
+        restore hv_inv_1
         band 0.1
+    }
+    # raw study cells: the function of their own outputs, which the bench
+    # restores with one inverter each
+    variable raw_cells {
+        fa_mux10_raw {S {A^B^CI} CO {(A&B)|(CI&(A|B))}}
     }
     # Times in ns. The offset keeps every edge and the stop time off the step
     # grid, because an edge on the grid stopped a 1 ps run with 'Timestep too
@@ -183,6 +189,21 @@ proc study::library_topology {cell extracted} {
         netlist [file join $extracted $cell.spice] band restored]
 }
 
+# A raw cell is read on its own outputs against the threshold of its
+# restoring inverter, SWING percent of VDD past it, and timed at the
+# inverter's output.
+proc study::raw_topology {cell netlist swing} {
+    variable raw_cells
+    if {![dict exists $raw_cells $cell]} {
+        fail "$cell is no raw study cell"
+    }
+    if {![char::is_number $swing] || $swing <= 0 || $swing >= 50} {
+        fail "a swing of '$swing' is not a percentage of VDD between 0 and 50"
+    }
+    return [dict create cell $cell function [dict get $raw_cells $cell] netlist $netlist \
+        band raw swing $swing]
+}
+
 # the bench's settings with OPTIONS over them
 proc study::settings {options} {
     variable bench
@@ -296,15 +317,35 @@ proc study::plan {topology vectors {settings ""}} {
     }
     lappend ends [expr {$count * $period + $offset}]
 
+    set band [dict get $topology band]
+    if {$band ni {restored raw}} {
+        fail "output band '$band' is not known"
+    }
+    set swing [expr {[dict exists $topology swing] ? [dict get $topology swing] : ""}]
+    if {($band eq "raw") != ($swing ne "")} {
+        fail "$cell: a swing goes with a raw cell, and only with one"
+    }
+    set probes [expr {[dict exists $topology probes] ? [dict get $topology probes] : {}}]
+    foreach probe $probes {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $probe] || [string tolower $probe] in [string tolower $ports]} {
+            fail "$cell: probe '$probe' is no inner node name"
+        }
+    }
     return [dict create cell $cell ports $ports inputs $inputs outputs $outputs \
         vectors $vectors values $values edges $edges ends $ends \
-        band [dict get $topology band] period $period ramp $ramp window $window \
+        band $band swing $swing probes $probes period $period ramp $ramp window $window \
         stop [expr {[lindex $ends end] + $tail}] settings $settings]
 }
 
 # DECK
 proc study::node {prefix pin} {
     return "${prefix}_[string tolower $pin]"
+}
+
+# node read for an output's level: a raw cell's own output, ahead of its
+# restoring inverter
+proc study::level_node {plan output} {
+    return [node [expr {[dict get $plan band] eq "raw" ? "raw" : "out"}] $output]
 }
 
 proc study::ns {value} {
@@ -338,6 +379,12 @@ proc study::measures {plan} {
             lappend names [string tolower "end_${k}_$output"]
         }
         lappend names ic_$k id_$k il_$k
+        foreach probe [dict get $plan probes] {
+            lappend names [string tolower "node_${k}_$probe"]
+        }
+    }
+    if {[dict get $plan band] eq "raw"} {
+        lappend names threshold
     }
     if {[dict get $plan window] > 0} {
         foreach edge [dict get $plan edges] {
@@ -380,11 +427,20 @@ proc study::deck {plan options} {
             VDD {append deck " vdd_cell"}
             VSS {append deck " vss"}
             default {
-                append deck " [node [expr {$port in $inputs ? "in" : "out"}] $port]"
+                append deck " [expr {$port in $inputs ? [node in $port] : [level_node $plan $port]}]"
             }
         }
     }
     append deck " $cell\n"
+    if {[dict get $plan band] eq "raw"} {
+        append deck "\n* RESTORING INVERTERS\n"
+        foreach output $outputs {
+            append deck "XRESTORE_$output [node raw $output] [node out $output] vdd_cell vss [dict get $settings restore]\n"
+        }
+        append deck "\n* THRESHOLD\n"
+        append deck "VTHRESHOLD th_vdd 0 $vdd\nVTHIN th_in 0 0\n"
+        append deck "XTHRESHOLD th_in th_out th_vdd vss [dict get $settings restore]\n"
+    }
 
     append deck "\n* LOADS\n"
     foreach output $outputs {
@@ -394,6 +450,9 @@ proc study::deck {plan options} {
     }
 
     append deck "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    if {[dict get $plan band] eq "raw"} {
+        append deck "dc VTHIN 0 $vdd 1m\nmeas dc threshold when v(th_out)=v(th_in)\n"
+    }
     append deck [operating_points $plan $vdd]
     append deck "tran 1p [ns [dict get $plan stop]] 0 $step\n"
 
@@ -401,7 +460,10 @@ proc study::deck {plan options} {
     set k 0
     foreach t $ends {
         foreach output $outputs {
-            append deck "meas tran [string tolower end_${k}_$output] find v([node out $output]) at=[ns $t]\n"
+            append deck "meas tran [string tolower end_${k}_$output] find v([level_node $plan $output]) at=[ns $t]\n"
+        }
+        foreach probe [dict get $plan probes] {
+            append deck "meas tran [string tolower node_${k}_$probe] find v(xdut.[string tolower $probe]) at=[ns $t]\n"
         }
         foreach supply {c d l} source {vcell vdrv vload} {
             append deck "meas tran i${supply}_$k avg i($source) from=[ns [expr {$t - $average}]] to=[ns $t]\n"
@@ -463,7 +525,7 @@ proc study::operating_points {plan vdd} {
         set line "study: op $vector"
         foreach output [dict get $plan outputs] {
             set name [string tolower op_$output]
-            append text "let $name = v([node out $output])\n"
+            append text "let $name = v([level_node $plan $output])\n"
             append line " $output \$&$name"
         }
         append text "echo \"$line\"\n"

@@ -106,11 +106,24 @@ proc study::right {level value vdd band} {
     return [expr {$level <= $band * $vdd}]
 }
 
+# Raw: past the restoring inverter's threshold by the swing, a percentage
+# of VDD.
+proc study::raw_right {level value threshold swing vdd} {
+    set past [expr {$value ? $level - $threshold : $threshold - $level}]
+    return [expr {$past >= 0.01 * $swing * $vdd}]
+}
+
 proc study::band_fraction {plan} {
-    if {[dict get $plan band] ne "restored"} {
+    if {[dict get $plan band] ni {restored raw}} {
         fail "output band '[dict get $plan band]' is not known"
     }
     return [dict get $plan settings band]
+}
+
+# value of an output at the node that is timed: a raw cell's restoring
+# inverter inverts it
+proc study::timed_value {plan value} {
+    return [expr {[dict get $plan band] eq "raw" ? !$value : $value}]
 }
 
 proc study::figures {plan log wave vdd} {
@@ -119,6 +132,11 @@ proc study::figures {plan log wave vdd} {
     set vectors [dict get $plan vectors]
     set values [dict get $plan values]
     set band [band_fraction $plan]
+    set raw [expr {[dict get $plan band] eq "raw"}]
+    set threshold [expr {$raw ? [dict get $measures threshold] : ""}]
+    if {$raw && ($threshold <= 0 || $threshold >= $vdd)} {
+        fail "the restoring inverter's threshold of $threshold V lies outside the supply"
+    }
     set half [expr {0.5 * $vdd}]
     set window [expr {1e-9 * [dict get $plan window]}]
 
@@ -142,6 +160,29 @@ proc study::figures {plan log wave vdd} {
         incr k
     }
 
+    # raw: each vector's least margin past the threshold, percent of VDD
+    set margins [dict create]
+    foreach row [expr {$raw ? $levels : {}}] {
+        set level [dict get $row level]
+        set past [expr {100.0 * ([dict get $row value] ? $level - $threshold : $threshold - $level) / $vdd}]
+        set vector [dict get $row vector]
+        if {![dict exists $margins $vector] || $past < [dict get $margins $vector margin]} {
+            dict set margins $vector [dict create margin $past period [dict get $row period] \
+                output [dict get $row output]]
+        }
+    }
+
+    # inner nodes at the end of every period
+    set nodes {}
+    set k 0
+    foreach vector $vectors {
+        foreach probe [dict get $plan probes] {
+            lappend nodes [dict create period $k vector $vector node $probe \
+                level [dict get $measures [string tolower node_${k}_$probe]]]
+        }
+        incr k
+    }
+
     # crossings and misses
     set bounds [concat 0.0 [lmap t [dict get $plan ends] {expr {1e-9 * $t}}]]
     set crossings [dict create]
@@ -158,7 +199,8 @@ proc study::figures {plan log wave vdd} {
         foreach output $outputs {
             set value [dict get $values $to $output]
             set level [dict get $measures [string tolower end_${k}_$output]]
-            if {![right $level $value $vdd $band]} {
+            if {$raw ? ![raw_right $level $value $threshold [dict get $plan swing] $vdd]
+                    : ![right $level $value $vdd $band]} {
                 lappend reasons "$output ends at [format %.3f $level] V"
                 continue
             }
@@ -166,7 +208,7 @@ proc study::figures {plan log wave vdd} {
                 continue
             }
             set crossing [lindex [dict get $crossings $output] $k]
-            set direction [expr {$value ? "rise" : "fall"}]
+            set direction [expr {[timed_value $plan $value] ? "rise" : "fall"}]
             if {$crossing eq "" || [lindex $crossing 1] ne $direction} {
                 lappend reasons "$output does not $direction through 50% within its period"
                 continue
@@ -231,6 +273,7 @@ proc study::figures {plan log wave vdd} {
     set rate [expr {1.0 / (1e-9 * [dict get $plan period])}]
     set static [mean [dict values $static_vectors]]
     set result [dict create levels $levels high $high low $low ops [dict get $log ops] \
+        threshold $threshold margins $margins nodes $nodes \
         delays $delays worst $worst misses $misses energies $energies \
         statics $statics static_vectors $static_vectors static $static rate $rate \
         settles [settle_times $plan $wave $vdd]]
@@ -267,7 +310,7 @@ proc study::settle_times {plan wave vdd {band 0.01}} {
             set k [dict get $edge index]
             set start [expr {1e-9 * [dict get $edge time]}]
             set stop [expr {1e-9 * [lindex $ends $k]}]
-            set rail [expr {[dict get $values [dict get $edge to] $output] * $vdd}]
+            set rail [expr {[timed_value $plan [dict get $values [dict get $edge to] $output]] * $vdd}]
             set limit [expr {$band * $vdd}]
             while {$i < $count && [lindex $times $i] < $start} {
                 incr i

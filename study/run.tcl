@@ -121,6 +121,22 @@ proc study::csv_rows {figures} {
             lappend rows [list operating_point "" "" $vector $output [format %.4f $value] V]
         }
     }
+    foreach key {threshold margins nodes} {
+        if {![dict exists $figures $key]} {
+            dict set figures $key {}
+        }
+    }
+    if {[dict get $figures threshold] ne ""} {
+        lappend rows [list threshold "" "" "" "" [format %.4f [dict get $figures threshold]] V]
+    }
+    dict for {vector row} [dict get $figures margins] {
+        lappend rows [list margin [dict get $row period] "" $vector [dict get $row output] \
+            [format %.3f [dict get $row margin]] "% of VDD"]
+    }
+    foreach row [dict get $figures nodes] {
+        lappend rows [list node [dict get $row period] "" [dict get $row vector] [dict get $row node] \
+            [format %.4f [dict get $row level]] V]
+    }
     foreach row [dict get $figures delays] {
         lappend rows [list delay [dict get $row index] [dict get $row from] [dict get $row to] \
             [dict get $row output] [format %.2f [expr {1e12 * [dict get $row delay]}]] ps]
@@ -214,6 +230,12 @@ proc study::signoff_lines {figures vdd} {
     lappend lines "load_energy_fj = [format %.4g [expr {1e15 * [dict get $figures load_energy]}]]"
     lappend lines "static_uw = [format %.4g [expr {1e6 * [dict get $figures static]}]]"
     lappend lines "power_uw = [format %.4g [expr {1e6 * [dict get $figures average]}]]"
+    if {[dict exists $figures threshold] && [dict get $figures threshold] ne ""} {
+        lappend lines "threshold_v = [format %.4f [dict get $figures threshold]]"
+        foreach vector [lsort [dict keys [dict get $figures margins]]] {
+            lappend lines "margin_${vector}_pct = [format %.3f [dict get $figures margins $vector margin]]"
+        }
+    }
     return $lines
 }
 
@@ -242,8 +264,8 @@ proc study::check_walk {vectors width} {
 
 # MAIN
 proc study::usage {} {
-    fail "usage: tclsh study/run.tcl CELL CORNER \[--out DIR\] \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]
-       tclsh study/run.tcl CELL \[CORNER\] --signoff \[--mc\] \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]
+    fail "usage: tclsh study/run.tcl CELL CORNER \[--out DIR\] \[--swing PCT\] \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]
+       tclsh study/run.tcl CELL \[CORNER\] --signoff \[--mc\] \[--swing PCT\] \[--period NS\] \[--ramp NS\] \[--max-step STEP\] \[--sequence FILE\]
        tclsh study/run.tcl CELL \[CORNER\] --signoff --probe"
 }
 
@@ -274,6 +296,7 @@ proc study::main {arguments {paths ""}} {
     set own_sequence 0
     set bench study
     set corner ""
+    set swing ""
     set rest [lrange $arguments 1 end]
     if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} {
         set corner [lindex $rest 0]
@@ -289,13 +312,14 @@ proc study::main {arguments {paths ""}} {
                 }
                 set bench [string range $flag 2 end]
             }
-            --out - --period - --ramp - --max-step - --sequence {
+            --out - --period - --ramp - --max-step - --sequence - --swing {
                 if {![llength $rest]} {
                     usage
                 }
                 set rest [lassign $rest value]
                 switch -- $flag {
                     --out {set out $value}
+                    --swing {set swing $value}
                     --sequence {set file $value; set own_sequence 1}
                     --max-step {dict set options max_step $value}
                     default {dict set options [string range $flag 2 end] $value}
@@ -309,7 +333,7 @@ proc study::main {arguments {paths ""}} {
         fail "--$bench runs only under signoff, as one of its samples (--signoff)"
     }
     if {$bench eq "probe"} {
-        if {$own_sequence || [dict size $options] > 2} {
+        if {$own_sequence || $swing ne "" || [dict size $options] > 2} {
             fail "--probe takes no sequence or bench setting"
         }
         return [probe_main $cell $corner]
@@ -331,7 +355,18 @@ proc study::main {arguments {paths ""}} {
     } else {
         check_full $vectors 3
     }
-    set topology [library_topology $cell [dict get $options extracted]]
+    variable raw_cells
+    if {[dict exists $raw_cells $cell]} {
+        if {$swing eq ""} {
+            fail "$cell is a raw cell, read against its restoring inverter: it needs --swing"
+        }
+        set topology [raw_topology $cell [file join [dict get $options extracted] $cell.spice] $swing]
+    } else {
+        if {$swing ne ""} {
+            fail "$cell is a library cell, read within 10% of its rails: --swing has no use"
+        }
+        set topology [library_topology $cell [dict get $options extracted]]
+    }
 
     # run folder and corner
     if {$mode eq "signoff"} {
