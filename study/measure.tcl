@@ -261,7 +261,8 @@ proc study::figures {plan log wave vdd} {
     set k 0
     foreach vector $vectors {
         set power [expr {-$vdd * ([dict get $measures ic_$k] + [dict get $measures id_$k])}]
-        lappend statics [dict create period $k vector $vector power $power]
+        lappend statics [dict create period $k vector $vector power $power \
+            cell_current [expr {-[dict get $measures ic_$k]}]]
         dict lappend by_vector $vector $power
         incr k
     }
