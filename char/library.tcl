@@ -18,6 +18,7 @@ namespace eval char {
     variable corners {
         tt {process tt vdd 3.3 temp 25}
         ss {process ss vdd 3.0 temp 125}
+        ff {process ff vdd 3.6 temp -40}
     }
 
     # INDEX
