@@ -247,4 +247,19 @@ test quiet-run-signoff {under --signoff the deck takes signoff's header and netl
         [regexp -line {^\.lib } $deck]
 } -result {1 1 1 0}
 
+# A core whose carry multiplexer passes pin B itself: B's driver and wire
+# then lie in the charging path of CO.
+test quiet-run-core {an unbuffered core is slower with B driven through 5 kohm and 15 fF than with B ideal} -body {
+    global cases extracted
+    set options [dict create corner tt vdd 3.3 temp 25 header "" cell quiet_mux_core \
+        netlist [file join $cases mux_core.spice] inverter [file join $extracted hv_inv_1.spice] \
+        folder [makeDirectory quiet_core]]
+    set figures [study::quiet::run $options]
+    set delay [expr {1e12 * [dict get $figures driven delay]}]
+    set ideal [expr {1e12 * [dict get $figures ideal delay]}]
+    puts "quiet-run-core: [format %.2f $delay] ps with B driven, [format %.2f $ideal] ps with B ideal,\
+        B down to [format %.3f [dict get $figures driven quiet_min]] V, CPU [dict get $figures driven cpu] and [dict get $figures ideal cpu] s"
+    list [expr {$delay > $ideal + 10.0}] [expr {[dict get $figures driven quiet_min] < 3.0}]
+} -result {1 1}
+
 cleanupTests
