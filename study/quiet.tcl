@@ -12,8 +12,7 @@ namespace eval study::quiet {
     variable driver hv_inv_1
     variable resistance 5k      ;# ohm, the driver's output to pin B
     variable wire 15f           ;# F, pin B to ground
-    variable slew [lindex $char::slews 1]   ;# ns, 20% to 80%
-    variable load [lindex $char::loads 1]   ;# pF on every output
+    variable index {1 1}        ;# of the point in char::slews and the cell's loads
     variable folders [dict create extracted [file join $study::root build extracted] \
         gds [file join $study::root build gds] out [file join $study::root build study quiet]]
 }
@@ -181,16 +180,19 @@ proc study::quiet::read_entry {path cell vdd temp slew load} {
 
 # DECK
 # One deck for each way of holding B. The input ramp, window, stop time,
-# step and loads are the characteriser's for the point; an undescribed
-# cell, as a test core, is timed as a drive-1 adder.
+# step and loads are the characteriser's for the point, with the load
+# scaled by the cell's drive; an undescribed cell, as a test core, is timed
+# as a drive-1 adder.
 proc study::quiet::point {cell corner} {
-    variable slew
-    variable load
+    variable index
+    lassign $index i j
     set info {drive 1 stages 2}
+    set loads $char::loads
     if {[dict exists $char::cells $cell]} {
         set info [char::cell_info $cell]
+        set loads [char::cell_loads $cell]
     }
-    return [lindex [char::points [list $slew] [list $load] $corner $info] 0]
+    return [lindex [char::points [list [lindex $char::slews $i]] [list [lindex $loads $j]] $corner $info] 0]
 }
 
 # options: corner, vdd, temp, header, cell, netlist, inverter (its netlist);
@@ -330,8 +332,6 @@ proc study::quiet::usage {} {
 proc study::quiet::main {arguments {paths ""}} {
     variable folders
     variable driver
-    variable slew
-    variable load
     set paths [dict merge $folders $paths]
     set cell [lindex $arguments 0]
     if {$cell eq "" || [string index $cell 0] eq "-"} {
@@ -397,7 +397,9 @@ proc study::quiet::main {arguments {paths ""}} {
         study::check_fresh $path [file join [dict get $paths gds] [file rootname [file tail $path]].gds]
     }
 
-    set entry [read_entry $lib $cell [dict get $options vdd] [dict get $options temp] $slew $load]
+    set point [point $cell $corner]
+    set entry [read_entry $lib $cell [dict get $options vdd] [dict get $options temp] \
+        [dict get $point slew] [dict get $point load]]
     set figures [run [dict merge $options [dict create cell $cell netlist $netlist inverter $inverter]]]
     return [lines $figures $entry]
 }

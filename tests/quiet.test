@@ -140,6 +140,39 @@ test quiet-lines {the printed figures, the excess above and below the Liberty, a
     list $above [lindex $below end] [catch {study::quiet::lines {driven {delay 1e-10} ideal {delay 1e-10}} 0} message] $message
 } -result {{{delay_ps = 110.00} {ideal_ps = 99.00} {liberty_ps = 100.00} {excess_pct = 10.00}} {excess_pct = -5.00} 1 {quiet: a Liberty entry of 0 ns is not positive}}
 
+# POINT AND DECK
+test quiet-point {the characteriser's point: 0.06 ns and one hv_inv_1 load at the cell's drive, its window and step} -body {
+    lmap {cell corner} {hv_fa_mirror_1 tt hv_fa_mirror_1 ss hv_buf_2 tt quiet_mux_core tt} {
+        study::quiet::point $cell $corner
+    }
+} -result {{slew 0.06 load 0.006 full 0.1 half 1.6 step 5} {slew 0.06 load 0.006 full 0.1 half 1.78 step 5} {slew 0.06 load 0.012 full 0.1 half 1.6 step 5} {slew 0.06 load 0.006 full 0.1 half 1.6 step 5}}
+
+proc bench_deck {held} {
+    set options [dict create corner tt vdd 3.3 temp 25 header "" cell hv_fa_mirror_1 netlist cell.spice inverter inv.spice]
+    study::quiet::deck $options {A B CI S CO VDD VSS} [study::quiet::point hv_fa_mirror_1 tt] $held
+}
+
+test quiet-deck-1 {the driven deck: CI's ramp, B from hv_inv_1 through 5 kohm and 15 fF, A on VSS, both outputs loaded} -body {
+    set deck [bench_deck driven]
+    lmap pattern {
+        {^VCI pin_ci 0 pwl\(0 0 0\.10025n 0 0\.20025n 3\.3\)$}
+        {^XQUIET vss quiet vdd vss hv_inv_1$}
+        {^RQUIET quiet pin_b 5k$}
+        {^CQUIET pin_b 0 15f$}
+        {^X1 vss pin_b pin_ci pin_s pin_co vdd vss hv_fa_mirror_1$}
+        {^CLOAD_(S|CO) pin_(s|co) 0 0\.006p$}
+        {^tran 1p 1\.70050n 0 5p$}
+        {^meas tran delay trig v\(pin_ci\) val=1\.65 rise=1 targ v\(pin_co\) val=1\.65 rise=last$}
+        {^VB }
+    } {regexp -all -line $pattern $deck}
+} -result {1 1 1 1 1 2 1 1 0}
+
+test quiet-deck-2 {the ideal deck holds B at VDD and has no driver} -body {
+    set deck [bench_deck ideal]
+    list [regexp -all -line {^VB pin_b 0 3\.3$} $deck] [regexp -all -line {^[XRC]QUIET } $deck] \
+        [regexp -all -line {^X1 vss pin_b pin_ci pin_s pin_co vdd vss hv_fa_mirror_1$} $deck]
+} -result {1 0 1}
+
 # COMMAND LINE
 # main with ENVIRONMENT set in place of the signoff variables
 proc quiet_main {arguments {environment {}}} {
