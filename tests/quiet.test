@@ -11,12 +11,13 @@ set extracted [file join $root build extracted]
 set small [read_file [file join $cases small.lib]]
 
 # LIBERTY READER
-# the entry of a copy of the small Liberty, edited by MAP, or the error
+# {status entry-or-error} of a Liberty TEXT
 proc entry_of {text {vdd 3.3} {temp 25} {slew 0.06} {load 0.006}} {
     set path [makeFile $text quiet_case.lib]
     list [catch {study::quiet::read_entry $path quiet_cell $vdd $temp $slew $load} result] $result
 }
 
+# the same of the small Liberty edited by MAP
 proc small_entry {map args} {
     global small
     entry_of [string map $map $small] {*}$args
