@@ -270,8 +270,13 @@ test core-judge-4 {a node 1 mV past 10% of its rail fails, 1 mV inside passes, a
 } -result {{period 1 vector 001 from 000 criterion b text {node xn ends at 0.331 V, wanted 0 V within 0.330 V}} {} {period 1 vector 001 from 000 criterion b text {node x ends at 2.969 V, wanted 3.30 V within 0.330 V}} {}}
 
 test core-judge-5 {an output 1 mV past 10% of its rail fails, 1 mV inside passes, at the corner's own VDD} -body {
-    list [judged [spoil [made_up $full 3.6] levels 0 S 0.361] 3.6] [judged [spoil [made_up $full 3.6] levels 0 S 0.359] 3.6]
-} -result {{period 0 vector 000 from start criterion a text {S ends at 0.361 V, wanted 0 V within 0.360 V}} {}}
+    # period 2 is 000 from 001
+    list [judged [spoil [made_up $full 3.6] levels 2 S 0.361] 3.6] [judged [spoil [made_up $full 3.6] levels 2 S 0.359] 3.6]
+} -result {{period 2 vector 000 from 001 criterion a text {S ends at 0.361 V, wanted 0 V within 0.360 V}} {}}
+
+test core-judge-9 {period 0, the first vector held from the operating point, is no transition and is not judged} -body {
+    judged [spoil [made_up $full] nodes 0 x 1.5]
+} -result {}
 
 test core-judge-6 {a static current just past 1 uA fails, just under passes, either sign} -body {
     list [judged [spoil [made_up $full] statics 56 "" 1.001e-6]] [judged [spoil [made_up $full] statics 56 "" 0.999e-6]] \

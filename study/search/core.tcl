@@ -493,10 +493,12 @@ proc study::core::core_name {node} {
 }
 
 # CRITERIA
-# Periods in sequence order, and in each (a) S and CO, (b) every node that
-# drives a gate, (c) the cell's static current; the first failure as a dict
-# (period, vector, from, criterion, text), or "" when every criterion holds.
-# expected: vector -> node -> 0 or 1, the ideal-switch values.
+# The periods of the transitions in sequence order, and in each (a) S and
+# CO, (b) every inner node, (c) the cell's static current; the first failure
+# as a dict (period, vector, from, criterion, text), or "" when every
+# criterion holds. Period 0 holds the first vector from the DC operating
+# point, which is no transition. expected: vector -> node -> 0 or 1, the
+# ideal-switch values.
 proc study::core::judge {figures vectors probes expected vdd} {
     variable band
     variable current_limit
@@ -519,9 +521,9 @@ proc study::core::judge {figures vectors probes expected vdd} {
         dict set currents [dict get $row period] [dict get $row cell_current]
     }
 
-    set from start
-    set period 0
-    foreach vector $vectors {
+    set from [lindex $vectors 0]
+    set period 1
+    foreach vector [lrange $vectors 1 end] {
         set where [dict create period $period vector $vector from $from]
         set state [dict create]
         foreach pin {A B CI} bit [split $vector ""] {
@@ -574,8 +576,7 @@ proc study::core::rail {value vdd} {
 
 proc study::core::failure_text {corner failure} {
     dict with failure {}
-    set entry [expr {$from eq "start" ? "held from the start" : "from $from"}]
-    return "$corner, period $period ($vector $entry), ($criterion) $text"
+    return "$corner, period $period ($vector from $from), ($criterion) $text"
 }
 
 # PICK
@@ -690,7 +691,10 @@ proc study::core::tt_delay {name figures} {
 }
 
 # RUNS
-# one folder a run, under FOLDER/runs
+# One folder a run, under FOLDER/runs. The runs take no energy window: the
+# search reads no energy, and a static current that creeps up within a
+# vector made a candidate's switching energy negative, which the bench
+# refuses.
 proc study::core::bench_runner {folder jobs batch} {
     variable function
     variable root
@@ -701,7 +705,7 @@ proc study::core::bench_runner {folder jobs batch} {
         set info [char::corner_info $corner]
         set topology [dict create cell $name function $function \
             netlist [file join $folder netlists $name.spice] band restored probes [dict get $candidate probes]]
-        set options [dict create corner $corner vdd [dict get $info vdd] temp [dict get $info temp] header "" \
+        set options [dict create corner $corner vdd [dict get $info vdd] temp [dict get $info temp] header "" window 0 \
             extracted [file join $root build extracted] gds [file join $root build gds] \
             folder [file join $folder runs ${name}_$corner]]
         lappend runs [list $topology [study::read_sequence $study::sequence 3] $options]
@@ -732,8 +736,10 @@ proc study::core::printout {candidates search header} {
     lappend lines "Each run is the study bench at one corner over the whole 56-transition sequence"
     lappend lines "(tests/cases/study/sequence.txt). ngspice's control language gave no stop in the middle of a"
     lappend lines "transient (`stop at` is ignored in a .control block), so a candidate stops at its first failing"
-    lappend lines "corner, and the vector and criterion named are the first failure in sequence order."
-    lappend lines "Criteria at the end of every period, in this order: (a) S and CO within 10% of their rails,"
+    lappend lines "corner, and the vector and criterion named are the first failure in sequence order. The runs"
+    lappend lines "take no energy window (window 0), which the search does not read."
+    lappend lines "Criteria at the end of every period of a transition (periods 1 to 56; period 0 holds the first vector"
+    lappend lines "from the DC operating point), in this order: (a) S and CO within 10% of their rails,"
     lappend lines "(b) every inner node of the core (each node that drives a gate, and cn) within 10% of the rail of its ideal-switch value,"
     lappend lines "(c) the cell's own supply current, its mean over the last 0.5 ns, below 1 uA."
     lappend lines ""
