@@ -94,6 +94,19 @@ test network-netlist-1 {ten devices, the inner nodes lower case, each multiplexe
         [regexp -all -inline -line {^X[NP]2 .*$} $text] [regexp -all -inline -line {^X[NP]5 .*$} $text]
 } -result {10 {A B CI S CO VDD VSS} {{XN2 xn A CI VSS sg13_hv_nmos w=1.0u l=0.45u ng=1} {XP2 xn A m VDD sg13_hv_pmos w=1.6u l=0.4u ng=1}} {{XN5 CO x B VSS sg13_hv_nmos w=1.0u l=0.45u ng=1} {XP5 CO x A VDD sg13_hv_pmos w=1.6u l=0.4u ng=1}}}
 
+test network-plan-1 {every tied network runs at tt, ss and ff with its corner's supply and temperature, no energy window and a folder of its own} -body {
+    set folder [makeDirectory device_plan]
+    set planned [study::network::device_plan $adder {{X=A?A:CI XN=A?CI:M M=CI?A:B} {X=A?B:CI XN=A?CI:M M=CI?A:B}} $folder]
+    set rows [lmap item $planned {
+        lassign $item description corner run
+        lassign $run topology vectors options
+        list $corner [dict get $options vdd] [dict get $options temp] [dict get $options window] \
+            [dict get $topology band] [dict get $topology swing] [llength $vectors] [file tail [dict get $options folder]]
+    }]
+    list $rows [lsort [glob -tails -directory [file join $folder netlist] *]] \
+        [string match "* X=A?B:CI XN=A?CI:M M=CI?A:B;*" [read_file [file join $folder netlist mux_02.spice]]]
+} -result {{{tt 3.3 25 0 raw 5 57 mux_01_tt} {ss 3.0 125 0 raw 5 57 mux_01_ss} {ff 3.6 -40 0 raw 5 57 mux_01_ff} {tt 3.3 25 0 raw 5 57 mux_02_tt} {ss 3.0 125 0 raw 5 57 mux_02_ss} {ff 3.6 -40 0 raw 5 57 mux_02_ff}} {mux_01.spice mux_02.spice} 1}
+
 # CORNER RESULT
 test network-corner-1 {a margin a hair under the swing is missed, one on it is right, and a missed transition misses its vector} -body {
     set figures [dict create misses {{index 4 from 000 to 110 reasons {{CO ends at 2.070 V}}}} \

@@ -482,9 +482,13 @@ proc study::network::compare {first second} {
     return [string compare [dict get $first description] [dict get $second description]]
 }
 
-# Each tied network at every corner, one run folder each under FOLDER.
-# Result: the results for rank, the ngspice CPU seconds and the run count.
-proc study::network::device_runs {problem descriptions folder jobs} {
+# Each tied network at every corner: its netlist written under FOLDER and
+# one run folder each, as {description corner run} with run for
+# study::run_all. The runs have no energy window, as a Monte Carlo sample:
+# the ranking reads only misses and margins, and a raw cell whose degraded
+# level creeps draws a supply current that grows through the window, which
+# the bench's energy check refuses.
+proc study::network::device_plan {problem descriptions folder} {
     variable cell
     variable swing
     variable corners
@@ -494,8 +498,7 @@ proc study::network::device_runs {problem descriptions folder jobs} {
     study::check_full $vectors 3
     file delete -force $folder
     file mkdir [file join $folder netlist]
-    set runs {}
-    set keys {}
+    set planned {}
     set index 0
     foreach description $descriptions {
         incr index
@@ -507,22 +510,29 @@ proc study::network::device_runs {problem descriptions folder jobs} {
         foreach corner $corners {
             set info [char::corner_info $corner]
             set options [dict create corner $corner vdd [dict get $info vdd] temp [dict get $info temp] \
-                header "" extracted [dict get $folders extracted] gds [dict get $folders gds] \
+                header "" extracted [dict get $folders extracted] gds [dict get $folders gds] window 0 \
                 folder [file join $folder run [format mux_%02d_%s $index $corner]]]
-            lappend runs [list $topology $vectors $options]
-            lappend keys $description $corner
+            lappend planned [list $description $corner [list $topology $vectors $options]]
         }
     }
+    return $planned
+}
+
+# Result: the results for rank, the ngspice CPU seconds and the run count.
+proc study::network::device_runs {problem descriptions folder jobs} {
+    variable swing
+    set planned [device_plan $problem $descriptions $folder]
     set results [dict create]
     set cpu 0.0
-    foreach figures [study::run_all $runs $jobs] {description corner} $keys {
+    foreach figures [study::run_all [lmap item $planned {lindex $item 2}] $jobs] item $planned {
+        lassign $item description corner
         if {![char::is_number [dict get $figures cpu]]} {
             fail "$description at $corner: the run gave no CPU time"
         }
         set cpu [expr {$cpu + [dict get $figures cpu]}]
         dict set results $description $corner [corner_result $figures $swing]
     }
-    return [list $results $cpu [llength $runs]]
+    return [list $results $cpu [llength $planned]]
 }
 
 # MACHINE AND COMMIT
@@ -607,7 +617,7 @@ proc study::network::device_lines {ranked results corners} {
     variable swing
     variable cell
     set lines [list "REAL DEVICES" \
-        "$cell of each tied network on the 56 transitions at [join $corners {, }], read $swing% of VDD past the restoring hv_inv_1's threshold" \
+        "$cell of each tied network on the 56 transitions at [join $corners {, }] with no energy window, read $swing% of VDD past the restoring hv_inv_1's threshold" \
         "missed: vectors entered by a missed transition or short of the swing; level: those short of the swing" \
         "least margin: % of VDD past the threshold, over the vectors right at every corner"]
     set index 0
