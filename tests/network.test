@@ -187,9 +187,19 @@ test network-rank-7 {a corner result without a vector's margin, or with a garble
 
 test network-rank-8 {the printout lists each corner's missed vectors in rank order, a lone vector as such, and names the first as the pick} -body {
     set results [dict create two [made_up {010 101} 20.0] one [made_up {010} 8.0]]
-    set lines [study::network::device_lines [study::network::rank $results {tt ss ff}] $results {tt ss ff}]
-    list [lsearch -all -inline $lines { [12]  *}] [lsearch -inline $lines {    tt *}] [lindex $lines end]
-} -result {{{ 1  one  missed 1, least margin 8.00} { 2  two  missed 2, least margin 20.00}} {    tt  missed 010                             level 010} {pick: one}}
+    set lines [study::network::device_lines [study::network::rank $results {tt ss ff}] $results {} {tt ss ff}]
+    list [lsearch -all -inline $lines { [12]  *}] [lsearch -inline $lines {    tt *}] [lindex $lines end] \
+        [lsearch $lines "NOT RANKED"]
+} -result {{{ 1  one  missed 1, least margin 8.00} { 2  two  missed 2, least margin 20.00}} {    tt  missed 010                             level 010} {pick: one} -1}
+
+test network-rank-9 {a network with a refused run is listed apart with the bench's message, and with none ranked there is no pick} -body {
+    global root
+    set results [dict create one [made_up {010} 8.0]]
+    set refused [dict create three [dict create tt "char: $root/build/study/network/run/mux_03_tt: ngspice reports 'Warning: source stepping failed'"]]
+    set lines [study::network::device_lines [study::network::rank $results {tt ss ff}] $results $refused {tt ss ff}]
+    list [lrange $lines [lsearch $lines "NOT RANKED"] end] \
+        [catch {study::network::device_lines {} {} $refused {tt ss ff}} message] $message
+} -result {{{NOT RANKED} {networks with a run that the bench refused, and its message} {three  tt  char: build/study/network/run/mux_03_tt: ngspice reports 'Warning: source stepping failed'} {} {pick: one}} 1 {network: no tied network has a result at every corner}}
 
 # MAIN
 test network-main-1 {a flag without its value, an unknown flag or no job count fails} -body {

@@ -518,21 +518,40 @@ proc study::network::device_plan {problem descriptions folder} {
     return $planned
 }
 
-# Result: the results for rank, the ngspice CPU seconds and the run count.
+# Result: the results for rank, the refused runs as description -> corner
+# -> the bench's message, the ngspice CPU seconds and the run count. A
+# network with a refused run at any corner stays out of the results.
 proc study::network::device_runs {problem descriptions folder jobs} {
     variable swing
     set planned [device_plan $problem $descriptions $folder]
+    set plans {}
+    set folders {}
+    foreach item $planned {
+        lassign [lindex $item 2] topology vectors options
+        lappend plans [study::prepare_run $topology $vectors $options]
+        lappend folders [file normalize [dict get $options folder]]
+    }
+    set outcomes [char::run_all $folders $jobs]
     set results [dict create]
+    set refused [dict create]
     set cpu 0.0
-    foreach figures [study::run_all [lmap item $planned {lindex $item 2}] $jobs] item $planned {
-        lassign $item description corner
-        if {![char::is_number [dict get $figures cpu]]} {
-            fail "$description at $corner: the run gave no CPU time"
+    foreach item $planned plan $plans run_folder $folders {
+        lassign $item description corner run
+        set outcome [dict get $outcomes $run_folder]
+        if {![char::is_number [lindex $outcome 1]]} {
+            fail "$run_folder: the run gave no CPU time"
         }
-        set cpu [expr {$cpu + [dict get $figures cpu]}]
+        set cpu [expr {$cpu + [lindex $outcome 1]}]
+        if {[catch {study::collect $run_folder $plan [dict get [lindex $run 2] vdd] $outcome} figures]} {
+            dict set refused $description $corner $figures
+            continue
+        }
         dict set results $description $corner [corner_result $figures $swing]
     }
-    return [list $results $cpu [llength $planned]]
+    foreach description [dict keys $refused] {
+        dict unset results $description
+    }
+    return [list $results $refused $cpu [llength $planned]]
 }
 
 # MACHINE AND COMMIT
@@ -612,10 +631,15 @@ proc study::network::ideal_lines {problem search} {
 }
 
 # One block a network in rank order: each corner's missed vectors, and
-# among them those whose own level is short of the swing.
-proc study::network::device_lines {ranked results corners} {
+# among them those whose own level is short of the swing; then the networks
+# left out for a refused run.
+proc study::network::device_lines {ranked results refused corners} {
     variable swing
     variable cell
+    variable ::study::root
+    if {![llength $ranked]} {
+        fail "no tied network has a result at every corner"
+    }
     set lines [list "REAL DEVICES" \
         "$cell of each tied network on the 56 transitions at [join $corners {, }] with no energy window, read $swing% of VDD past the restoring hv_inv_1's threshold" \
         "missed: vectors entered by a missed transition or short of the swing; level: those short of the swing" \
@@ -631,6 +655,14 @@ proc study::network::device_lines {ranked results corners} {
             set low [dict get $results $description $corner low]
             lappend lines [format "    %-3s missed %-31s level %s" $corner \
                 [vector_text $missed] [vector_text $low]]
+        }
+    }
+    if {[dict size $refused]} {
+        lappend lines "" "NOT RANKED" "networks with a run that the bench refused, and its message"
+        dict for {description by_corner} $refused {
+            dict for {corner message} $by_corner {
+                lappend lines "$description  $corner  [string map [list $root/ {}] $message]"
+            }
         }
     }
     lappend lines "" "pick: [dict get [lindex $ranked 0] description]"
@@ -686,11 +718,13 @@ proc study::network::main {arguments} {
     } else {
         set wall [clock milliseconds]
         set descriptions [lsort [lmap tie [dict get $search ties] {lindex $tie 0}]]
-        lassign [device_runs $adder $descriptions [file join $root build study network] $jobs] results cpu runs
+        lassign [device_runs $adder $descriptions [file join $root build study network] $jobs] results refused cpu runs
         set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
-        lappend lines "" {*}[device_lines [rank $results $corners] $results $corners]
+        lappend lines "" {*}[device_lines [rank $results $corners] $results $refused $corners]
+        set count [tcl::mathop::+ 0 {*}[lmap by_corner [dict values $refused] {dict size $by_corner}]]
         append header " with --jobs $jobs: ideal switches [format %.1f $ideal_cpu] CPU s of tclsh," \
-            " real devices [format %.1f $cpu] CPU s of ngspice over $runs runs ([format %.0f $wall] s wall)"
+            " real devices [format %.1f $cpu] CPU s of ngspice over $runs runs, $count refused" \
+            " ([format %.0f $wall] s wall)"
     }
     set lines [concat [list $header] $lines]
 
