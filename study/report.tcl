@@ -5,6 +5,7 @@ package require sha256
 
 namespace eval study {
     variable config [file join $root signoff hv.toml]
+    variable raw_config [file join $root signoff adders.toml]
 
     # figures of a bench's CSV, with their unit and whether a CSV holds one or rows
     variable csv_figures {
@@ -16,7 +17,7 @@ namespace eval study {
         switching_energy {fJ once} load_energy_mean {fJ once} creep_mean {fJ once} creep_max {fJ once}
         static_power_mean {uW once} rate {MHz once} average_power {uW once}
         power_delay_product {fJ once} area {um2 once} width {um once} height {um once}
-        transistors {"" once} cpu {s once}
+        transistors {"" once} cpu {s once} threshold {V once} margin {"% of VDD" rows} node {V rows}
     }
     variable text_figures {cell corner max_step sequence folder miss}
 }
@@ -95,6 +96,7 @@ proc study::bench_figures {folder cell corner} {
     set statics {}
     set high [dict create]
     set low [dict create]
+    set margins [dict create]
     foreach row [read_csv $path] {
         lassign $row number figure index from to output value unit
         if {[lindex [dict get $csv_figures $figure] 1] eq "once"} {
@@ -126,6 +128,12 @@ proc study::bench_figures {folder cell corner} {
             high_level - low_level {
                 dict set [expr {$figure eq "high_level" ? "high" : "low"}] $output \
                     [dict create level $value period $index vector $to]
+            }
+            margin {
+                if {[dict exists $margins $to]} {
+                    fail "$path line $number: the margin of $to is written twice"
+                }
+                dict set margins $to [dict create margin $value period $index output $output]
             }
         }
     }
@@ -197,8 +205,15 @@ proc study::bench_figures {folder cell corner} {
         }
         dict set row value [dict get $expected $vector $output]
     }]
+    # a raw cell's threshold and a margin for every vector, or neither
+    set threshold [expr {[dict exists $once threshold] ? [lindex [dict get $once threshold] 6] : ""}]
+    set wanted [expr {$threshold eq "" ? 0 : [dict size $ops]}]
+    if {[dict size $margins] != $wanted} {
+        fail "$path holds [dict size $margins] margin rows, not $wanted"
+    }
     set result [dict create levels $levels high $high low $low ops $ops delays $delays worst $worst \
-        misses $misses statics $statics outputs $outputs transitions $transitions]
+        misses $misses statics $statics outputs $outputs transitions $transitions \
+        threshold $threshold margins $margins]
     foreach {key name scale} {switching switching_energy 1e-15 load_energy load_energy_mean 1e-15
             creep creep_mean 1e-15 creep_max creep_max 1e-15 static static_power_mean 1e-6
             rate rate 1e6 average average_power 1e-6 pdp power_delay_product 1e-15} {
@@ -329,6 +344,14 @@ proc study::printed_figures {figures} {
             dict set result $name [list $value [half_unit %.5g $value] %.4g]
         }
     }
+    if {[dict exists $figures threshold] && [dict get $figures threshold] ne ""} {
+        set threshold [dict get $figures threshold]
+        dict set result threshold_v [list $threshold [half_unit %.4f $threshold] %.4f]
+        dict for {vector row} [dict get $figures margins] {
+            set margin [dict get $row margin]
+            dict set result margin_${vector}_pct [list $margin [half_unit %.3f $margin] %.3f]
+        }
+    }
     return $result
 }
 
@@ -437,12 +460,34 @@ proc study::check_bench_age {csv {sequence_file ""}} {
     }
 }
 
+# The configuration, cells and corners of the library's study (hv) or of
+# the raw cells' (raw)
+proc study::config_part {which} {
+    switch -- $which {
+        hv {
+            variable config
+            variable cells
+            variable corners
+            return [dict create config $config cells $cells corners $corners mc_corners $corners]
+        }
+        raw {
+            variable raw_config
+            variable raw_cells
+            variable raw_corners
+            variable raw_mc_corners
+            return [dict create config $raw_config cells $raw_cells corners $raw_corners mc_corners $raw_mc_corners]
+        }
+    }
+    fail "no study part '$which'"
+}
+
 # DIR holds report.json and every bench, or one signoff sim folder for
 # each cell and corner, named CELL_CORNER; results as {cell corner figures}
-proc study::read_run {dir} {
-    variable cells
-    variable corners
-    variable config
+proc study::read_run {dir {part ""}} {
+    if {$part eq ""} {
+        set part [config_part hv]
+    }
+    dict with part {}
     if {![file isdirectory $dir]} {
         fail "no run folder $dir"
     }
@@ -496,7 +541,7 @@ proc study::read_run {dir} {
 
     # The Monte Carlo samples are drawn only in a whole sign-off run.
     if {$signoff} {
-        set mc [mc_run $dir [dict get $checked report] $values_path $values]
+        set mc [mc_run $dir [dict get $checked report] $values_path $values $part]
     } else {
         set mc [dict create none "the runs under [project_path $dir] are signoff sim runs of the nominal benches,\
             and only a whole signoff run draws the Monte Carlo samples"]
@@ -796,8 +841,7 @@ proc study::mc_part {samples} {
 # SIGN-OFF RUN
 # The Monte Carlo rows of BENCH in the configuration, by what they give:
 # transitions and misses a sample, the delay's sigma and the yield
-proc study::mc_rows {entries bench} {
-    variable corners
+proc study::mc_rows {entries bench corners} {
     set rows [dict create]
     foreach entry $entries {
         set statistic [expr {[dict exists $entry statistic] ? [dict get $entry statistic] : "worst"}]
@@ -923,19 +967,16 @@ proc study::check_mc_values {path values rows samples} {
 }
 
 # every cell and corner of a whole sign-off run, as {results {part ...}}
-proc study::mc_run {dir report values_path values} {
+proc study::mc_run {dir report values_path values part} {
     variable root
-    variable cells
-    variable corners
-    variable config
-    set entries [spec_entries $config]
+    set entries [spec_entries [dict get $part config]]
     check_measured $report $entries [project_path [file join $dir report.json]]
     set results {}
-    foreach cell $cells {
-        set rows [mc_rows $entries mc_$cell]
+    foreach cell [dict get $part cells] {
+        set rows [mc_rows $entries mc_$cell [dict get $part mc_corners]]
         set count [dict get $rows transitions samples]
         set walk [walk_file $cell]
-        foreach corner $corners {
+        foreach corner [dict get $part mc_corners] {
             set samples [mc_bench [file join $dir spec mc_$cell] $cell $corner $count]
             foreach sample $samples {
                 if {[dict get $sample window] != 0} {
@@ -1117,7 +1158,7 @@ proc study::plot_histograms {path cell series} {
 # REPORT
 # results: a list of {cell corner figures}; mc: the Monte Carlo's parts, or
 # why there are none; images: the histograms written
-proc study::write_report {path source results mc images} {
+proc study::write_report {path source results mc images {raw 0} {raw_results {}}} {
     set first [lindex $results 0 2]
     set text "generated by study/report.tcl from $source: study bench, [dict get $first transitions] transitions"
     append text " of [dict get $first sequence], period [dict get $first period] ns, energy window [dict get $first window] ns,"
@@ -1149,12 +1190,50 @@ proc study::write_report {path source results mc images} {
         }
     }
 
+    if {$raw} {
+        append text "\nRAW CELLS\n[raw_section $raw_results]"
+    }
+
     append text "\nMONTE CARLO\n[mc_section $mc $images]"
 
     set handle [open $path.part w]
     puts -nonewline $handle $text
     close $handle
     file rename -force $path.part $path
+}
+
+# Each raw cell's least margin past its restoring inverter's threshold, by
+# vector and corner, in % of VDD
+proc study::raw_section {results} {
+    set text "Least margin of each vector's raw outputs past the restoring inverter's threshold, over every entry\
+        (% of VDD; the threshold in V under the corner)\n"
+    set cells {}
+    foreach result $results {
+        lassign $result cell corner figures
+        dict set cells $cell $corner $figures
+    }
+    dict for {cell corners} $cells {
+        set header [list $cell]
+        set vectors [lsort [dict keys [dict get [lindex [dict values $corners] 0] margins]]]
+        set rows {}
+        foreach vector $vectors {
+            lappend rows [list $vector]
+        }
+        dict for {corner figures} $corners {
+            lappend header "$corner ([format %.3f [dict get $figures threshold]] V)"
+            set i 0
+            foreach vector $vectors {
+                if {![dict exists $figures margins $vector]} {
+                    fail "$cell at $corner has no margin of vector $vector"
+                }
+                set row [dict get $figures margins $vector]
+                lset rows $i [concat [lindex $rows $i] [list "[format %.2f [dict get $row margin]] ([dict get $row output])"]]
+                incr i
+            }
+        }
+        append text [rst_table [concat [list $header] $rows]]
+    }
+    return $text
 }
 
 # worst level and operating point of each vector and output
@@ -1243,16 +1322,55 @@ proc study::rst_table {rows} {
 # MAIN
 # The old report goes first, so that a failed run leaves none.
 proc study::report_main {arguments} {
-    if {[llength $arguments] != 3 || [lindex $arguments 1] ne "--out"} {
-        fail "usage: tclsh study/report.tcl RUN_FOLDER --out REPORT"
+    set usage "usage: tclsh study/report.tcl RUN_FOLDER \[--raw RAW_RUN_FOLDER\] --out REPORT"
+    set dir [lindex $arguments 0]
+    set raw_dir ""
+    set out ""
+    set rest [lrange $arguments 1 end]
+    while {[llength $rest]} {
+        set rest [lassign $rest flag value]
+        if {$flag ni {--raw --out} || $value eq "" || ($flag eq "--raw" && $raw_dir ne "") ||
+                ($flag eq "--out" && $out ne "")} {
+            fail $usage
+        }
+        set [expr {$flag eq "--raw" ? "raw_dir" : "out"}] $value
     }
-    variable cells
-    lassign $arguments dir - out
+    if {$dir eq "" || [string index $dir 0] eq "-" || $out eq ""} {
+        fail $usage
+    }
+    set parts [list hv [config_part hv] $dir]
+    if {$raw_dir ne ""} {
+        lappend parts raw [config_part raw] $raw_dir
+    }
+    set cells {}
+    foreach {which part folder} $parts {
+        lappend cells {*}[dict get $part cells]
+    }
     set images [lmap cell $cells {file join [file dirname $out] mc_$cell.png}]
     file delete $out {*}$images
-    set run [read_run $dir]
+
+    set sources {}
+    set results {}
+    set raw_results {}
+    set mc [dict create results {}]
+    set none ""
+    foreach {which part folder} $parts {
+        set run [read_run $folder $part]
+        lappend sources [dict get $run source]
+        if {$which eq "raw"} {
+            set raw_results [dict get $run results]
+        }
+        lappend results {*}[dict get $run results]
+        if {[dict exists [dict get $run mc] none]} {
+            set none [dict get $run mc]
+        } else {
+            dict lappend mc results {*}[dict get $run mc results]
+        }
+    }
+    if {$none ne ""} {
+        set mc $none
+    }
     file mkdir [file dirname $out]
-    set mc [dict get $run mc]
     set written {}
     if {![dict exists $mc none]} {
         foreach cell $cells image $images {
@@ -1266,8 +1384,9 @@ proc study::report_main {arguments} {
             lappend written [project_path $image]
         }
     }
-    write_report $out [dict get $run source] [dict get $run results] $mc $written
-    return "study: wrote $out from [dict get $run source]"
+    set source [join $sources " and "]
+    write_report $out $source $results $mc $written [expr {$raw_dir ne ""}] $raw_results
+    return "study: wrote $out from $source"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

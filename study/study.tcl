@@ -2,16 +2,28 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here run.tcl]
 
 # CELLS AND CORNERS
-# Each is a [[bench]] of signoff/hv.toml, study_CELL, run at both corners.
+# Each is a [[bench]] of signoff/hv.toml, study_CELL, run at both corners;
+# the raw cells' are benches of signoff/adders.toml, whose third corner the
+# Monte Carlo leaves out.
 namespace eval study {
     variable cells {hv_fa_mirror_1 hv_aoi21_1}
     variable corners {tt ss}
+    variable raw_cells {fa_mux10_raw}
+    variable raw_corners {tt ss ff}
+    variable raw_mc_corners {tt ss}
 }
 
 # one CELL_CORNER a run, for the Makefile
-proc study::runs {} {
-    variable cells
-    variable corners
+proc study::runs {{which hv}} {
+    if {$which eq "raw"} {
+        variable raw_cells
+        variable raw_corners
+        set cells $raw_cells
+        set corners $raw_corners
+    } else {
+        variable cells
+        variable corners
+    }
     set runs {}
     foreach cell $cells {
         foreach corner $corners {
@@ -22,9 +34,12 @@ proc study::runs {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {$argv ne "--runs"} {
-        puts stderr "usage: tclsh study/study.tcl --runs"
-        exit 1
+    switch -- $argv {
+        --runs {puts [join [study::runs]]}
+        --raw-runs {puts [join [study::runs raw]]}
+        default {
+            puts stderr "usage: tclsh study/study.tcl --runs|--raw-runs"
+            exit 1
+        }
     }
-    puts [join [study::runs]]
 }
