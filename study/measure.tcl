@@ -249,7 +249,10 @@ proc study::figures {plan log wave vdd} {
             set creep [expr {$creep + $vdd * $window * ([dict get $measures i${supply}_$k] - [dict get $measures w${supply}_$k])}]
         }
         dict set row creep $creep
-        if {[dict get $row energy] < 0} {
+        # A raw cell's restoring inverter can draw more at the window's end
+        # than through it, while a degraded level creeps towards its
+        # threshold, so only a restored cell's energy must be positive.
+        if {!$raw && [dict get $row energy] < 0} {
             fail "transition $k, [dict get $edge from] to [dict get $edge to]: a switching energy of [format %.3f [expr {1e15 * [dict get $row energy]}]] fJ is below zero"
         }
         lappend energies $row
