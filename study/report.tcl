@@ -472,10 +472,10 @@ proc study::config_part {which} {
         }
         raw {
             variable raw_config
-            variable raw_cells
+            variable raw_study_cells
             variable raw_corners
             variable raw_mc_corners
-            return [dict create config $raw_config cells $raw_cells corners $raw_corners mc_corners $raw_mc_corners]
+            return [dict create config $raw_config cells $raw_study_cells corners $raw_corners mc_corners $raw_mc_corners]
         }
     }
     fail "no study part '$which'"

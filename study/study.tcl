@@ -8,7 +8,7 @@ source [file join $here run.tcl]
 namespace eval study {
     variable cells {hv_fa_mirror_1 hv_aoi21_1}
     variable corners {tt ss}
-    variable raw_cells {fa_mux10_raw}
+    variable raw_study_cells {fa_mux10_raw}
     variable raw_corners {tt ss ff}
     variable raw_mc_corners {tt ss}
 }
@@ -16,9 +16,9 @@ namespace eval study {
 # one CELL_CORNER a run, for the Makefile
 proc study::runs {{which hv}} {
     if {$which eq "raw"} {
-        variable raw_cells
+        variable raw_study_cells
         variable raw_corners
-        set cells $raw_cells
+        set cells $raw_study_cells
         set corners $raw_corners
     } else {
         variable cells

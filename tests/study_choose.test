@@ -148,6 +148,18 @@ test choose-candidate-1 {a candidate that lacks an edge of the reference, or mis
     list [outcome $lacking] [dict get $lacking lacks] [outcome [judged 10.0 misses 1]]
 } -result {{fail lacks} {{edge 2 100 110 Y}} {fail misses}}
 
+test choose-raw-1 {a raw cell's candidate must miss what its reference misses, seed by seed, in either direction} -body {
+    set reference [sample misses 2]
+    set same [study::judge [list $reference] [list [sample misses 2]] 10.0 1]
+    set more [study::judge [list $reference] [list [sample misses 3]] 10.0 1]
+    set fewer [study::judge [list $reference] [list [sample misses 1]] 10.0 1]
+    list [outcome $same] [outcome $more] [outcome $fewer]
+} -result {{pass {}} {fail misses} {fail misses}}
+
+test choose-raw-2 {a restored cell's reference that misses still fails} -body {
+    list [catch {study::judge [list [sample misses 2]] [list [sample misses 2]] 10.0 0} message] $message
+} -result {1 {study: the reference misses 2 transitions}}
+
 test choose-candidate-2 {seeds of the candidate and the reference must pair up} -body {
     list [catch {study::judge [lrepeat 4 [sample]] [lrepeat 3 [sample]] 10.0} message] $message
 } -result {1 {study: 3 seeds of the candidate against 4 of the reference}}
