@@ -11,7 +11,7 @@
 # STANDIN_PROBE.
 
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
-source [file join $root char library.tcl]
+source [file join $root study bench.tcl]
 
 set mode [expr {[info exists env(STANDIN_MODE)] ? $env(STANDIN_MODE) : "normal"}]
 set handle [open [lindex $argv end]]
@@ -45,7 +45,9 @@ regexp {^\* study bench: (\S+),} $text -> cell
 regexp -line {^VDRV vdd_drv 0 (\S+)$} $text -> vdd
 regexp -line {^tran \S+ (\S+) } $text -> stop
 set stop [seconds $stop]
-set function [dict get [char::cell_info $cell] function]
+# a raw cell's outputs and its restoring inverters' opposite outputs
+set raw [dict exists $study::raw_cells $cell]
+set function [expr {$raw ? [dict get $study::raw_cells $cell] : [dict get [char::cell_info $cell] function]}]
 regexp -line {^XDUT (.*) \S+$} $text -> nodes
 set inputs {}
 foreach node $nodes {
@@ -83,7 +85,13 @@ dict for {output expression} $function {
         }
     }
     lappend points $stop [expr {$level * $vdd}]
-    dict set waves [string tolower $output] $points
+    if {$raw} {
+        dict set waves raw_[string tolower $output] $points
+        dict set waves out_[string tolower $output] [lmap {t v} $points {list $t [expr {$vdd - $v}]}]
+        dict set waves out_[string tolower $output] [concat {*}[dict get $waves out_[string tolower $output]]]
+    } else {
+        dict set waves out_[string tolower $output] $points
+    }
 }
 
 proc value_at {points t} {
@@ -109,8 +117,10 @@ foreach line [split $text \n] {
             append reply " $output [expr {$vdd * [char::evaluate [dict get $function $output] $state]}]"
         }
         lappend lines $reply
-    } elseif {[regexp {^meas tran (\S+) find v\(out_(\S+)\) at=(\S+)$} $line -> name output at]} {
-        lappend lines "$name                =  [value_at [dict get $waves $output] [seconds $at]]"
+    } elseif {[regexp {^meas tran (\S+) find v\(((?:out|raw)_\S+)\) at=(\S+)$} $line -> name node at]} {
+        lappend lines "$name                =  [value_at [dict get $waves $node] [seconds $at]]"
+    } elseif {[regexp {^meas dc threshold when } $line]} {
+        lappend lines "threshold           =  1.500000e+00"
     } elseif {[regexp {^meas tran (\S+) avg i\(\S+\) from=\S+ to=\S+$} $line -> name]} {
         lappend lines "$name                =  -1.000000e-07 from=  x to=  y"
     } elseif {[regexp {^meas tran (\S+) integ i\(\S+\) from=(\S+) to=(\S+)$} $line -> name from to]} {
@@ -143,7 +153,7 @@ if {$mode ni {missing wrdata}} {
     set names [lmap vector $vectors {regexp -inline {out_[^)]+} $vector}]
     set times {}
     foreach name $names {
-        foreach {t v} [dict get $waves [string range $name 4 end]] {
+        foreach {t v} [dict get $waves $name] {
             if {$t <= $end} {
                 lappend times $t
             }
@@ -152,7 +162,7 @@ if {$mode ni {missing wrdata}} {
     set handle [open outputs.dat w]
     puts $handle "time $vectors"
     foreach t [lsort -real -unique $times] {
-        puts $handle "$t [join [lmap name $names {value_at [dict get $waves [string range $name 4 end]] $t}]]"
+        puts $handle "$t [join [lmap name $names {value_at [dict get $waves $name] $t}]]"
     }
     close $handle
 }
