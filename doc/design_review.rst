@@ -9,9 +9,13 @@ and simulated nothing; we checked each case against the architecture by
 reading it. R15 to R17 come from one reviewer of the changed architecture, who
 ran two short ngspice probes. R18 to R22 come from one reviewer of the Release
 2 additions, who ran ngspice probes and enumerated networks with ideal
-switches. Their figures are the reviewers' own, and we have not run those
-probes or enumerations. Of the parts that R12 to R22 concern, the study
-bench and its figures are built (R14, R17); the rest is not. R30 comes from
+switches. R23 and R24 come from a schematic probe of the whole restored
+cells, and R25 to R29 from one reviewer of the restored-core change, who
+enumerated networks and ran ngspice probes. R44 to R46 are held-out
+schematic forecasts of both restored-core searches. Their figures are the
+reviewers' own, and we have not run those probes or enumerations; our own
+searches (study/search/) stand in the last column where they cover a
+finding. R30 comes from
 a budget probe of the characteriser and a Monte Carlo deck, and R31 to R35
 from one reviewer of its remedies, who ran ngspice probes. R36 comes from a
 probe of signoff's Monte Carlo rows, and R39 to R43 from one reviewer of the
@@ -41,8 +45,11 @@ hold the work.
        vectors it misses. The study repeats the search in a script of its own.
        The restored form adopted then, hv_fa_mux10s_1 (fifth multiplexer an
        inverter on the supply), was superseded by R18. See also R12.
-     - Release 2, open: release2:mux_search, release2:fa_mux10_raw,
-       release2:fault_mbfa (per-vector rows)
+     - study/search/network.tcl and tests/network.test (``network-xor-*``
+       on XOR of two inputs, ``network-miss-*``, ``network-parse-*``); its
+       printout study/search/mux_network.txt (1,953,125 networks, none right,
+       56 tie at one missed vector); the per-vector rows of fa_mux10_raw in
+       signoff/adders.limits.toml; the ``mbfa`` fault of signoff/adders.toml
    * - R2
      - The vector period decides the energy ranking. A 0 passed by a PMOS sits
        near 1.0 V after microseconds, and the restoring inverter then draws
@@ -159,8 +166,9 @@ hold the work.
        cell fa_mux10_raw, whose missed vectors are a study finding. The
        restored library cell named then, hv_fa_mux10s_1, was superseded by
        R18, and the library cell is now hv_fa_mux_1.
-     - Release 2, open: release2:fa_mux10_raw, release2:hv_fa_mux_1; the
-       pending list holds no row for hv_fa_mux10_1
+     - The pending list holds no row for hv_fa_mux10_1; fa_mux10_raw's
+       misses and margins are listed by the study report (MISSES, RAW CELLS)
+       and gate nothing
    * - R13
      - In a restored pass-transistor cell an input that does not switch can
        still carry the output's charge: in the multiplexer cell (then
@@ -175,8 +183,11 @@ hold the work.
        are then the true S and CO. The raw study cells stay unbuffered. A
        testbench of hv_fa_mux_1 with that vector and B driven through 5 kohm
        and 15 fF is run against its Liberty arc, and R20 adds hv_fa_tg_1.
-     - Release 2, open: release2:hv_fa_mux_1, release2:hv_fa_xor_1,
-       release2:hv_fa_tg_1
+     - study/quiet.tcl as the bench ``quiet_hv_fa_mux_1`` of
+       signoff/hv.toml with its row ``quiet_hv_fa_mux_1_excess``;
+       tests/quiet.test (``quiet-run-core``: an unbuffered core is slower
+       with B driven); doc/study.rst (Quiet pin). Open for the other
+       restored cells: release2:hv_fa_xor_1, release2:hv_fa_tg_1
    * - R14
      - The study's delay named no start node. Measured from the cell's pins it
        hides the load that pass-transistor inputs put on hv_buf_2, and a
@@ -202,8 +213,8 @@ hold the work.
        ``alter`` between points. The reviewer measured 0.35 CPU s per adder
        transient at a 10 ps step and 0.03 CPU s per small-cell point, about 7
        minutes on two cores for the four adders at tt and ss.
-     - Release 1, open: release1:budget_char (doc/budget.rst counts the
-       transients from the real arc list)
+     - doc/budget.rst counts the transients from the real arc list, the
+       mirror adder's and hv_fa_mux_1's. Open: release1:budget_char
    * - R16
      - fa_mux10_raw misses a vector in every sample by design, so no sample
        has a delay. A zero-spread check on every topology's delay either
@@ -252,9 +263,12 @@ hold the work.
        transmission-gate carry multiplexer selected by X and XN (12 core
        devices), plus the input and output inverters. Its documentation
        states that it breaks the paper's claims of ten transistors and no
-       supply connection. This replaces the library cell of R12.
-     - Release 2, open: release2:mux_search, release2:hv_fa_mux_1 (signoff
-       logic)
+       supply connection. This replaces the library cell of R12. The
+       12-device core named here was then found to fail too (R23), so the
+       library core is the ordered search's pick.
+     - study/search/core.tcl, printout study/search/mux_core.txt: R18's core
+       is core_19 (22 devices) and fails at tt; signoff logic on
+       hv_fa_mux_1
    * - R19
      - The planned hv_fa_xor8_1 could never pass the logic check. The
        reviewer enumerated all 625 carry modules of two NMOS pass
@@ -305,7 +319,92 @@ hold the work.
      - medium
      - Each raw cell in adders.toml is a row cell (``row = true``) with
        ``tap = "hv_tap"``.
-     - Release 2, open: release2:adders_toml (signoff drc on the raw adders)
+     - signoff drc on fa_mux10_raw in signoff/adders.toml
+   * - R23
+     - A schematic probe of the whole restored cells at tt, ss and ff found
+       that R18's 12-device core holds CO but not S. Its two-transistor SUM
+       multiplexer passes a PMOS-degraded 0 from XN, so at vector 100 the
+       node ahead of the S inverter sits high, S reads about 1.0 V at tt
+       (0.57 V at ss) depending on the entry, and the cell draws up to
+       639 uA. R18's probe had read CO only.
+     - high
+     - The library core is whatever the study's ordered search picks: the
+       candidate with the fewest devices that meets the three restored-core
+       criteria (S and CO right, every gate-driving core node within 10% of
+       its rail, static current under 1 uA) at tt, ss and ff on all 56
+       transitions. R18's core is one candidate.
+     - study/search/mux_core.txt: core_19 fails at tt in period 1 on node x
+       (2.417 V, an NMOS-passed 1) before S is judged; tests/core.test
+       ``core-list-2``; signoff logic on hv_fa_mux_1
+   * - R24
+     - The same probe on R19's form (two 3-transistor XOR gates, an inverter
+       on the first XOR node driving a transmission-gate carry select) holds
+       CO but misses S at 010, 011 and 101 from every entry at tt. The first
+       XOR's fight at inputs (1, 0) carries through the second XOR, and a
+       6.4 um pass PMOS still misses 011 and 101 at every corner.
+     - high
+     - As R23, hv_fa_xor_1's core is the ordered search's pick, with a
+       regenerating inverter after each 3-transistor XOR and a
+       transmission-gate XOR among the restoring changes.
+     - Release 2, open: release2:xor_search, release2:hv_fa_xor_1
+   * - R25
+     - The first candidate list of the restored multiplexer core (each
+       multiplexer two-transistor or transmission-gate, XN a multiplexer or
+       an inverter on X) kept the supply-free X network in every candidate.
+       A transmission gate has the same switch logic, so every candidate kept
+       the raw missed vector or gave SUM = 0 at 111, and no core could ever
+       be picked.
+     - high
+     - The candidates start from R18's core, with its inverter on C; the
+       supply-free network is no candidate.
+     - tests/core.test ``core-list-2`` (R18's core at 22 devices, and
+       candidates right with ideal switches) and ``core-ideal-*``
+   * - R26
+     - With ideal switches about a hundred raw networks tie at one missed
+       vector, and with real devices most lose more. Per-vector rows written
+       for the seven vectors of the ideal-switch run would fail on the clean
+       fa_mux10_raw in every CI run.
+     - high
+     - The tie is broken by real-device runs on the 56 transitions at tt, ss
+       and ff (the fewest missed vectors at any corner, then the best
+       worst-case level), and every vector that the pick misses at any corner
+       gets a stretch row.
+     - study/search/mux_network.txt (56 ties; the pick misses five vectors
+       at every corner, two of them by level, 010 and 011);
+       tests/network.test ``network-rank-*``; the stretch rows
+       fa_mux10_raw_v010 and fa_mux10_raw_v011 of signoff/adders.limits.toml
+   * - R27
+     - At 10 ns an NMOS-passed 1 ends at 2.40, 2.12 and 2.72 V (tt, ss, ff)
+       and a PMOS-passed 0 at 1.23, 1.15 and 1.26 V, so the 10% rail
+       criterion rules out every two-transistor multiplexer left in a
+       candidate, and a regenerating inverter reading 1.23 V draws 53 uA.
+     - medium
+     - A keeper on a node that a regenerating inverter reads is a restoring
+       change, and a pick equal to another cell's network is stated.
+     - study/search/mux_core.txt (keeper candidates, weak at w=0.3u
+       l=1.0u, all failing; the two-transistor multiplexers fail on 2.37 to
+       2.45 V and 1.19 to 1.23 V at tt); tests/core.test ``core-netlist-2``;
+       doc/cells.rst on hv_fa_mux_1's network
+   * - R28
+     - The real-device search was not in the budget: 42 candidates at three
+       corners over 56 transitions at about 13 CPU s a run is 1,600 to 2,500
+       CPU s.
+     - medium
+     - Candidates run in order of device count, each stops at its first
+       failing corner, and the search ends after the first count that
+       passes. It runs in ``make search``, outside CI, on a budget line of
+       its own.
+     - doc/budget.rst (Searches). Open: release2:budget_search
+   * - R29
+     - The pick rule was written two ways, the first passing candidate in the
+       cell table and the fewest devices then the smaller delay in the text,
+       and in list order the first passing candidate had 32 devices where the
+       fewest had 30.
+     - low
+     - One rule everywhere: the fewest devices, then the smaller worst delay
+       at tt.
+     - tests/core.test ``core-pick-1`` and ``core-pick-2`` (unequal counts
+       and unequal delays, each in both orders)
    * - R30
      - A budget probe on a schematic netlist of the mirror adder: 450
        characterisation transients a corner at 0.59 (tt) and 0.73 (ss) CPU s,
@@ -483,3 +582,38 @@ hold the work.
        part with its own ``--out``, one summary a part under study/mc/ with
        its run, machine and CPU time.
      - The committed part summaries study/mc/full_NAME_CORNER.txt, doc/study.rst
+   * - R44
+     - A held-out schematic forecast of the multiplexer core's search, with
+       keepers also allowed on the SUM and CARRY nodes, found 28-device
+       candidates that pass all three criteria with keepers fighting every
+       output transition, the fastest at 2,554 ps worst delay at tt, three
+       times the best passing candidate two devices larger. The
+       fewest-devices rule would have picked it.
+     - high
+     - A regenerating inverter is one that replaces a complement
+       multiplexer. The input and output inverters are none, so the nodes
+       ahead of the output inverters get no keeper.
+     - tests/core.test ``core-list-4`` and ``core-parse-4``
+   * - R45
+     - Read at one time point, the cell's static current swings by about
+       16 uA from step to step under the trapezoidal rule while its mean is
+       about 0.1 uA, and every passing candidate read 1.57 to 1.75 uA at ff.
+     - high
+     - The static-current criterion reads the mean over the last 0.5 ns of
+       each vector, as the study bench reads supply currents.
+     - tests/core.test ``core-judge-7`` (a ringing current whose mean is
+       under 1 uA passes though its peak is over) and ``core-judge-6``
+   * - R46
+     - The held-out forecasts put every multiplexer candidate from 20 to 28
+       devices out at tt on a node ahead of an output inverter, with the
+       passing 30-device candidates transmission-gate multiplexer networks,
+       the transmission-gate adder's kind. For the 8T core, every candidate
+       that keeps a 3-transistor XOR is wrong even with ideal switches.
+     - medium
+     - Both transmission-gate XOR forms are restoring changes of the 8T
+       core, and a pick equal to another cell's network up to a swap of
+       inputs is stated.
+     - study/search/mux_core.txt: no candidate of 20 to 28 devices passes
+       tt, and the two that pass are 30-device transmission-gate networks;
+       doc/cells.rst (hv_fa_mux_1). Open for the 8T core:
+       release2:xor_search
