@@ -446,3 +446,57 @@ Run 266e993 was made on 8 cores, Intel(R) Xeon(R) Processor @ 2.60GHz.
   difference of 3 ps in the nominal run, see the hand checks above). The
   walk's sigma is within 5% of the full sequence's at tt and 14% below it
   at ss.
+
+Multiplexer adder
+-----------------
+
+The multiplexer-based adder of "Power optimized multiplexer based 1-bit full
+adder" is rebuilt from its equations, SUM = (A xor C)B' + (A xor C)'B and
+CARRY = (A xor C)B + (A xor C)'A, because its figures did not survive in our
+copy. SUM = B ? XN : X and CARRY = X ? B : A are fixed by the equations, and
+two searches find the rest. Both printouts are committed under study/search/
+and are written again by ``make search``, outside CI. Their runs were made at
+cc6cc0d (network) and 36d4a93 (core) on one machine with 8 cores, "Intel(R)
+Xeon(R) Processor @ 2.60GHz".
+
+Network search (study/search/network.tcl, printout mux_network.txt):
+
+- Every network of three two-transistor multiplexers X, XN and M whose
+  selects and data are A, B, CI or the other two nodes, 1,953,125 in all,
+  is judged with ideal switches on the eight vectors. None is right on all
+  eight. 56 tie at one missed vector.
+- The tie is broken on fa_mux10_raw of each tied network, with the study
+  bench at tt, ss and ff on the 56 transitions and no energy window, read 5%
+  of VDD past the restoring hv_inv_1's threshold. The pick is
+  ``X=A?M:CI XN=A?CI:B M=CI?B:A``. It misses five vectors at every corner
+  (001, 010, 011, 100 and 111). Two of them, 010 and 011, are wrong by level;
+  the other three are entered from a wrong vector by transitions whose
+  output then has nothing to cross. Its least margin over the vectors right
+  at every corner is 9.52% of VDD.
+- Five of the 56 networks are not ranked, because in one or two of their
+  runs ngspice's source stepping failed and its transient operating point
+  then succeeded, which the run log check refuses (signoff/pending).
+
+Ordered search for the restored core (study/search/core.tcl, printout
+mux_core.txt):
+
+- 84 candidates from R18's core (an inverter on C, two-transistor
+  multiplexers for X, XN and SUM, a transmission-gate carry) by the restoring
+  changes: a transmission gate for a multiplexer, a regenerating inverter
+  for a complement multiplexer, and weak keepers (w=0.3u l=1.0u) on the node
+  that such an inverter reads. Each has an inverter on every input and
+  output. All 84 are right with ideal switches.
+- With real devices, counted in order from 20 devices, no candidate of 20
+  to 28 devices passes tt. Most stop on an NMOS-passed 1 at 2.37 to 2.45 V
+  or a PMOS-passed 0 at 1.19 to 1.23 V. R18's core (core_19, 22 devices)
+  stops at tt in period 1 on node x at 2.417 V. Of the six 30-device
+  candidates, two pass at tt, ss and ff; the 32-device candidate is not run.
+- The pick is core_78, 30 devices, 612.5 ps worst delay at tt: an inverter
+  on each of a, b and c for the complements, XN from a transmission-gate
+  multiplexer selected by a, X = not XN, and transmission-gate
+  multiplexers for SUM (selected by b) and CARRY (selected by X and XN). The
+  other passing candidate, with X from the multiplexer and XN = not X, takes
+  627.6 ps.
+- Making the paper's adder full swing on sg13_hv at 3.3 V therefore costs 20
+  devices over its 10, every multiplexer a transmission gate, and a supply
+  connection. The network is the transmission-gate adder's kind.
