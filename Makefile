@@ -16,6 +16,12 @@ ifeq ($(strip $(CELLS)),)
 $(error no cell list read from signoff/hv.toml)
 endif
 
+# raw study cells of signoff/adders.toml, which lists hv_tap beside them
+RAW_CELLS := $(filter-out $(CELLS),$(shell tclsh layout/cells.tcl signoff/adders.toml))
+ifeq ($(strip $(RAW_CELLS)),)
+$(error no raw cell read from signoff/adders.toml)
+endif
+
 LIBS := build/lib/hv_tt_3p30V_25C.lib build/lib/hv_ss_3p00V_125C.lib
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -29,12 +35,12 @@ lib_corner = $(word 2,$(subst _, ,$(notdir $(1))))
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(CELLS:%=build/gds/%.gds)
+all: $(CELLS:%=build/gds/%.gds) $(RAW_CELLS:%=build/gds/%.gds)
 
 # GDS, .mag and LEF come from one Magic session, because the mask hints do not
 # survive a saved .mag. The old views are removed first, so that a session
 # that writes nothing cannot leave them standing.
-$(CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(MAGICRC)
+$(CELLS:%=build/gds/%.gds) $(RAW_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(MAGICRC)
 	@mkdir -p build/log
 	@rm -f $@ build/lef/$*.lef build/mag/$*.mag
 	HV_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
@@ -216,7 +222,7 @@ views: all lib verilog
 
 # committed LEF
 lef: all
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/lef/%.lef) $(RAW_CELLS:%=build/lef/%.lef) lef/
 
 # committed Liberty and Verilog
 committed-views: lib verilog
@@ -229,6 +235,7 @@ template: all
 
 signoff: views block
 	signoff run signoff/hv.toml
+	signoff run signoff/adders.toml
 
 test: views template block
 	tclsh tests/all.tcl
@@ -237,6 +244,7 @@ check: views template block
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/hv.toml || status=1; \
+	signoff run signoff/adders.toml || status=1; \
 	{ $(call study_report,build/signoff/hv) && sed -n '/^MONTE CARLO$$/,$$p' build/study/report.txt; } || status=1; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
