@@ -177,3 +177,83 @@ sg13g2_a21oi_1. Sizes are from the LEFs.
 
 The mirror adder is 16% wider than the kit's one-bit set and 55% larger in
 area, most of it from the height. The AOI is 40% wider and 87% larger.
+
+fa_mux10_raw
+------------
+
+fa_mux10_raw is the 10-transistor multiplexer adder of the paper "Power
+optimized multiplexer based 1-bit full adder", with the network that the
+study's network search picked. It is a study cell, not a library cell. It is
+listed in signoff/adders.toml only, as a row cell between hv_tap ties, and
+the study bench reads it through a restoring hv_inv_1 on each output.
+
+Each node is a two-transistor multiplexer ``OUT = SEL ? D1 : D0``: an NMOS
+gated by SEL passes D1 and a PMOS gated by SEL passes D0.
+
+======  ======  ========  ========  ===========
+Output  SEL     D1        D0        Devices
+======  ======  ========  ========  ===========
+x       A       m         CI        XN1, XP1
+xn      A       CI        B         XN2, XP2
+m       CI      B         A         XN3, XP3
+S       B       xn        x         XN4, XP4
+CO      x       B         A         XN5, XP5
+======  ======  ========  ========  ===========
+
+- Every NMOS is 1.00 / 0.45 um and every PMOS 1.60 / 0.40 um, one finger
+  each, the sizes that the search ran.
+- No source or drain reaches a supply. The VDD and VSS rails carry no device
+  connection, and the ports only bias the wells (PMOS bulks on VDD, NMOS
+  bulks on VSS) through the row's hv_tap cells.
+- The network misses vectors by design, and its misses are a study finding.
+  Even with ideal switches S is wrong at 011. With real devices the search
+  printout (study/search/mux_network.txt) lists 001, 010, 011, 100 and 111 as
+  missed at tt, ss and ff, and a least margin of 9.52% of VDD past the
+  restoring inverter's threshold over the vectors that are right at every
+  corner.
+
+Layout
+~~~~~~
+
+The cell is 7.20 x 5.04 um (15 sites, 36.29 um2) on the template of the Cell
+template notes, with rails, NWell, pSD and ThickGateOx hints as every row
+cell has them. Each multiplexer is one NMOS and PMOS pair on a joined gate,
+its output on one column of each. From the left the pairs are those of S,
+xn, m, x and CO:
+
+=====  =====================================================
+Row    Diffusions from the left (a bar separates pairs)
+=====  =====================================================
+PMOS   S -B- x | xn -A- B | A -CI- m | CI -A- x | A -x- CO
+NMOS   S -B- xn | xn -A- CI | B -CI- m | m -A- x | B -x- CO
+=====  =====================================================
+
+- CI, B and A run as Metal1 lines on the 1.68, 2.10 and 2.52 um tracks of
+  the gap. x takes the 1.68 um track from its own multiplexer to the CO
+  gate.
+- A data column reaches its line through a Metal2 riser. The outputs xn, m
+  and x join their NMOS and PMOS columns on Metal2 as well, so that the lines
+  pass. S and CO, at the two ends, are joined on Metal1 and are the pins.
+- The NMOS columns of xn and of m meet their neighbours' in the NMOS row. A
+  Metal2 strap at y = 0.715 um brings B to the CO multiplexer, and one at
+  y = 4.30 um brings x to the PMOS of S.
+- The PMOS of the x multiplexer and its wiring are drawn last, as one block,
+  and the NMOS gate reaches its A pad without the PMOS.
+- tests/faults/mbfa.patch deletes XN1, the NMOS of the x multiplexer, from a
+  copy and keeps its two contact columns as bare Metal1. x then floats while
+  A is 1, and the rows of vectors 100 and 101 fall 40 to 63% of VDD short of
+  the swing at every corner (``--only drc,lvs,spec`` on a patched copy of
+  90a38fd). Deleting XP1 instead left x floating at A=0, and the bench then
+  refused its tt and ff runs, because ngspice reached the operating point
+  only by its transient fallback after source stepping failed.
+
+We checked the cell with ``signoff run signoff/adders.toml --only
+drc,lvs,pex,lef`` at commit 8c5f4c8 on the 8-core Intel(R) Xeon(R) Processor
+@ 2.60GHz. drc, pex and lef pass, and lvs matches the cell's 10 devices and 7
+ports. The lvs verdict of that configuration still fails, on hv_tap alone
+("the schematic holds no device"), because signoff fails a cell with no
+devices in a configuration of kind analog (a tool row of signoff/pending). signoff/adders.toml has no
+abutment check, so we ran ``--only abutment`` of signoff/hv.toml in a copy
+of the same commit with fa_mux10_raw added to its cell list. It passed on
+210 side-by-side junctions in 19 rows, against 171 in 16 rows without the
+cell.

@@ -468,14 +468,16 @@ proc study::config_part {which} {
             variable config
             variable cells
             variable corners
-            return [dict create config $config cells $cells corners $corners mc_corners $corners]
+            return [dict create config $config cells $cells corners $corners mc_cells $cells mc_corners $corners]
         }
         raw {
             variable raw_config
             variable raw_study_cells
             variable raw_corners
             variable raw_mc_corners
-            return [dict create config $raw_config cells $raw_study_cells corners $raw_corners mc_corners $raw_mc_corners]
+            variable raw_mc_cells
+            return [dict create config $raw_config cells $raw_study_cells corners $raw_corners mc_cells $raw_mc_cells \
+                mc_corners $raw_mc_corners]
         }
     }
     fail "no study part '$which'"
@@ -972,7 +974,7 @@ proc study::mc_run {dir report values_path values part} {
     set entries [spec_entries [dict get $part config]]
     check_measured $report $entries [project_path [file join $dir report.json]]
     set results {}
-    foreach cell [dict get $part cells] {
+    foreach cell [dict get $part mc_cells] {
         set rows [mc_rows $entries mc_$cell [dict get $part mc_corners]]
         set count [dict get $rows transitions samples]
         set walk [walk_file $cell]
@@ -1344,7 +1346,7 @@ proc study::report_main {arguments} {
     }
     set cells {}
     foreach {which part folder} $parts {
-        lappend cells {*}[dict get $part cells]
+        lappend cells {*}[dict get $part mc_cells]
     }
     set images [lmap cell $cells {file join [file dirname $out] mc_$cell.png}]
     file delete $out {*}$images

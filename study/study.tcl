@@ -11,6 +11,7 @@ namespace eval study {
     variable raw_study_cells {fa_mux10_raw}
     variable raw_corners {tt ss ff}
     variable raw_mc_corners {tt ss}
+    variable raw_mc_cells {}    ;# no Monte Carlo bench yet (signoff/pending)
 }
 
 # one CELL_CORNER a run, for the Makefile

@@ -22,7 +22,7 @@ proc project_copy {root dir name items} {
     foreach item $items {
         file copy [file join $root $item] $copy
     }
-    file copy [file join $root signoff hv.toml] [file join $copy signoff]
+    file copy [file join $root signoff hv.toml] [file join $root signoff adders.toml] [file join $copy signoff]
     return $copy
 }
 

@@ -559,7 +559,7 @@ proc study::network::device_runs {problem descriptions folder jobs} {
 proc study::network::cpu_seconds {} {
     set text [char::read_text /proc/[pid]/stat "network: no /proc/[pid]/stat to read CPU time from"]
     set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
-    set ticks [exec getconf CLK_TCK]
+    set ticks [exec -ignorestderr getconf CLK_TCK]
     lassign [lrange $fields 11 12] user system
     if {![string is integer -strict $user] || ![string is integer -strict $system] ||
             ![string is integer -strict $ticks] || $ticks <= 0} {
@@ -579,10 +579,10 @@ proc study::network::machine {} {
 # the commit checked out, and whether tracked files other than OUT differ
 proc study::network::commit {out} {
     variable ::study::root
-    if {[catch {exec git -C $root rev-parse --short=7 HEAD} commit]} {
+    if {[catch {exec -ignorestderr git -C $root rev-parse --short=7 HEAD} commit]} {
         fail "git names no commit: $commit"
     }
-    set changes [exec git -C $root status --porcelain --untracked-files=no]
+    set changes [exec -ignorestderr git -C $root status --porcelain --untracked-files=no]
     set ignored [expr {$out eq "" ? "" : [study::project_path $out]}]
     foreach line [split $changes \n] {
         if {[string trim $line] ne "" && [string range $line 3 end] ne $ignored} {
