@@ -333,3 +333,33 @@ the slow end, and the study benches with their Monte Carlo, 0.4 to 2.7
 minutes over if every topology costs what the mirror adder's deck does, and
 about 1 minute more if every Monte Carlo sample costs 2.1 CPU s, the two
 cells' average at the slow end, against 2.0.
+
+Searches
+--------
+
+The multiplexer adder's two searches run with real devices in ``make
+search``, outside CI, and CI runs only their tests (tests/network.test and
+tests/core.test, no ngspice). Both ran on the 8-core machine above, with
+other work on its cores, so their wall times are no budget figures. CPU
+seconds are the sums of the runs' own ngspice time.
+
+=====================  ========  ===========  ==========  ================================
+Search                 Run       Runs         CPU s       Slower machine, two cores
+=====================  ========  ===========  ==========  ================================
+Network, ideal half    cc6cc0d   1,953,125    3.3 (Tcl)   under 10 s
+Network, tie-break     cc6cc0d   168, 6 jobs  2,361       39 to 51 minutes
+Restored core          36d4a93   87, 5 jobs   1,323       22 to 29 minutes
+=====================  ========  ===========  ==========  ================================
+
+- The tie-break runs every tied network at tt, ss and ff on the 56
+  transitions, 14 CPU s a run. The core search stops a candidate at its
+  first failing corner and ends after 30 devices, so 87 of the 252 runs of
+  all candidates at all corners were made.
+- Against the 3 minutes on two cores of review R28, both are far over. The
+  line stays open in signoff/pending (release2:budget_search); they do not
+  count against CI's 60 minutes.
+
+The raw study cell fa_mux10_raw adds three study decks to CI (tt, ss and
+ff, kind analog), 13.8 to 13.9 CPU s each on this machine on its schematic
+(tests/study_raw.test runs, window 0), and one fault copy whose spec row
+runs the bench at three corners again. Its Monte Carlo is not built yet.

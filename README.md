@@ -37,15 +37,17 @@ runs the tests and `signoff`:
 
 ## Commands
 
-    make                  # GDS, .mag and LEF of every cell, under build/
+    make                  # GDS, .mag and LEF of every cell, the raw study cells included, under build/
     make views            # also the extracted netlists, Liberty and Verilog
     make block            # places and routes block/hv_block.v (doc/block.rst)
-    make study            # each study bench at tt and ss through `signoff sim`, one folder a run under
-                          # build/study/sim, then build/study/report.txt from them (doc/study.rst)
+    make study            # each study bench at tt and ss (the raw cells' at tt, ss and ff) through
+                          # `signoff sim`, one folder a run under build/study/sim, then
+                          # build/study/report.txt from them (doc/study.rst)
     make lef              # copies the built LEF to lef/
     make committed-views  # copies the built Liberty and Verilog to lib/ and verilog/
-    make check            # builds, runs the tests and `signoff run signoff/hv.toml`, then writes
-                          # build/study/report.txt from that run's own study folders
+    make check            # builds, runs the tests, `signoff run signoff/hv.toml` and
+                          # `signoff run signoff/adders.toml` (the raw study cells), then writes
+                          # build/study/report.txt from those runs' own study folders
     make char-reference   # every Liberty table again at a 1 ps step, compared entry by entry (outside CI)
     make mc-choose        # the Monte Carlo's period and step for each study cell, written to
                           # study/mc/choice_NAME.txt (outside CI; doc/budget.rst)
@@ -53,6 +55,8 @@ runs the tests and `signoff`:
                           # ff, sf and fs, one part a cell and corner (outside CI; doc/study.rst)
     make mc-full-PART     # one part, as make mc-full-hv_aoi21_1_tt, with its summary in study/mc/
     make mc-full-list     # one command a part
+    make search           # the multiplexer adder's network search and ordered core search with real
+                          # devices, printouts to study/search/ (outside CI; doc/study.rst)
 
 `make study` never calls `signoff run --only spec`: that would run every
 sample of the spec rows and empty build/signoff/hv, the folder of the last
