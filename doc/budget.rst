@@ -360,6 +360,6 @@ Restored core          36d4a93   87, 5 jobs   1,323       22 to 29 minutes
   count against CI's 60 minutes.
 
 The raw study cell fa_mux10_raw adds three study decks to CI (tt, ss and
-ff, kind analog), 13.8 to 13.9 CPU s each on this machine on its schematic
-(tests/study_raw.test runs, window 0), and one fault copy whose spec row
+ff, kind analog), 13.8 to 13.9 CPU s each on this machine in a one-off run
+of its schematic at each corner (commit 979e39d), and one fault copy whose spec row
 runs the bench at three corners again. Its Monte Carlo is not built yet.
