@@ -361,5 +361,5 @@ Restored core          36d4a93   87, 5 jobs   1,323       22 to 29 minutes
 
 The raw study cell fa_mux10_raw adds three study decks to CI (tt, ss and
 ff, kind analog), 13.8 to 13.9 CPU s each on this machine in a one-off run
-of its schematic at each corner (commit 979e39d), and one fault copy whose spec row
+of its schematic at each corner (the bench of e629413), and one fault copy whose spec row
 runs the bench at three corners again. Its Monte Carlo is not built yet.
