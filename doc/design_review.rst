@@ -183,11 +183,11 @@ hold the work.
        are then the true S and CO. The raw study cells stay unbuffered. A
        testbench of hv_fa_mux_1 with that vector and B driven through 5 kohm
        and 15 fF is run against its Liberty arc, and R20 adds hv_fa_tg_1.
-     - study/quiet.tcl as the bench ``quiet_hv_fa_mux_1`` of
-       signoff/hv.toml with its row ``quiet_hv_fa_mux_1_excess``;
-       tests/quiet.test (``quiet-run-core``: an unbuffered core is slower
-       with B driven); doc/study.rst (Quiet pin). Open for the other
-       restored cells: release2:hv_fa_xor_1, release2:hv_fa_tg_1
+     - study/quiet.tcl and tests/quiet.test (``quiet-run-tt`` on
+       hv_fa_mirror_1, ``quiet-run-core``: an unbuffered core is slower with
+       B driven). Its run on hv_fa_mux_1 is open with the cell:
+       release2:hv_fa_mux_1, and for the other restored cells:
+       release2:hv_fa_xor_1, release2:hv_fa_tg_1
    * - R14
      - The study's delay named no start node. Measured from the cell's pins it
        hides the load that pass-transistor inputs put on hv_buf_2, and a
@@ -213,8 +213,9 @@ hold the work.
        ``alter`` between points. The reviewer measured 0.35 CPU s per adder
        transient at a 10 ps step and 0.03 CPU s per small-cell point, about 7
        minutes on two cores for the four adders at tt and ss.
-     - doc/budget.rst counts the transients from the real arc list, the
-       mirror adder's and hv_fa_mux_1's. Open: release1:budget_char
+     - doc/budget.rst counts the transients from the real arc list.
+       Open: release1:budget_char, and hv_fa_mux_1's count with its cell
+       (release2:hv_fa_mux_1)
    * - R16
      - fa_mux10_raw misses a vector in every sample by design, so no sample
        has a delay. A zero-spread check on every topology's delay either
@@ -229,7 +230,7 @@ hold the work.
        bind only for the static cells, whose samples all time a delay. The
        report gives "not computed" with its reason below two functional
        samples (tests/study_mc.test). The raw cells, whose delay spread goes
-       unchecked, are open: release2:fa_mux10_raw
+       unchecked, are open: release2:mc_mux
    * - R17
      - The fix of R2 subtracts a current read at the end of the period, while
        a degraded level is still creeping. In the reviewer's tt probe, a PMOS
@@ -267,8 +268,8 @@ hold the work.
        12-device core named here was then found to fail too (R23), so the
        library core is the ordered search's pick.
      - study/search/core.tcl, printout study/search/mux_core.txt: R18's core
-       is core_19 (22 devices) and fails at tt; signoff logic on
-       hv_fa_mux_1
+       is core_19 (22 devices) and fails at tt. signoff logic on
+       hv_fa_mux_1 is open: release2:hv_fa_mux_1
    * - R19
      - The planned hv_fa_xor8_1 could never pass the logic check. The
        reviewer enumerated all 625 carry modules of two NMOS pass
@@ -335,7 +336,7 @@ hold the work.
        transitions. R18's core is one candidate.
      - study/search/mux_core.txt: core_19 fails at tt in period 1 on node x
        (2.417 V, an NMOS-passed 1) before S is judged; tests/core.test
-       ``core-list-2``; signoff logic on hv_fa_mux_1
+       ``core-list-2``. Open: release2:hv_fa_mux_1 (signoff logic)
    * - R24
      - The same probe on R19's form (two 3-transistor XOR gates, an inverter
        on the first XOR node driving a transmission-gate carry select) holds
@@ -384,7 +385,7 @@ hold the work.
      - study/search/mux_core.txt (keeper candidates, weak at w=0.3u
        l=1.0u, all failing; the two-transistor multiplexers fail on 2.37 to
        2.45 V and 1.19 to 1.23 V at tt); tests/core.test ``core-netlist-2``;
-       doc/cells.rst on hv_fa_mux_1's network
+       doc/study.rst (Multiplexer adder) on the pick's network
    * - R28
      - The real-device search was not in the budget: 42 candidates at three
        corners over 56 transitions at about 13 CPU s a run is 1,600 to 2,500
@@ -615,5 +616,5 @@ hold the work.
        inputs is stated.
      - study/search/mux_core.txt: no candidate of 20 to 28 devices passes
        tt, and the two that pass are 30-device transmission-gate networks;
-       doc/cells.rst (hv_fa_mux_1). Open for the 8T core:
+       doc/study.rst (Multiplexer adder). Open for the 8T core:
        release2:xor_search
