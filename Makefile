@@ -276,6 +276,6 @@ check: views template block
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/hv.toml || status=1; \
 	signoff run signoff/adders.toml || status=1; \
-	{ $(call study_report,build/signoff/hv,build/signoff/adders) && sed -n '/^MONTE CARLO$$/,$$p' build/study/report.txt; } || status=1; \
+	{ $(call study_report,build/signoff/hv,build/signoff/adders) && sed -n '/^RAW CELLS$$/,$$p' build/study/report.txt; } || status=1; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
