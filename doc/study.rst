@@ -500,3 +500,60 @@ mux_core.txt):
 - Making the paper's adder full swing on sg13_hv at 3.3 V therefore costs 20
   devices over its 10, every multiplexer a transmission gate, and a supply
   connection. The network is the transmission-gate adder's kind.
+
+Raw multiplexer cell
+~~~~~~~~~~~~~~~~~~~~
+
+fa_mux10_raw is the network search's pick, drawn as a row cell of
+signoff/adders.toml (kind analog, tt, ss and ff). Its study bench is the
+library's with a restoring hv_inv_1 on S and CO, timed at the inverters'
+outputs, and a raw output counts as right 5% of VDD past that inverter's
+threshold, which the deck finds by a DC sweep of a second hv_inv_1. The
+figures below come from the sign-off runs of the fresh-clone CI of 3dfb411,
+on two cores of the 8-core "Intel(R) Xeon(R) Processor @ 2.60GHz" machine.
+
+============  ======  ======  ========  =======  ==========  ===========  ===========  ==========  ==========
+Cell          Corner  Misses  High (V)  Low (V)  Delay (ps)  Energy (fJ)  Static (uW)  Power (uW)  Area (um2)
+============  ======  ======  ========  =======  ==========  ===========  ===========  ==========  ==========
+fa_mux10_raw  tt      14      2.373     3.617    1444.4      453.4        58.53        103.86      36.288
+fa_mux10_raw  ss      14      2.007     3.251    2017.0      353.4        30.77        66.11       36.288
+fa_mux10_raw  ff      14      2.691     3.934    929.1       576.3        111.76       169.39      36.288
+============  ======  ======  ========  =======  ==========  ===========  ===========  ==========  ==========
+
+Least margin of each vector past the threshold, over every entry, in % of
+VDD (the threshold under the corner):
+
+======  ============  ============  ============
+Vector  tt (1.546 V)  ss (1.451 V)  ff (1.668 V)
+======  ============  ============  ============
+000     9.55 (S)      9.50 (S)      11.50 (S)
+001     46.84 (CO)    48.36 (CO)    46.33 (CO)
+010     -16.52 (CO)   -16.38 (CO)   -13.65 (CO)
+011     -62.76 (S)    -60.00 (S)    -62.93 (S)
+100     25.08 (S)     20.83 (S)     28.45 (S)
+101     10.97 (S)     11.41 (S)     12.63 (S)
+110     27.55 (CO)    18.54 (CO)    33.27 (CO)
+111     25.19 (S)     21.30 (S)     28.41 (S)
+======  ============  ============  ============
+
+- Study findings: vectors 010 and 011 are missed by design at tt, ss and
+  ff. At 010 CO stays near 2.09 V (tt), because x's 0 arrives through a
+  PMOS and the carry multiplexer then passes B's 1 as well; at 011 S sits
+  high, where the ideal-switch network already misses. Their rows in
+  signoff/adders.limits.toml are stretch rows. The other six rows bind and
+  hold at every corner.
+- The 14 missed transitions at each corner are those into 010 and 011 and
+  those out of them into 001, 100 and 111, whose output has nothing left
+  to cross. "High" is the lowest raw 1 (an NMOS-passed 1 at 000 from 001) and
+  "Low" the highest raw 0, which at 011 is the wrong level above VDD that a
+  floating S keeps.
+- The restoring inverters and the drivers draw 31 to 112 uW of static
+  power, against 0.02 uW for the mirror adder; the cell's switching energy
+  counts them. Some transitions give a negative switching energy, because
+  the inverter's current rises through the window while a degraded level
+  creeps towards its threshold; the bench keeps the figure for a raw cell.
+- The fault ``mbfa`` (tests/faults/mbfa.patch, XN1 deleted) fails the row of
+  vector 101, and signoff's faults check passed on it in the same run.
+- Its Monte Carlo is not built yet (signoff/pending, release2:mc_mux), and
+  neither is hv_fa_mux_1, the library cell on the ordered search's pick
+  (release2:hv_fa_mux_1).

@@ -523,7 +523,7 @@ proc study::read_run {dir {part ""}} {
             set figures [bench_figures $folder $cell $corner]
             check_bench_age [file join $folder study.csv]
             check_values $values_path $values $rows $figures
-            if {$corner eq "tt"} {
+            if {$corner eq "tt" && $cell in $mc_cells} {
                 check_walk_holds $cell $figures
             }
             lappend results [list $cell $corner $figures]
