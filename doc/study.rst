@@ -544,9 +544,9 @@ Vector  tt (1.546 V)  ss (1.451 V)  ff (1.668 V)
   hold at every corner.
 - The 14 missed transitions at each corner are those into 010 and 011 and
   those out of them into 001, 100 and 111, whose output has nothing left
-  to cross. "High" is the lowest raw 1 (an NMOS-passed 1 at 000 from 001) and
-  "Low" the highest raw 0, which at 011 is the wrong level above VDD that a
-  floating S keeps.
+  to cross. "High" is the lowest raw 1 (S at 100, an NMOS-passed 1 that ends near
+  VDD less the body-affected threshold) and "Low" the highest raw 0, which
+  at 011 is the wrong level above VDD that a floating S keeps.
 - The restoring inverters and the drivers draw 31 to 112 uW of static
   power, against 0.02 uW for the mirror adder; the cell's switching energy
   counts them. Some transitions give a negative switching energy, because
