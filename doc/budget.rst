@@ -363,3 +363,8 @@ The raw study cell fa_mux10_raw adds three study decks to CI (tt, ss and
 ff, kind analog), 13.8 to 13.9 CPU s each on this machine in a one-off run
 of its schematic at each corner (the bench of e629413), and one fault copy whose spec row
 runs the bench at three corners again. Its Monte Carlo is not built yet.
+
+With fa_mux10_raw and signoff/adders.toml, the fresh-clone ``.ci/run`` of
+93f0901 ran the same way on two cores of the same machine: 803 CPU s and
+514 s wall, 8.6 minutes, with 720 tests. It would take 17 to 22 minutes on
+two cores of a slower machine.
